@@ -1,0 +1,36 @@
+"""Runs the KLayout generator of the cells' GDS."""
+
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from .. import kit
+from ..design import CELLS
+
+SCRIPT = Path(__file__).with_name("build.py")
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+def write_gds(design_path: Path, folder: Path) -> list[Path]:
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        raise LayoutError("klayout is not on PATH")
+    env = {**os.environ, "KLAYOUT_PATH": str(kit.klayout_path())}
+    paths = [folder / f"{name}.gds" for name in CELLS]
+    for path in paths:
+        path.unlink(missing_ok=True)
+    result = subprocess.run([klayout, "-zz", "-r", str(SCRIPT), "-rd", f"design={design_path}", "-rd", f"out={folder}"],
+                            env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    log = result.stdout + result.stderr
+    (folder / "layout.log").write_text(log)
+    missing = [path for path in paths if not path.is_file()]
+    if result.returncode != 0 or missing or "Error" in log:
+        tail = "\n".join(log.strip().splitlines()[-5:])
+        raise LayoutError(f"klayout failed on {design_path} (see {folder / 'layout.log'}):\n{tail}")
+    return paths

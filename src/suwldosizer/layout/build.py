@@ -1,0 +1,307 @@
+# Draws the power-stage cells from design.json; run as klayout -zz -r build.py -rd design=... -rd out=...
+
+import json
+import sys
+from pathlib import Path
+
+import pya
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from suwldosizer import kit  # noqa: E402
+
+DBU = 0.001
+
+
+def nm(value_um):
+    return int(round(value_um / DBU))
+
+
+def um_text(value_m):
+    return f"{value_m * 1e6:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+class Cell:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def layer(self, name):
+        number, datatype = kit.LAYER[name]
+        return self.layout.layer(number, datatype)
+
+    def box(self, name, x1, y1, x2, y2):
+        box = pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
+        self.cell.shapes(self.layer(name)).insert(box)
+        return box
+
+    def pin(self, metal, net, x1, y1, x2, y2):
+        self.box(metal, x1, y1, x2, y2)
+        self.box(metal + ".pin", x1, y1, x2, y2)
+        text = pya.Text(net, pya.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2)))
+        self.cell.shapes(self.layer(metal + ".text")).insert(text)
+
+    def place(self, device, params, x=0.0, y=0.0, rotate=False):
+        pcell = self.layout.create_cell(kit.PCELL[device], kit.PCELL_LIBRARY, params)
+        if pcell is None:
+            raise RuntimeError(f"PCell {kit.PCELL[device]} not found in {kit.PCELL_LIBRARY}")
+        trans = pya.Trans(pya.Trans.R90 if rotate else pya.Trans.R0, nm(x), nm(y))
+        self.cell.insert(pya.CellInstArray(pcell.cell_index(), trans))
+        return pcell
+
+    def shapes_of(self, pcell, name):
+        region = pya.Region(pcell.begin_shapes_rec(self.layer(name)))
+        return sorted((box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU)
+                      for box in (poly.bbox() for poly in region.each()))
+
+    def via_column(self, via, x, y1, y2, pitch):
+        # Vias of minimum size centred on x between y1 and y2
+        size = kit.RULE["V1.a"]
+        count = max(1, int((y2 - y1 - size) / pitch) + 1)
+        start = (y1 + y2) / 2 - (count - 1) * pitch / 2
+        for index in range(count):
+            y = start + index * pitch
+            self.box(via, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        return count
+
+
+def via1(cell, x, y):
+    size = kit.RULE["V1.a"]
+    cell.box("Via1", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+# Pass array
+
+
+def draw_pass(layout, design):
+    spec = design["pass_pmos"]
+    cell = Cell(layout, "pass_pmos")
+    w_finger = spec["w_finger"] * 1e6
+    pcell = cell.place(kit.PMOS_HV, {"w": um_text(spec["w"]), "l": um_text(spec["l"]), "ng": str(spec["ng"])})
+
+    strips = [s for s in cell.shapes_of(pcell, "Metal1") if s[1] <= 0.0 and s[3] >= w_finger]
+    gates = [s for s in cell.shapes_of(pcell, "GatPoly") if s[3] > w_finger]
+    if len(strips) != spec["ng"] + 1 or len(gates) != spec["ng"]:
+        raise RuntimeError(f"pmosHV drew {len(strips)} strips and {len(gates)} gates for ng={spec['ng']}")
+    width = strips[-1][2] + strips[0][0]
+
+    # Gate bar below the fingers, contacted once a finger
+    gate_end = gates[0][1]
+    contact = kit.RULE["Cnt.a"]
+    bar_top = gate_end
+    bar_bottom = bar_top - (contact + 2 * kit.RULE["Cnt.d"])
+    cell.box("GatPoly", gates[0][0], bar_bottom, gates[-1][2], bar_top)
+    cy = (bar_top + bar_bottom) / 2
+    for gate in gates:
+        cx = (gate[0] + gate[2]) / 2
+        cell.box("Cont", cx - contact / 2, cy - contact / 2, cx + contact / 2, cy + contact / 2)
+    m1_gate = (gates[0][0], cy - contact / 2 - kit.RULE["M1.c1"], gates[-1][2], cy + contact / 2 + kit.RULE["M1.c1"])
+    cell.box("Metal1", *m1_gate)
+
+    # Source straps on even strips in the upper half, drain straps on odd strips in the lower half
+    gap = 0.6
+    upper = (w_finger / 2 + gap / 2, w_finger - 0.05)
+    lower = (0.05, w_finger / 2 - gap / 2)
+    pitch = kit.RULE["V1.a"] + kit.RULE["V1.b1"]
+    margin = kit.RULE["V1.c1"]
+    for index, strip in enumerate(strips):
+        cx = (strip[0] + strip[2]) / 2
+        y1, y2 = upper if index % 2 == 0 else lower
+        cell.box("Metal1", cx - 0.145, y1, cx + 0.145, y2)
+        cell.via_column("Via1", cx, y1 + margin, y2 - margin, pitch)
+    left, right = strips[0][0] - 0.1, strips[-1][2] + 0.1
+
+    # Tap ring in the well, outside the thick-oxide region
+    tgo = cell.shapes_of(pcell, "ThickGateOx")[0]
+    inner = 0.45
+    tap = max(1.0, kit.RULE["NBL.a"])
+    x0, x1 = tgo[0] - inner - tap, tgo[2] + inner + tap
+    y0, y1 = min(tgo[1], bar_bottom - 0.4) - inner - tap, tgo[3] + inner + tap
+    corner_gap = 0.3
+    cell.place(kit.NTAP, {"w": um_text(tap * 1e-6), "l": um_text((y1 - y0) * 1e-6)}, x0, y0)
+    cell.place(kit.NTAP, {"w": um_text(tap * 1e-6), "l": um_text((y1 - y0) * 1e-6)}, x1 - tap, y0)
+    span = (x1 - x0) - 2 * (tap + corner_gap)
+    for y in (y0, y1 - tap):
+        cell.place(kit.NTAP, {"w": um_text(span * 1e-6), "l": um_text(tap * 1e-6)}, x0 + tap + corner_gap, y)
+    inset = 0.08
+    for box in ((x0, y0, x1, y0 + tap), (x0, y1 - tap, x1, y1),
+                (x0, y0, x0 + tap, y1), (x1 - tap, y0, x1, y1)):
+        cell.box("Metal1", box[0] + inset, box[1] + inset, box[2] - inset, box[3] - inset)
+    well = kit.RULE["NW.e1"]
+    cell.box("NWell", x0 - well, y0 - well, x1 + well, y1 + well)
+    top, bottom = y1 + well, y0 - well
+    west, east = x0 - well, x1 + well
+
+    # Source to the top edge, drain to the bottom edge, gate to the west edge, all on Metal2
+    cell.box("Metal2", left, upper[0], right, top)
+    cell.pin("Metal2", "S", left, top - 1.0, right, top)
+    stub = 2.0
+    gx = m1_gate[0] + stub / 2
+    via1(cell, gx, cy)
+    cell.box("Metal2", west, m1_gate[1], gx + 0.2, m1_gate[3])
+    cell.pin("Metal2", "G", west, m1_gate[1], west + 0.5, m1_gate[3])
+    drain_left = gx + 0.2 + 0.6
+    cell.box("Metal2", left, lower[0], right, lower[1])
+    cell.box("Metal2", drain_left, bottom, right, lower[1])
+    cell.pin("Metal2", "D", drain_left, bottom, right, bottom + 1.0)
+    cell.pin("Metal1", "B", x1 - tap + inset, (y0 + y1) / 2 - 1.0, x1 - inset, (y0 + y1) / 2 + 1.0)
+    return cell
+
+
+# Feedback divider
+
+
+def draw_divider(layout, design):
+    spec = design["fb_divider"]
+    top_units, bottom_units = spec["units_top"], spec["units_bottom"]
+    if top_units != bottom_units or top_units % 2:
+        raise RuntimeError(f"the divider layout interleaves two equal strings of an even count; "
+                           f"got {top_units} and {bottom_units} units")
+    count = top_units
+    cell = Cell(layout, "fb_divider")
+    w, length = spec["w"] * 1e6, spec["l"] * 1e6
+    pitch = w + 1.0
+    params = {"w": um_text(spec["w"]), "l": um_text(spec["l"]), "b": "0"}
+
+    # Positions: dummy, A0 B0 A1 B1 ... , dummy
+    units = 2 * count + 2
+    pads = {}
+    for position in range(units):
+        pcell = cell.place(kit.RHIGH, params, position * pitch, 0.0)
+        x = position * pitch
+        metal = [(x1 + x, y1, x2 + x, y2) for x1, y1, x2, y2 in cell.shapes_of(pcell, "Metal1")]
+        pads[position] = (metal[0], metal[-1])
+    xc = [position * pitch + w / 2 for position in range(units)]
+    pad_low = pads[0][0][1]
+    pad_high = pads[0][1][3]
+
+    def level(side, number):
+        # Centre of a jumper level below (side -1) or above (side +1) the resistors
+        return pad_low - 0.9 * number if side < 0 else pad_high + 0.9 * number
+
+    half = 0.2
+
+    def stub(position, side, number):
+        pad = pads[position][0 if side < 0 else 1]
+        y = level(side, number)
+        x = xc[position]
+        if side < 0:
+            cell.box("Metal1", x - half, y - half, x + half, pad[3])
+        else:
+            cell.box("Metal1", x - half, pad[1], x + half, y + half)
+        via1(cell, x, y)
+
+    def jumper(first, second, side, number):
+        stub(first, side, number)
+        stub(second, side, number)
+        y = level(side, number)
+        cell.box("Metal2", min(xc[first], xc[second]) - half, y - half, max(xc[first], xc[second]) + half, y + half)
+
+    position_a = [1 + 2 * index for index in range(count)]
+    position_b = [2 + 2 * index for index in range(count)]
+
+    # String A from TOP: A0 bottom, then alternately top and bottom joints
+    for index in range(count - 1):
+        side = 1 if index % 2 == 0 else -1
+        jumper(position_a[index], position_a[index + 1], side, 1)
+    # String B from FB at the right, to VSS at B0
+    for index in range(count - 1, 0, -1):
+        side = 1 if (count - 1 - index) % 2 == 0 else -1
+        jumper(position_b[index], position_b[index - 1], side, 2)
+
+    # Ties, rail and ports below
+    rail = level(-1, 3.6)
+    lowest = rail - 1.5
+    tie_w = 1.0
+    west = -pitch - tie_w
+    east = units * pitch + (pitch - w)
+    for x in (west, east - tie_w):
+        cell.place(kit.PTAP, {"w": um_text(tie_w * 1e-6), "l": um_text((pad_high + 0.6 - lowest) * 1e-6)}, x, lowest)
+        cell.box("Metal1", x + 0.14, lowest + 0.16, x + tie_w - 0.14, pad_high + 0.6 - 0.16)
+    cell.box("Metal1", west + 0.14, lowest + 0.16, east - 0.14, rail + 0.4)
+
+    # Dummies tied to the ties beside them
+    for position, tie_x in ((0, west + tie_w - 0.2), (units - 1, east - tie_w + 0.2)):
+        for pad in pads[position]:
+            cell.box("Metal1", min(tie_x, pad[0]), pad[1], max(tie_x, pad[2]), pad[3])
+
+    def port(x, y_from, net):
+        cell.box("Metal2", x - half, lowest, x + half, y_from + half)
+        cell.pin("Metal2", net, x - half, lowest, x + half, lowest + 1.0)
+
+    stub(position_a[0], -1, 1)
+    port(xc[position_a[0]], level(-1, 1), "TOP")
+    stub(position_b[0], -1, 1)
+    port(xc[position_b[0]], level(-1, 1), "VSS")
+    via1(cell, xc[position_b[0]], rail)
+
+    # FB joins the last units of both strings, which stand side by side
+    last_a, last_b = position_a[-1], position_b[-1]
+    stub(last_a, -1, 1)
+    stub(last_b, -1, 1)
+    y = level(-1, 1)
+    cell.box("Metal2", xc[last_a] - half, y - half, xc[last_b] + half, y + half)
+    port((xc[last_a] + xc[last_b]) / 2, y, "FB")
+    return cell
+
+
+# MIM capacitors
+
+
+def draw_capacitor(layout, design, name):
+    spec = design[name]
+    cell = Cell(layout, name)
+    side = spec["w"] * 1e6
+    gap = CAP_GAP
+    params = {"w": um_text(spec["w"]), "l": um_text(spec["l"])}
+    for index in range(spec["units"]):
+        cell.place(kit.CMIM, params, index * (side + gap), 0.0)
+    span = spec["units"] * side + (spec["units"] - 1) * gap
+    enclosure = kit.RULE["MIM.c"]
+    cell.box("Metal5", -enclosure, -enclosure, span + enclosure, side + enclosure)
+
+    # Top plates joined above the MIM, clear of it by MIM.e
+    riser = 2.0
+    clear = max(kit.RULE["MIM.e"], kit.RULE["TM1.b"]) + 0.1
+    bar = kit.RULE["TM1.a"] + 0.36
+    for index in range(spec["units"]):
+        x = index * (side + gap) + side / 2
+        cell.box("TopMetal1", x - riser / 2, side - 1.0, x + riser / 2, side + clear + bar)
+    cell.box("TopMetal1", side / 2 - riser / 2, side + clear, span - side / 2 + riser / 2, side + clear + bar)
+    cell.pin("TopMetal1", "PLUS", side / 2 - riser / 2, side + clear, side / 2 + riser / 2, side + clear + bar)
+    cell.pin("Metal5", "MINUS", 0.0, -enclosure, min(side, 4.0), -0.1)
+    return cell
+
+
+# Units of cap_out stand this far apart: TopMetal1 of each plate reaches 0.04 um past its MIM,
+# and two plates must keep TM1.b between them.
+CAP_GAP = 2.0
+
+
+def main():
+    design = json.loads(Path(DESIGN).read_text())
+    out = Path(OUT)
+    out.mkdir(parents=True, exist_ok=True)
+    drawers = {
+        "pass_pmos": draw_pass,
+        "fb_divider": draw_divider,
+        "cap_cc": lambda layout, design: draw_capacitor(layout, design, "cap_cc"),
+        "cap_out": lambda layout, design: draw_capacitor(layout, design, "cap_out"),
+    }
+    for name, draw in drawers.items():
+        layout = pya.Layout()
+        layout.dbu = DBU
+        layout.technology_name = kit.TECHNOLOGY
+        cell = draw(layout, design).cell
+        corner = cell.bbox().p1
+        cell.transform(pya.Trans(-corner.x, -corner.y))
+        options = pya.SaveLayoutOptions()
+        options.write_context_info = False
+        layout.write(str(out / f"{name}.gds"), options)
+        print(f"wrote {out / (name + '.gds')}")
+
+
+DESIGN = globals().get("design")
+OUT = globals().get("out")
+if DESIGN is None or OUT is None:
+    raise SystemExit("build.py needs -rd design=PATH -rd out=FOLDER")
+main()

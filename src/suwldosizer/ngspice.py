@@ -1,0 +1,56 @@
+"""Batch ngspice runs in their own folders, one thread each."""
+
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import kit
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+_ERROR = re.compile(r"(^|\s)(error|fatal)\b|could not find|no such|unknown (sub)?circuit|singular matrix|timestep too small",
+                    re.IGNORECASE)
+
+
+class NgspiceError(RuntimeError):
+    pass
+
+
+def model_lines(mos: str = "mos_tt", res: str = "res_typ", cap: str = "cap_typ") -> list[str]:
+    for name, allowed in ((mos, kit.MOS_CORNERS), (res, kit.RES_CORNERS), (cap, kit.CAP_CORNERS)):
+        if name not in allowed:
+            raise NgspiceError(f"unknown corner {name!r}; the kit has {', '.join(allowed)}")
+    return [f".lib {kit.MOS_LIB} {mos}", f".lib {kit.RES_LIB} {res}", f".lib {kit.CAP_LIB} {cap}"]
+
+
+def parse_figures(text: str) -> dict[str, float]:
+    figures: dict[str, float] = {}
+    for line in text.splitlines():
+        match = _FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def run(deck: str, folder: Path, expect: tuple[str, ...] = ()) -> dict[str, float]:
+    """Run one deck in folder and return the figures it printed as name = number."""
+    if shutil.which("ngspice") is None:
+        raise NgspiceError("ngspice is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(kit.spiceinit(), folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=kit.ngspice_env(),
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    log = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(log)
+    bad = [line for line in log.splitlines() if _ERROR.search(line)]
+    if result.returncode != 0 or bad:
+        detail = bad[0] if bad else f"exit code {result.returncode}"
+        raise NgspiceError(f"ngspice failed in {folder}: {detail.strip()}")
+    figures = parse_figures(result.stdout)
+    missing = [name for name in expect if name not in figures]
+    if missing:
+        raise NgspiceError(f"ngspice in {folder} printed no {', '.join(missing)}")
+    return figures

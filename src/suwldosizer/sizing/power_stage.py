@@ -1,0 +1,185 @@
+"""Sizing of the power stage: pass device, feedback divider and MIM capacitors."""
+
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+from .. import kit, ngspice
+
+# The pass gate cannot be pulled closer to VSS than this by the amplifiers' NMOS mirrors.
+PG_LOW = 0.2
+PASS_L = 0.45e-6
+PASS_CORNER = "mos_ss"
+PASS_TEMP = 125.0
+PASS_MARGIN = 0.20
+# Below 0.3 V across the pass device the array grows past any sensible size at full load.
+MIN_DROPOUT = 0.3
+FINGER_W = 5.0e-6
+MAX_ROUNDS = 10
+
+DIVIDER_CURRENT = 1.0e-6
+DIVIDER_W = 1.0e-6
+DIVIDER_UNIT_LMAX = 40e-6
+DIVIDER_MAX_UNITS = 40
+DIVIDER_RATIO_TOL = 1e-3
+
+CC = 5e-12
+COUT = 10e-12
+PROVISIONAL = "provisional until the compensation is sized"
+
+
+class SizingError(ValueError):
+    pass
+
+
+def snap(value: float, grid: float = kit.GRID) -> float:
+    return round(round(value / grid) * grid, 12)
+
+
+def check_inputs(vin_min: float, vin_max: float, vout: float, iload_max: float, vref: float) -> None:
+    if vin_min > vin_max:
+        raise SizingError(f"VIN minimum {vin_min} V is above its maximum {vin_max} V")
+    if iload_max <= 0:
+        raise SizingError(f"load current {iload_max} A must be above zero; the pass device is sized for it")
+    if vout <= 0 or vref <= 0:
+        raise SizingError("VOUT and VREF must be positive")
+    if vref >= vout:
+        raise SizingError(f"VREF {vref} V must lie below VOUT {vout} V, the divider can only divide")
+    headroom = round(vin_min - vout, 9)
+    if headroom < MIN_DROPOUT:
+        raise SizingError(f"VOUT {vout} V is above VIN minimum {vin_min} V less the dropout "
+                          f"{MIN_DROPOUT} V; the pass device cannot carry the load there")
+
+
+def _pass_deck(w: float, ng: int, vin: float, vout: float, vgate: float, corner: str, temp: float) -> str:
+    return "\n".join([
+        "pass device operating point",
+        *ngspice.model_lines(corner)[:1],
+        f".temp {temp}",
+        f"vs s 0 {vin}",
+        f"vd d 0 {vout}",
+        f"vg g 0 {vgate}",
+        f"xm d g s s {kit.PMOS_HV} w={w:.4g} l={PASS_L:.4g} ng={ng}",
+        ".control",
+        "op",
+        "let id = i(vd)",
+        "print id",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def pass_current(w: float, ng: int, vin: float, vout: float, work: Path,
+                 vgate: float = PG_LOW, corner: str = PASS_CORNER, temp: float = PASS_TEMP) -> float:
+    figures = ngspice.run(_pass_deck(w, ng, vin, vout, vgate, corner, temp), work, expect=("id",))
+    current = figures["id"]
+    if current <= 0:
+        raise SizingError(f"pass device in {work} carries {current} A from VIN to VOUT; expected a positive current")
+    return current
+
+
+def size_pass(vin_min: float, vout: float, iload_max: float, work: Path) -> dict:
+    target = iload_max * (1 + PASS_MARGIN)
+    w_finger = snap(FINGER_W)
+    i_finger = pass_current(w_finger, 1, vin_min, vout, work / "finger")
+    ng = math.ceil(target / i_finger)
+    ng += ng % 2
+
+    # One finger alone sees other edge effects than the array, so the array is checked and grown.
+    for round_ in range(MAX_ROUNDS):
+        i_array = pass_current(ng * w_finger, ng, vin_min, vout, work / f"array{round_}")
+        if i_array >= target:
+            break
+        ng += 2
+    else:
+        raise SizingError(f"pass array still short of {target} A after {MAX_ROUNDS} rounds")
+
+    return {
+        "model": kit.PMOS_HV, "l": PASS_L, "w_finger": w_finger, "ng": ng, "w": snap(ng * w_finger),
+        "corner": PASS_CORNER, "temp": PASS_TEMP, "vgate": PG_LOW,
+        "i_finger": i_finger, "i_array": i_array, "margin": i_array / iload_max - 1,
+    }
+
+
+def rhigh_resistance(w: float, l: float, sheet: float = kit.RHIGH_SHEET) -> float:
+    return sheet * l / (w - kit.RHIGH_DW) + 2 * kit.RHIGH_RZ / w
+
+
+def _unit_split(ratio: float) -> tuple[int, int]:
+    # Fewest units of one size whose bottom share matches VREF/VOUT.
+    for total in range(2, DIVIDER_MAX_UNITS + 1):
+        bottom = round(ratio * total)
+        if 0 < bottom < total and abs(bottom / total - ratio) <= DIVIDER_RATIO_TOL * ratio:
+            return total - bottom, bottom
+    raise SizingError(f"no split of at most {DIVIDER_MAX_UNITS} equal units gives the ratio {ratio:.5f} "
+                      f"within {DIVIDER_RATIO_TOL:.1%}")
+
+
+def size_divider(vout: float, vref: float, current: float = DIVIDER_CURRENT) -> dict:
+    ratio = vref / vout
+    top, bottom = _unit_split(ratio)
+    r_total = vout / current
+    w = DIVIDER_W
+    # Strings of an even count of units keep every port on the bottom edge of the layout.
+    scale = 2
+    while True:
+        units = (top + bottom) * scale
+        r_unit = r_total / units
+        length = (r_unit - 2 * kit.RHIGH_RZ / w) * (w - kit.RHIGH_DW) / kit.RHIGH_SHEET
+        if length <= DIVIDER_UNIT_LMAX or units + 2 * (top + bottom) > DIVIDER_MAX_UNITS:
+            break
+        scale += 2
+    length = snap(length)
+    if length < kit.RHIGH_LMIN:
+        raise SizingError(f"divider unit of {length * 1e6:.2f} um is shorter than rhigh allows")
+    if length > DIVIDER_UNIT_LMAX:
+        raise SizingError(f"divider unit of {length * 1e6:.1f} um exceeds {DIVIDER_UNIT_LMAX * 1e6:.0f} um "
+                          f"with {DIVIDER_MAX_UNITS} units")
+    top *= scale
+    bottom *= scale
+    r_unit = rhigh_resistance(w, length)
+    r_total = (top + bottom) * r_unit
+
+    # Share of the output spread: dVOUT/VOUT = top/(top+bottom) * (dRtop/Rtop - dRbottom/Rbottom)
+    sigma_unit = kit.RHIGH_MATCH / math.sqrt(w * length)
+    sigma_vout = top / (top + bottom) * sigma_unit * math.sqrt(1 / top + 1 / bottom)
+    return {
+        "model": kit.RHIGH, "w": w, "l": length, "units_top": top, "units_bottom": bottom, "dummies": 2,
+        "r_unit": r_unit, "r_total": r_total, "current": vout / r_total,
+        "ratio": bottom / (top + bottom), "sigma_vout": sigma_vout,
+    }
+
+
+def cmim_value(w: float, l: float) -> float:
+    return kit.CMIM_DENSITY * w * l + kit.CMIM_PERIMETER * 2 * (w + l)
+
+
+def size_capacitor(target: float) -> dict:
+    if target <= 0:
+        raise SizingError(f"capacitor of {target} F must be positive")
+    unit_max = min(kit.CMIM_CMAX, cmim_value(math.sqrt(kit.CMIM_AREA_MAX), math.sqrt(kit.CMIM_AREA_MAX)))
+    units = math.ceil(target / unit_max - 1e-9)
+    unit = target / units
+
+    # Square plates: density*s^2 + 4*perimeter*s = unit
+    a, b = kit.CMIM_DENSITY, 4 * kit.CMIM_PERIMETER
+    side = snap((-b + math.sqrt(b * b + 4 * a * unit)) / (2 * a))
+    if side < kit.CMIM_SIDE_MIN:
+        raise SizingError(f"capacitor unit of {side * 1e6:.2f} um is below the MIM minimum")
+    return {"model": kit.CMIM, "w": side, "l": side, "units": units,
+            "value": units * cmim_value(side, side), "target": target, "provisional": PROVISIONAL}
+
+
+def size_power_stage(vin_min: float, vin_max: float, vout: float, iload_max: float, vref: float,
+                     work: Path) -> dict:
+    check_inputs(vin_min, vin_max, vout, iload_max, vref)
+    return {
+        "kit": kit.NAME,
+        "inputs": {"vin_min": vin_min, "vin_max": vin_max, "vout": vout, "iload_max": iload_max, "vref": vref},
+        "pass_pmos": size_pass(vin_min, vout, iload_max, work / "pass"),
+        "fb_divider": size_divider(vout, vref),
+        "cap_cc": size_capacitor(CC),
+        "cap_out": size_capacitor(COUT),
+    }
