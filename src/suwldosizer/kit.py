@@ -85,12 +85,16 @@ GRID = 10e-9
 RHIGH_SHEET = 1360.0          # ohm/sq, typical
 RHIGH_SHEET_BCS = 1020.0
 RHIGH_SHEET_WCS = 1700.0
-RHIGH_DW = 0.04e-6            # width loss, weff = w - dw
+# The rhigh subcircuit passes w - 0.04 um to its r3_cmc model, which takes off another 0.04 um (xw),
+# so the simulated width is w - 0.08 um.
+RHIGH_DW = 0.08e-6
 RHIGH_RZ = 80e-6              # head resistance, ohm*m, rz = RZ / w at each end
 RHIGH_TC1 = -2300e-6
 RHIGH_WMIN = 0.50e-6
 RHIGH_LMIN = 0.96e-6
-RHIGH_MATCH = 48e-9           # sigma(dR/R) = MATCH / sqrt(area)
+# Mismatch of the kit's model (smm_rsh): 5 % of the sheet for 1 um2 of body,
+# sigma(dR/R) = MATCH / sqrt((w - DW) * l)
+RHIGH_MATCH = 50e-9
 
 CMIM_DENSITY = 1.5e-3         # F/m2
 CMIM_PERIMETER = 40e-12       # F/m, sidewall term of the model

@@ -143,7 +143,7 @@ def size_divider(vout: float, vref: float, current: float = DIVIDER_CURRENT) -> 
     r_total = (top + bottom) * r_unit
 
     # Share of the output spread: dVOUT/VOUT = top/(top+bottom) * (dRtop/Rtop - dRbottom/Rbottom)
-    sigma_unit = kit.RHIGH_MATCH / math.sqrt(w * length)
+    sigma_unit = kit.RHIGH_MATCH / math.sqrt((w - kit.RHIGH_DW) * length)
     sigma_vout = top / (top + bottom) * sigma_unit * math.sqrt(1 / top + 1 / bottom)
     return {
         "model": kit.RHIGH, "w": w, "l": length, "units_top": top, "units_bottom": bottom, "dummies": 2,

@@ -1,0 +1,51 @@
+# suwldosizer
+
+suwldosizer sizes a capless low-dropout regulator for always-on domains on IHP SG13G2, writes its SPICE netlist, GDS and LEF from one sized design, and signs it off. The regulator follows the dual error-amplifier idea of *A Design of Wide-Bandwidth LDO Regulator with High Robustness ESD Protection Circuit* (Cho and Koo): a fast path with low gain and a wide band, and an accurate path with high gain and a narrow band, both driving the pass gate. It regulates 1.2 V from 1.8 to 3.6 V at up to 2 mA.
+
+Today the power stage is built: the pass array, the feedback divider and the two MIM capacitors. Everything else stands in `signoff/pending`.
+
+## Running it
+
+On a fresh machine, from the repository's root:
+
+    make setup emit signoff     # install, size and draw the cells, sign them off
+    make test                   # the tests
+
+`make setup` installs the package and its Python dependencies (NumPy, the `klayout` module, pytest) with pip. The machine must also have ngspice, KLayout, Magic, Netgen, GNU patch and `signoff` on its PATH, and `PDK_ROOT` must hold `ihp-sg13g2`. Every Python package that the project uses is served by PyPI, so none was replaced.
+
+`signoff` is the project's sign-off tool and a tool this project needs. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and the design is not signed off then.
+
+## Flow
+
+    suwldosizer size --stage power --vin 1.8 3.6 --vout 1.2 --iload 2m --vref 0.6 --out build/aon
+    suwldosizer emit build/aon --spice --gds --lef
+    signoff run signoff/aon.toml
+
+`size` writes `build/aon/design.json`, and every later step reads that file and nothing else. `emit --spice` writes one subcircuit per cell. `emit --gds` runs `src/suwldosizer/layout/build.py` under `klayout -zz` with the kit's SG13_dev PCells. `emit --lef` reads each GDS and writes its abstract. The netlist writer and the layout generator share no code, so LVS compares two independent views.
+
+`make designs` copies the netlists and LEFs into `designs/`, and sign-off holds the committed copies equal to the ones just built. The Makefile runs the tool from `src/` of its own tree, so the copies that sign-off makes for planted faults run their own patched code.
+
+## Cells
+
+| cell | ports | content | size (um) |
+|---|---|---|---|
+| pass_pmos | S (VIN), D (VOUT), G (pass gate), B (well) | sg13_hv_pmos, 22 fingers of 5 um at L = 0.45 um, ntap1 ring | 23.94 x 10.64 |
+| fb_divider | TOP, FB, VSS | two interleaved strings of 12 rhigh units (1 x 33.72 um), a dummy at each end, ptap1 ties | 56.06 x 41.31 |
+| cap_cc | PLUS, MINUS | Cc, one cap_cmim of 57.68 um square (5.0 pF) | 58.88 x 62.02 |
+| cap_out | PLUS, MINUS | output capacitor, two cap_cmim units of 57.68 um square (10.0 pF) | 118.56 x 62.02 |
+
+Sizes are the LEF figures of `signoff run signoff/aon.toml` on this tree. PLUS is the MIM top plate on TopMetal1, and MINUS the bottom plate on Metal5. The other ports are on Metal2, except B on Metal1.
+
+The pass width comes from ngspice operating points. One finger of 5 um carries 117.9 uA at mos_ss, 125 degC, VIN 1.8 V, VOUT 1.2 V and the gate at 0.2 V. So 2.4 mA (2 mA with 20 % to spare) needs 21 fingers, rounded up to an even 22, and the whole array carries 2.59 mA there. Cc and the output capacitor are provisional until the compensation is sized.
+
+Source, drain and VOUT straps follow the SG13G2 Process Specification, section 2.15 (Maximum Current Densities): 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.3 mA a contact and 0.4 mA a Via1. The pass array's source and drain straps on Metal2 are 2.15 um wide, and its exits to the cell's edges 18.6 um (source) and 16.4 um (drain), against 1 um for 2 mA. Each finger's Metal1 strip carries at most 0.24 mA, below the 0.36 mA allowed for a narrow Metal1 line, and each strip lands on its strap with 4 Via1s (1.6 mA).
+
+## Repository
+
+| folder | content |
+|---|---|
+| src/suwldosizer | the package; `kit.py` alone names kit paths, devices, PCells, corners and layers |
+| signoff | `aon.toml`, the locked limits, `pending` and the planted faults |
+| designs | committed netlists and LEFs |
+| doc | `design_review.rst`, the project's review table |
+| tests | the tests, with inputs written here in `tests/cases/` |
