@@ -40,12 +40,11 @@ class Cell:
         text = pya.Text(net, pya.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2)))
         self.cell.shapes(self.layer(metal + ".text")).insert(text)
 
-    def place(self, device, params, x=0.0, y=0.0, rotate=False):
+    def place(self, device, params, x=0.0, y=0.0):
         pcell = self.layout.create_cell(kit.PCELL[device], kit.PCELL_LIBRARY, params)
         if pcell is None:
             raise RuntimeError(f"PCell {kit.PCELL[device]} not found in {kit.PCELL_LIBRARY}")
-        trans = pya.Trans(pya.Trans.R90 if rotate else pya.Trans.R0, nm(x), nm(y))
-        self.cell.insert(pya.CellInstArray(pcell.cell_index(), trans))
+        self.cell.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans(nm(x), nm(y))))
         return pcell
 
     def shapes_of(self, pcell, name):
@@ -53,14 +52,13 @@ class Cell:
         return sorted((box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU)
                       for box in (poly.bbox() for poly in region.each()))
 
-    def via_column(self, via, x, y1, y2, pitch):
-        # Vias of minimum size centred on x between y1 and y2
+    def via1_column(self, x, y1, y2, pitch):
         size = kit.RULE["V1.a"]
         count = max(1, int((y2 - y1 - size) / pitch) + 1)
         start = (y1 + y2) / 2 - (count - 1) * pitch / 2
         for index in range(count):
             y = start + index * pitch
-            self.box(via, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+            self.box("Via1", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
         return count
 
 
@@ -107,7 +105,7 @@ def draw_pass(layout, design):
         cx = (strip[0] + strip[2]) / 2
         y1, y2 = upper if index % 2 == 0 else lower
         cell.box("Metal1", cx - 0.145, y1, cx + 0.145, y2)
-        cell.via_column("Via1", cx, y1 + margin, y2 - margin, pitch)
+        cell.via1_column(cx, y1 + margin, y2 - margin, pitch)
     left, right = strips[0][0] - 0.1, strips[-1][2] + 0.1
 
     # Tap ring in the well, outside the thick-oxide region
