@@ -57,8 +57,7 @@ class Cell:
         count = max(1, int((y2 - y1 - size) / pitch) + 1)
         start = (y1 + y2) / 2 - (count - 1) * pitch / 2
         for index in range(count):
-            y = start + index * pitch
-            self.box("Via1", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+            via1(self, x, start + index * pitch)
         return count
 
 
