@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the plan stands here with the case that fails, its severity, what we did about it, and the test or run that covers it. Where the part is not built yet, the row names the pending row that holds it open. Findings DR1 to DR10 come from the review of the architecture of 2026-12-24. SR1 and SR2 come from a second reading of the plan and the specification, in which nothing was simulated, and each was then run here at the shortest bench that shows it.
+Each finding against the plan stands here with the case that fails, its severity, what we did about it, and the test or run that covers it. Where the part is not built yet, the row names the pending row that holds it open. Findings DR1 to DR10 come from the review of the architecture of 2026-12-24. SR1 and SR2 come from a second reading of the plan and the specification, in which nothing was simulated, and each was then run here at the shortest bench that shows it. F1 to F7 come from a feasibility study of the loop on the schematic with ideal capacitors and the kit's transistors, F8 and F9 from a feasibility study of the power-up hold, and R1 to R4 from a third reading of the revised plan with hand calculations only. The figures of F1 to F9 are those studies' figures, and none of them was run again in this repository.
 
 .. list-table::
    :header-rows: 1
@@ -66,9 +66,74 @@ Each finding against the plan stands here with the case that fails, its severity
      - high
      - VIN rises before IBIAS and VREF arrive. Nothing drives PG, the pass device lifts VOUT, and VOUT lifts PG through Cc until the pass device is almost off. A run of ``tests/cases/powerup_unbiased.sp`` (the committed power-stage views, PG driven only through Cc, VIN 0 to 3.6 V in 100 us, 100 pF load) showed VOUT at 2.92 V (mos_ss, -40 degC) to 3.27 V (mos_ff, 125 degC). The case holds for the plan.
      - Not fixed yet, because the amplifiers and bias are not built. The rule for them is a PG hold circuit that works from VIN alone and holds PG at VIN until IBIAS and VREF are present, and a power-up bench that applies VIN, IBIAS and VREF in each order and bounds peak VOUT at 1.32 V, the rating of the 1.2 V domain.
-     - ``suwldosizer:bench:powerup`` in ``signoff/pending``.
+     - The locked row ``powerup_peak`` (at most 1320 mV at every corner and IBIAS end), open as ``aon:spec:powerup_peak`` and ``suwldosizer:bench:powerup`` in ``signoff/pending``.
    * - SR2
      - high
      - The pin table allows IBIAS from 100 to 250 nA, and the bleed, bias mirrors and amplifiers (5 to 6 uA of the budget) scale with it. Met at 100 nA, the quiescent current is 13.5 to 16 uA at 250 nA. Met at 250 nA, the unity-gain frequency falls to 40 to 60 kHz at 100 nA and the PSRR at 1 kHz to 32 to 36 dB. The benches use one IBIAS, so one convenient value passes every row.
      - Not fixed yet, because the bias is not built. The rule for it is that every row runs at IBIAS 100 nA and 250 nA, and the branch currents must hold over that range (for example by a bias cell that regulates its own current from IBIAS rather than copying it).
-     - ``suwldosizer:bench:ibias`` in ``signoff/pending``.
+     - Every binding row of the lock runs at IBIAS 100 nA and 250 nA (``ibias`` in each row's ``at``). Open as ``suwldosizer:bench:ibias`` until the benches feed ``{ibias}``.
+   * - F1
+     - high
+     - The pass-gate break of DR4 moved only the pass gates and left Cc on the amplifiers' side. The loop through the amplifier, Cc, VOUT and FB stays closed, the return ratio has a right-half-plane pole, and its phase runs through +180 degrees, so no margin read from it holds.
+     - The probe sits between the amplifiers' output branches and everything else on PG (pass gates and Cc). In the study the crossing then lay at 23 to 99 kHz at every load, with no crossing near 100 MHz at 2 mA into 10 pF.
+     - Not built yet. The loop bench's break at RBRK and its test on an ideal-element loop with Cc wrongly on the PGA side (``suwldosizer:bench:loop``, ``aon:spec:phase_margin``).
+   * - F2
+     - high
+     - Without a bleed the no-load margin into 100 pF was 8 to 36 degrees, worst at 250 nA and -40 degC.
+     - A bleed of 16 x IBIAS from VOUT, mirrored from IBIAS, gave 47.5 degrees or more at every corner for 4 uA of quiescent current at 250 nA. Adaptive bias of the fast path stays the alternative.
+     - Not built yet (``suwldosizer:cell:bias``, ``suwldosizer:stretch:phase_margin_no_load``).
+   * - F3
+     - high
+     - With long-channel preamplifier loads the phase came within 8 to 14 degrees of -180 at 1 to 5 kHz while the loop gain was near 40 dB. The loop is conditionally stable, and no row of the specification sees it.
+     - Short preamplifier loads (L = 1 um) keep the phase 20 degrees or more from -180 at a cost of 1 to 2 mV of systematic output error. The loop bench is to print ``phase_dip``, and a goal of ``signoff/aon.toml`` is to hold it at 20 degrees or more.
+     - Not built yet (``suwldosizer:bench:loop``, ``suwldosizer:cell:accurate_path``).
+   * - F4
+     - medium
+     - DR8's crossing at a tenth of the unity-gain frequency gained 8 to 10 degrees of margin but dropped the PSRR at 1 kHz to 36.8 dB at 100 nA and 125 degC, because the accurate path supplies the loop gain there.
+     - The sizer places the crossing by the trade between margin and PSRR (about a quarter of the unity-gain frequency with Cc = Cp = 5 pF in the study), not by a fixed ratio.
+     - Not built yet (``suwldosizer:build:sizer``, ``aon:spec:psrr_1k``, ``aon:spec:phase_margin``).
+   * - F5
+     - medium
+     - A 1 mA load released into 100 pF lifted VOUT by 385 to 533 mV, beyond the rating of a 1.2 V domain, and the undershoot of the 10 uA to 1 mA step was 398 to 569 mV. No boost that was tried met 200 mV at every corner without losing the PSRR row.
+     - The locked stretch row ``overshoot`` (at most 120 mV) stands beside ``undershoot``. A class-AB output that leaves the PSRR alone is still to be found.
+     - Not built yet (``suwldosizer:bench:step``, ``suwldosizer:stretch:overshoot``, ``suwldosizer:stretch:undershoot``).
+   * - F6
+     - high
+     - With IBIAS and VREF present, VIN ramped from 0 to 3.6 V in 20 us at no load into 100 pF lifted VOUT to 1.88 to 2.81 V, because the pass device conducts before the class-A outputs pull PG up. The hold of SR1 alone does not cover it.
+     - PG follows VIN while VIN rises, through an edge tracker that feeds about Cc x dVIN/dt into PGA and leaves normal operation alone. The power-up bench ramps VIN in 10 us and 1 ms with the bias present and absent.
+     - Not built yet (``aon:spec:powerup_peak``, ``suwldosizer:bench:powerup``).
+   * - F7
+     - medium
+     - A transient-boost variant had a second DC solution at 350 nA, mos_ss and -40 degC: VOUT 1.105 V with the boost node stuck, where a slow load ramp gave 1.198 V.
+     - Every boost and hold node gets a defined DC path, and the dc bench holds its operating point against a slow load and VIN ramp, failing on a difference above 1 mV.
+     - Not built yet (``suwldosizer:bench:dc``).
+   * - F8
+     - high
+     - A hold that watches only IBIAS let a 1 ms VIN ramp with the bias present lift VOUT to 1.42 V, because the accurate path needs 30 to 100 us to leave saturation once VIN passes the target. With VIN first on a 1 ms ramp at mos_ff and 125 degC the latch never set (VOUT 3.02 V).
+     - The latch also waits for a headroom gate, a leaker sets it on slow ramps, and VREF reaches the amplifiers through a soft start of about 100 us that is discharged while the latch is set. The study's worst peak was 1.201 V in 540 cases, with 0.75 nA drawn after release.
+     - Not built yet (``aon:spec:powerup_peak``, ``suwldosizer:cell:bias``).
+   * - F9
+     - high
+     - A soft start of 10 Mohm and 10 pF let VIN couple into the filtered VREF through the input pairs, and the PSRR at 1 kHz fell by 4.7 dB. The study's latch also did not set again when IBIAS was lost after release.
+     - The soft start uses 2.6 Mohm and 40 pF (0.2 dB of PSRR, 0.027 mm2 of MIM) until a denser capacitor or another soft start is found. The hold sets again on loss of IBIAS and on a VIN brown-out, and the power-up bench removes IBIAS for 100 us.
+     - Not built yet (``aon:spec:powerup_peak``, ``aon:spec:psrr_1k``, ``suwldosizer:stretch:area``).
+   * - R1
+     - high
+     - The plan gave sign-off 20 minutes, while the lock implies about 14000 core-seconds of benches on the extracted top cell, nearly two hours on 2 cores.
+     - CI uses every core and signoff spreads its runs over them. The FB probe runs for the report at mos_tt only. ``doc/budget.rst`` keeps the runs and measured times of each bench, measured again on the first extracted top cell. Runs are made cheaper, never dropped.
+     - The duration of every ``.ci/run``. ``doc/budget.rst`` comes with the first extracted top cell (``suwldosizer:cell:top``).
+   * - R2
+     - high
+     - The amplifiers pull PG up at 2.25 x IBIAS into Cc, about 45 mV/us at 100 nA. A pull-up that fires only on a 10 us ramp passes a bench of 10 us and 1 ms ramps while a 40 us ramp to 3.6 V peaks near 2.35 V. A pull-up that fires on a fast VIN step in normal operation turns the pass device off and empties 110 pF at 9 mV/ns under 1 mA.
+     - The lock runs ``powerup_peak`` at both IBIAS ends, the bench adds 30 us and 100 us ramps with IBIAS present first, and the pull-up gives PG about Cc x dVIN/dt at every slope. The locked stretch row ``line_transient`` records VOUT while VIN steps with 10 us edges at 1 mA.
+     - Not built yet (``aon:spec:powerup_peak``, ``suwldosizer:stretch:line_transient``).
+   * - R3
+     - high
+     - After RC extraction PG is pieces joined by parasitic resistors. A probe that moves every other terminal on PG also moves those resistors, the pass gates and Cc float, and the phase-margin row fails on every extracted run.
+     - The break is drawn into the design. The amplifiers, the hold and the pull-up meet on net PGA, which joins PG through one rsil resistor RBRK below 100 ohm that schematic, layout and extraction all keep. The bench swaps RBRK for the probe and checks the pass width and Cc on the PG side.
+     - Not built yet. The probe test on a typed RC-extracted netlist, with copies that must fail (``suwldosizer:bench:loop``).
+   * - R4
+     - medium
+     - With every accurate-path current mirrored from its tail, quadrupling the tail adds 0.94 uA at 250 nA, so the quiescent current reaches about 8.2 uA (8.7 uA at res_bcs and 125 degC) and the planted fault cannot fail ``spec:iq``. The same patch moves the crossing from a quarter of the unity-gain frequency to about four times it.
+     - The ``spec:iq`` entry stays and is listed as a miss, and the design is not made larger. A second entry of the same patch must fail ``spec:phase_margin``.
+     - Not built yet (``suwldosizer:fault:tail_quadrupled``).

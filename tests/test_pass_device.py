@@ -1,6 +1,11 @@
-from conftest import ILOAD, deck, on_grid
+import re
+
+import pytest
+from conftest import ILOAD, VIN_MIN, VOUT, deck, on_grid
 
 from suwldosizer import ngspice
+from suwldosizer.sizing.power_stage import (AREA_MAX, FINGER_W, PASS_MARGIN, SizingError, pass_area,
+                                            pass_current, size_pass)
 
 
 def test_pass_width_matches_hand_calculation(built, tmp_path):
@@ -18,3 +23,26 @@ def test_pass_fingers_on_grid(built):
     assert abs(cell["w"] / cell["ng"] - cell["w_finger"]) < 1e-12
     for key in ("w", "w_finger"):
         assert on_grid(cell[key]), f"pass_pmos.{key} = {cell[key]} is off the 10 nm grid"
+
+
+def test_pass_area_matches_layout(built):
+    cell = built.design["pass_pmos"]
+    size = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", (built.folder / "pass_pmos.lef").read_text())
+    drawn = float(size.group(1)) * float(size.group(2)) * 1e-12
+    assert pass_area(cell["ng"], cell["w_finger"], cell["l"]) == pytest.approx(drawn, rel=1e-3)
+
+
+def _load_for(ng: int, i_finger: float) -> float:
+    # A load whose pass array needs exactly ng fingers (ng even)
+    return (ng - 0.5) * i_finger / (1 + PASS_MARGIN)
+
+
+def test_pass_area_bound(tmp_path):
+    i_finger = pass_current(FINGER_W, 1, VIN_MIN, VOUT, tmp_path / "finger")
+    ng_max = max(ng for ng in range(2, 10000, 2) if pass_area(ng) <= AREA_MAX)
+
+    with pytest.raises(SizingError, match=r"40000 um2 \(0.04 mm2\)"):
+        size_pass(VIN_MIN, VOUT, _load_for(ng_max + 2, i_finger), tmp_path / "above")
+
+    below = size_pass(VIN_MIN, VOUT, _load_for(ng_max, i_finger), tmp_path / "below")
+    assert below["ng"] == ng_max

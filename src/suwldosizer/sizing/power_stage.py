@@ -18,6 +18,14 @@ MIN_DROPOUT = 0.3
 FINGER_W = 5.0e-6
 MAX_ROUNDS = 10
 
+# Outline of the drawn pass array: a pitch of L plus one contacted diffusion a finger, and the
+# tap ring, gate bar and straps around the fingers (read off the generator's cells of 2 to 1000 fingers).
+PASS_DIFFUSION = 0.38e-6
+PASS_FRAME_X = 5.68e-6
+PASS_FRAME_Y = 5.64e-6
+# The specification's area row bounds the whole block; the pass array alone may not exceed it.
+AREA_MAX = 40000e-12
+
 DIVIDER_CURRENT = 1.0e-6
 DIVIDER_W = 1.0e-6
 DIVIDER_UNIT_LMAX = 40e-6
@@ -80,12 +88,25 @@ def pass_current(w: float, ng: int, vin: float, vout: float, work: Path,
     return current
 
 
+def pass_area(ng: int, w_finger: float = FINGER_W, l: float = PASS_L) -> float:
+    return (ng * (l + PASS_DIFFUSION) + PASS_FRAME_X) * (w_finger + PASS_FRAME_Y)
+
+
+def check_pass_area(ng: int, w_finger: float, iload_max: float) -> None:
+    area = pass_area(ng, w_finger)
+    if area > AREA_MAX:
+        raise SizingError(f"the pass array for {iload_max * 1e3:g} mA needs {ng} fingers of {w_finger * 1e6:g} um "
+                          f"and {area * 1e12:.0f} um2, more than the {AREA_MAX * 1e12:.0f} um2 "
+                          f"({AREA_MAX * 1e6:g} mm2) that the specification's area row allows the whole block")
+
+
 def size_pass(vin_min: float, vout: float, iload_max: float, work: Path) -> dict:
     target = iload_max * (1 + PASS_MARGIN)
     w_finger = snap(FINGER_W)
     i_finger = pass_current(w_finger, 1, vin_min, vout, work / "finger")
     ng = math.ceil(target / i_finger)
     ng += ng % 2
+    check_pass_area(ng, w_finger, iload_max)
 
     # One finger alone sees other edge effects than the array, so the array is checked and grown.
     for round_ in range(MAX_ROUNDS):
@@ -93,6 +114,7 @@ def size_pass(vin_min: float, vout: float, iload_max: float, work: Path) -> dict
         if i_array >= target:
             break
         ng += 2
+        check_pass_area(ng, w_finger, iload_max)
     else:
         raise SizingError(f"pass array still short of {target} A after {MAX_ROUNDS} rounds")
 

@@ -21,6 +21,8 @@ On a fresh machine, from the repository's root:
     suwldosizer emit build/aon --spice --gds --lef
     signoff run signoff/aon.toml
 
+Values are SPICE numbers with at most one scale suffix and, if wanted, the option's unit, so `2m`, `2mA`, `2e-3` and `2000u` are the same load. Anything else is refused with the option named, and `M` is refused as ambiguous (SPICE reads it as milli), so write `m` or `meg`. `size` refuses a load whose pass array alone would exceed the 0.04 mm² of the specification's area row.
+
 `size` writes `build/aon/design.json`, and every later step reads that file and nothing else. `emit --spice` writes one subcircuit per cell. `emit --gds` runs `src/suwldosizer/layout/build.py` under `klayout -zz` with the kit's SG13_dev PCells. `emit --lef` reads each GDS and writes its abstract. The netlist writer and the layout generator share no code, so LVS compares two independent views.
 
 `make designs` copies the netlists and LEFs into `designs/`, and sign-off holds the committed copies equal to the ones just built. The Makefile runs the tool from `src/` of its own tree, so the copies that sign-off makes for planted faults run their own patched code.
