@@ -1,15 +1,32 @@
-# suwldosizer: power-stage cells of the always-on LDO
+# suwldosizer: gm/ID tables and the power-stage cells of the always-on LDO
 
 PYTHON ?= python3
 # The tool runs from this tree's src/, so a copy of the tree (as signoff's faults make) uses its own code.
 SUWLDOSIZER = PYTHONPATH=src $(PYTHON) -m suwldosizer
 DESIGN = build/aon
 CELLS = pass_pmos fb_divider cap_cc cap_out
+GMID = build/gmid
+DEVICES = sg13_hv_nmos,sg13_hv_pmos
 
-.PHONY: setup size emit spice gds lef designs signoff test clean
+.PHONY: setup tables test-tables bench-tables grid-study size emit spice gds lef designs signoff test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
+
+tables:
+	$(SUWLDOSIZER) tables --kit ihp-sg13g2 --devices $(DEVICES) --out $(GMID) --plot
+
+# The small tables that the tests read, committed under tests/cases/gmid
+test-tables:
+	$(SUWLDOSIZER) tables --kit ihp-sg13g2 --devices $(DEVICES) --out tests/cases/gmid \
+		--corners mos_tt,mos_ss --temps 27 --lengths 1u --vsb 0,0.6 --vds 0.6,1.2
+
+bench-tables:
+	$(PYTHON) bench/tables.py
+
+# Interpolation error of the grid, for its reason in doc/gmid_tables.rst
+grid-study:
+	$(PYTHON) bench/grid_study.py $(GMID)
 
 size: $(DESIGN)/design.json
 

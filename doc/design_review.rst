@@ -26,7 +26,7 @@ Each finding against the plan stands here with the case that fails, its severity
      - high
      - Sizing from a coarser table in CI than on the designer's machine moves an interpolated width by 2.7 % (25 mV grid) to 10.2 % (50 mV), so the committed views differ from the rebuilt ones.
      - One grid for CI and designers. ``emit`` writes to ``build/``, ``make designs`` copies into ``designs/``, and ``[[rebuilt]]`` compares the two.
-     - ``test_sizing_repeats_byte_for_byte`` and the ``rebuilt`` check of every sign-off run. The table grid itself comes with the tables (``suwldosizer:build:tables``).
+     - ``test_sizing_repeats_byte_for_byte`` and the ``rebuilt`` check of every sign-off run. The tables have one grid, the defaults of ``suwldosizer.gmid.sweep.Grid``, which ``make tables`` builds in CI and on the designer's machine alike (``doc/gmid_tables.rst``). ``test_same_command_twice_gives_equal_arrays`` holds two sweeps equal, and ``test_twenty_millivolt_grid_against_five`` holds the grid's VGS step within 1 % of a 5 mV sweep.
    * - DR4
      - high
      - A break at the pass gate keeps Cc inside the loop, so the crossing moves to about 300 kHz at 10 uA and 60 to 117 MHz at 2 mA into 10 pF. A prediction at FB misses by 3.5 to 1000 times, and a 10 MHz sweep finds no crossing.

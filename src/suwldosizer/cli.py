@@ -3,10 +3,12 @@
 from __future__ import annotations
 
 import argparse
+import shlex
 import sys
 from pathlib import Path
 
-from . import design, kit, lef, netlist, units
+from . import design, gmid, kit, lef, netlist, units
+from .gmid.plot import sheet
 from .layout import LayoutError, write_gds
 from .ngspice import NgspiceError
 from .sizing import SizingError, size_power_stage
@@ -28,9 +30,37 @@ class Quantity:
             raise argparse.ArgumentTypeError(str(error)) from None
 
 
+class Listing:
+    """argparse type of a comma-separated list of numbers in the option's unit."""
+
+    def __init__(self, unit: str):
+        self.item = Quantity(unit)
+        self.__name__ = f"list of values in {unit}"
+
+    def __call__(self, text: str) -> tuple[float, ...]:
+        return tuple(self.item(part) for part in text.split(","))
+
+
+def names(text: str) -> list[str]:
+    return [part.strip() for part in text.split(",") if part.strip()]
+
+
 def parser() -> argparse.ArgumentParser:
     main = argparse.ArgumentParser(prog="suwldosizer", description=__doc__)
     commands = main.add_subparsers(dest="command", required=True)
+
+    tables = commands.add_parser("tables", help="sweep the gm/ID tables into FOLDER/DEVICE.npz")
+    tables.add_argument("--kit", default=kit.NAME)
+    tables.add_argument("--devices", type=names, required=True, help="comma-separated device models")
+    tables.add_argument("--out", type=Path, required=True)
+    tables.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the cores)")
+    tables.add_argument("--plot", action="store_true", help="also write FOLDER/DEVICE.png")
+    small = tables.add_argument_group("a smaller grid, for test tables only")
+    small.add_argument("--corners", type=names)
+    small.add_argument("--temps", type=Listing(""))
+    small.add_argument("--lengths", type=Listing("m"))
+    small.add_argument("--vsb", type=Listing("V"))
+    small.add_argument("--vds", type=Listing("V"))
 
     size = commands.add_parser("size", help="size a design and write FOLDER/design.json")
     size.add_argument("--stage", choices=["power"], required=True,
@@ -48,6 +78,21 @@ def parser() -> argparse.ArgumentParser:
     emit.add_argument("--gds", action="store_true")
     emit.add_argument("--lef", action="store_true")
     return main
+
+
+def run_tables(args) -> None:
+    kit.check_name(args.kit)
+    if args.jobs is not None and args.jobs < 1:
+        raise gmid.TableError("--jobs must be 1 or more")
+    narrowed = {key: tuple(value) for key, value in (("corners", args.corners), ("temps", args.temps),
+                                                     ("lengths", args.lengths), ("vsb", args.vsb),
+                                                     ("vds", args.vds)) if value is not None}
+    grid = gmid.Grid(**narrowed)
+    paths = gmid.build(args.devices, args.out, grid, jobs=args.jobs, command=args.generator)
+    for path in paths:
+        print(f"wrote {path}")
+        if args.plot:
+            print(f"wrote {sheet(gmid.load(path), path.with_suffix('.png'))}")
 
 
 def run_size(args) -> None:
@@ -85,10 +130,13 @@ def run_emit(args) -> None:
 
 
 def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
     args = parser().parse_args(argv)
+    args.generator = shlex.join(["suwldosizer", *argv])
     try:
-        {"size": run_size, "emit": run_emit}[args.command](args)
-    except (kit.KitError, SizingError, NgspiceError, design.DesignError, LayoutError, lef.LefError) as error:
+        {"tables": run_tables, "size": run_size, "emit": run_emit}[args.command](args)
+    except (kit.KitError, SizingError, NgspiceError, design.DesignError, LayoutError, lef.LefError,
+            gmid.TableError) as error:
         print(f"suwldosizer: error: {error}", file=sys.stderr)
         return 2
     return 0

@@ -2,7 +2,9 @@
 
 from __future__ import annotations
 
+import hashlib
 import os
+import re
 from pathlib import Path
 
 NAME = "ihp-sg13g2"
@@ -41,6 +43,23 @@ def klayout_path() -> Path:
     return pdk_root() / "libs.tech" / "klayout"
 
 
+def version() -> str:
+    """The kit's release heading and a digest of the MOS model files that the tables read."""
+    root = pdk_root()
+    heading = "no CHANGELOG"
+    changelog = root / "CHANGELOG.md"
+    if changelog.is_file():
+        match = re.search(r"^## (.+)$", changelog.read_text(errors="replace"), re.MULTILINE)
+        heading = match.group(1).strip() if match else heading
+    digest = hashlib.sha256()
+    for name in MOS_MODEL_FILES:
+        path = ngspice_models() / name
+        if not path.is_file():
+            raise KitError(f"{path} does not exist; the kit's MOS models are missing")
+        digest.update(path.read_bytes())
+    return f"{NAME} {heading}, hv MOS models sha256 {digest.hexdigest()[:16]}"
+
+
 def ngspice_env() -> dict[str, str]:
     # This machine's PDK defaults to sky130A, and the kit's .spiceinit then finds no models.
     env = dict(os.environ)
@@ -60,6 +79,7 @@ PTAP = "ptap1"
 NTAP = "ntap1"
 
 MOS_LIB = "cornerMOShv.lib"
+MOS_MODEL_FILES = (MOS_LIB, "sg13g2_moshv_mod.lib", "sg13g2_moshv_parm.lib")
 RES_LIB = "cornerRES.lib"
 CAP_LIB = "cornerCAP.lib"
 
@@ -79,6 +99,17 @@ PCELL = {PMOS_HV: "pmosHV", NMOS_HV: "nmosHV", RHIGH: "rhigh", CMIM: "cmim",
 
 HV_PMOS_LMIN = 0.40e-6
 HV_NMOS_LMIN = 0.45e-6
+LMAX = 10e-6
+MOS_LMIN = {PMOS_HV: HV_PMOS_LMIN, NMOS_HV: HV_NMOS_LMIN}
+# PSP reports both polarities as magnitudes (ids, vgs, vds and vsb of a PMOS are positive when it
+# conducts with its well above the source), so a PMOS bench applies the negated voltages.
+MOS_POLARITY = {PMOS_HV: -1, NMOS_HV: +1}
+
+
+def mos_instance(model: str, subcircuit: str = "xm1") -> str:
+    """ngspice's name of the PSP device inside one instance of the kit's subcircuit."""
+    return f"n.{subcircuit}.n{model}"
+
 MOS_WMIN = 0.30e-6
 GRID = 10e-9
 

@@ -39,7 +39,9 @@ def run(deck: str, folder: Path, expect: tuple[str, ...] = ()) -> dict[str, floa
     if shutil.which("ngspice") is None:
         raise NgspiceError("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(kit.spiceinit(), folder / ".spiceinit")
+    # ngspice starts two OpenMP threads a run unless told otherwise, and parallel runs then spin on them.
+    spiceinit = kit.spiceinit().read_text()
+    (folder / ".spiceinit").write_text(spiceinit.rstrip("\n") + "\nset num_threads=1\n")
     (folder / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=kit.ngspice_env(),
                             capture_output=True, text=True, stdin=subprocess.DEVNULL)

@@ -2,24 +2,27 @@
 
 suwldosizer sizes a capless low-dropout regulator for always-on domains on IHP SG13G2, writes its SPICE netlist, GDS and LEF from one sized design, and signs it off. The regulator follows the dual error-amplifier idea of *A Design of Wide-Bandwidth LDO Regulator with High Robustness ESD Protection Circuit* (Cho and Koo): a fast path with low gain and a wide band, and an accurate path with high gain and a narrow band, both driving the pass gate. It regulates 1.2 V from 1.8 to 3.6 V at up to 2 mA.
 
-Today the power stage is built: the pass array, the feedback divider and the two MIM capacitors. Everything else stands in `signoff/pending`.
+Today the gm/ID tables of the kit's hv devices and the power stage are built: the pass array, the feedback divider and the two MIM capacitors. Everything else stands in `signoff/pending`.
 
 ## Running it
 
 On a fresh machine, from the repository's root:
 
-    make setup emit signoff     # install, size and draw the cells, sign them off
-    make test                   # the tests
+    make setup tables emit signoff   # install, sweep the tables, size and draw the cells, sign them off
+    make test                        # the tests
 
-`make setup` installs the package and its Python dependencies (NumPy, the `klayout` module, pytest) with pip. The machine must also have ngspice, KLayout, Magic, Netgen, GNU patch and `signoff` on its PATH, and `PDK_ROOT` must hold `ihp-sg13g2`. Every Python package that the project uses is served by PyPI, so none was replaced.
+`make setup` installs the package and its Python dependencies (NumPy, Matplotlib, the `klayout` module, pytest) with pip. The machine must also have ngspice, KLayout, Magic, Netgen, GNU patch and `signoff` on its PATH, and `PDK_ROOT` must hold `ihp-sg13g2`. Every Python package that the project uses is served by PyPI, so none was replaced.
 
 `signoff` is the project's sign-off tool and a tool this project needs. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and the design is not signed off then.
 
 ## Flow
 
+    suwldosizer tables --kit ihp-sg13g2 --devices sg13_hv_nmos,sg13_hv_pmos --out build/gmid --plot
     suwldosizer size --stage power --vin 1.8 3.6 --vout 1.2 --iload 2m --vref 0.6 --out build/aon
     suwldosizer emit build/aon --spice --gds --lef
     signoff run signoff/aon.toml
+
+`tables` sweeps both hv devices over VGS, VDS, VSB and L at the five mos corners and three temperatures, and writes `build/gmid/DEVICE.npz` and, with `--plot`, a sheet of gm/ID curves `build/gmid/DEVICE.png`. `make tables` takes about 40 s on 8 cores. `doc/gmid_tables.rst` gives the grid, the reason for it and the lookup. The power stage does not read the tables yet, because the pass width still comes from ngspice operating points.
 
 Values are SPICE numbers with at most one scale suffix and, if wanted, the option's unit, so `2m`, `2mA`, `2e-3` and `2000u` are the same load. Anything else is refused with the option named, and `M` is refused as ambiguous (SPICE reads it as milli), so write `m` or `meg`. `size` refuses a load whose pass array alone would exceed the 0.04 mm² of the specification's area row.
 
@@ -49,5 +52,6 @@ Source, drain and VOUT straps follow the SG13G2 Process Specification, section 2
 | src/suwldosizer | the package; `kit.py` alone names kit paths, devices, PCells, corners and layers |
 | signoff | `aon.toml`, the locked limits, `pending` and the planted faults |
 | designs | committed netlists and LEFs |
-| doc | `design_review.rst`, the project's review table |
+| doc | `design_review.rst`, the project's review table, and `gmid_tables.rst` |
+| bench | the tables' benchmark (`make bench-tables`) and grid study (`make grid-study`) |
 | tests | the tests, with inputs written here in `tests/cases/` |
