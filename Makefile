@@ -5,6 +5,7 @@ PYTHON ?= python3
 SUWLDOSIZER = PYTHONPATH=src $(PYTHON) -m suwldosizer
 DESIGN = build/aon
 CELLS = pass_pmos fb_divider cap_cc cap_out
+NETLISTS = $(CELLS) cap_cp bias fast_path accurate_path ldo_aon
 GMID = build/gmid
 DEVICES = sg13_hv_nmos,sg13_hv_pmos
 
@@ -30,8 +31,8 @@ grid-study:
 
 size: $(DESIGN)/design.json
 
-$(DESIGN)/design.json:
-	$(SUWLDOSIZER) size --stage power --vin 1.8 3.6 --vout 1.2 --iload 2m --vref 0.6 --out $(DESIGN)
+$(DESIGN)/design.json: specs/aon_1v2.toml
+	$(SUWLDOSIZER) size specs/aon_1v2.toml --topology dual-ea --tables $(GMID) --out $(DESIGN)
 
 spice: size
 	$(SUWLDOSIZER) emit $(DESIGN) --spice
@@ -45,7 +46,8 @@ lef: gds
 emit: spice gds lef
 
 designs: emit
-	for cell in $(CELLS); do cp $(DESIGN)/$$cell.spice $(DESIGN)/$$cell.lef designs/; done
+	for cell in $(NETLISTS); do cp $(DESIGN)/$$cell.spice designs/; done
+	for cell in $(CELLS); do cp $(DESIGN)/$$cell.lef designs/; done
 
 signoff:
 	signoff run signoff/aon.toml

@@ -15,8 +15,8 @@ Each finding against the plan stands here with the case that fails, its severity
    * - DR1
      - high
      - At VIN 3.6 V and 10 uA the pass gate must sit at 2.90 to 3.24 V, and at VIN 1.8 V, mos_ff and 125 degC at 1.44 V. A PMOS-input stage that drives PG directly stops near its tail voltage (1.19 to 1.47 V), and VOUT runs away.
-     - Both amplifiers drive PG from mirrored output branches, so PG spans 0.2 V to VIN - 0.2 V. The power stage sizes the pass device for PG no lower than 0.2 V.
-     - Not built yet. The dc bench at those two points comes with the amplifiers (pending rows ``suwldosizer:cell:fast_path``, ``suwldosizer:bench:dc``, ``aon:spec:vout``).
+     - Both amplifiers drive PG from mirrored output branches, so PG spans 0.2 V to VIN - 0.2 V. The pass device is sized for PG no lower than 0.2 V, and the sizer refuses a design whose PG range leaves its sinks or sources out of saturation.
+     - The dc bench prints PG and VOUT at 10 uA and 2 mA. On the schematic PG reached 2866 mV (mos_ss, -40 degC, 3.6 V, 10 uA), 3201 mV (mos_ff, 125 degC, 3.6 V, 10 uA) and 355 mV (mos_ss, 125 degC, 1.8 V, 2 mA) with VOUT within 0.6 mV of 1.2 V (``signoff sim signoff/aon.toml dc --schematic``). ``test_pass_gate_reaches_its_level`` runs the four corner cases on every test run. The extracted netlist waits for the top cell (``aon:spec:vout``).
    * - DR2
      - high
      - At no load the pass device carries only the divider current (0.69 uA at res_wcs and -40 degC). Macro-models give 14.5 to 29 degrees of phase margin there, and that is exactly where the quiescent current is measured.

@@ -7,13 +7,15 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-from suwldosizer import design, lef, netlist  # noqa: E402
-from suwldosizer.cli import SPICE_HEADER  # noqa: E402
+from suwldosizer import design, gmid, kit, lef, netlist, spec  # noqa: E402
+from suwldosizer.gmid import sweep  # noqa: E402
 from suwldosizer.kit import GRID  # noqa: E402
 from suwldosizer.layout import write_gds  # noqa: E402
-from suwldosizer.sizing import size_power_stage  # noqa: E402
+from suwldosizer.sizing import size_dual_ea  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
+SPEC = ROOT / "specs" / "aon_1v2.toml"
+TABLES = ROOT / "build" / "gmid"
 
 # Operating point of the reference design
 VIN_MIN, VIN_MAX, VOUT, ILOAD, VREF = 1.8, 3.6, 1.2, 2e-3, 0.6
@@ -29,12 +31,21 @@ def deck(name: str) -> str:
 
 
 @pytest.fixture(scope="session")
-def built(tmp_path_factory):
+def tables():
+    # The sizer reads the full tables that make tables writes; a tree without them sweeps them here.
+    devices = (kit.NMOS_HV, kit.PMOS_HV)
+    if not all((TABLES / f"{device}.npz").is_file() for device in devices):
+        sweep.build(list(devices), TABLES, progress_stream=None)
+    return {device: gmid.load(TABLES / f"{device}.npz") for device in devices}
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory, tables):
     folder = tmp_path_factory.mktemp("aon")
-    result = size_power_stage(VIN_MIN, VIN_MAX, VOUT, ILOAD, VREF, folder / "sizing")
+    result = size_dual_ea(spec.read(SPEC), tables)
     path = design.save(result, folder)
-    netlist.write(result, folder, SPICE_HEADER)
+    netlist.write(result, folder)
     write_gds(path, folder)
-    for name in design.CELLS:
+    for name in design.DRAWN:
         lef.write(folder / f"{name}.gds", name, folder / f"{name}.lef")
     return SimpleNamespace(folder=folder, design=design.load(folder), path=path)

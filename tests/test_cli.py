@@ -1,14 +1,58 @@
-from conftest import ILOAD, VIN_MAX, VIN_MIN, VOUT, VREF
+import json
+
+import pytest
+from conftest import CASES, SPEC, TABLES
 
 from suwldosizer import cli
 
 
+def size(spec_path, out, tables=TABLES, topology="dual-ea") -> list[str]:
+    return ["size", str(spec_path), "--topology", topology, "--tables", str(tables), "--out", str(out)]
+
+
 def test_unknown_kit_lists_supported(tmp_path, capsys):
-    code = cli.main(["size", "--stage", "power", "--kit", "nokit", "--vin", str(VIN_MIN), str(VIN_MAX),
-                     "--vout", str(VOUT), "--iload", str(ILOAD), "--vref", str(VREF), "--out", str(tmp_path)])
-    assert code == 2
+    assert cli.main(size(CASES / "specs" / "nokit.toml", tmp_path)) == 2
     err = capsys.readouterr().err
     assert "nokit" in err
     assert "supported" in err
     assert "ihp-sg13g2" in err
     assert not (tmp_path / "design.json").exists()
+
+
+def test_missing_table(tmp_path, capsys):
+    assert cli.main(size(SPEC, tmp_path / "out", tables=tmp_path)) == 2
+    err = capsys.readouterr().err
+    assert "sg13_hv_" in err and "does not exist" in err and "suwldosizer tables" in err
+    assert not (tmp_path / "out" / "design.json").exists()
+
+
+def test_garbled_specification(tmp_path, capsys):
+    assert cli.main(size(CASES / "specs" / "garbled.toml", tmp_path)) == 2
+    assert "garbled.toml" in capsys.readouterr().err
+    assert not (tmp_path / "design.json").exists()
+
+
+def test_unknown_topology(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(size(SPEC, tmp_path, topology="triple-ea"))
+    assert stop.value.code == 2
+    assert "triple-ea" in capsys.readouterr().err
+    assert not (tmp_path / "design.json").exists()
+
+
+def test_size_prints_every_branch_and_the_quiescent_current(tmp_path, capsys, tables):
+    assert cli.main(size(SPEC, tmp_path)) == 0
+    out = capsys.readouterr().out
+    data = json.loads((tmp_path / "design.json").read_text())
+    for row in data["branches"]:
+        assert f"{row['cell']}: {row['branch']}" in out
+    assert "quiescent current" in out
+    for figure in ("DC loop gain", "unity-gain frequency at FB", "crossing of the two paths", "PG range"):
+        assert figure in out
+
+
+def test_what_if_load_replaces_the_specification(tmp_path, tables):
+    assert cli.main([*size(SPEC, tmp_path), "--iload", "1mA"]) == 0
+    data = json.loads((tmp_path / "design.json").read_text())
+    assert data["spec"]["iload_max"] == 1e-3
+    assert data["spec"]["iload_min"] == 10e-6

@@ -1,13 +1,11 @@
-from conftest import ILOAD, VIN_MAX, VIN_MIN, VOUT, VREF
+from conftest import SPEC
 
-from suwldosizer import design
-from suwldosizer.sizing import size_power_stage
+from suwldosizer import design, spec
+from suwldosizer.sizing import size_dual_ea
 
 
-def test_sizing_repeats_byte_for_byte(tmp_path):
+def test_sizing_repeats_byte_for_byte(tmp_path, tables):
     paths = []
     for name in ("first", "second"):
-        folder = tmp_path / name
-        result = size_power_stage(VIN_MIN, VIN_MAX, VOUT, ILOAD, VREF, folder / "sizing")
-        paths.append(design.save(result, folder))
+        paths.append(design.save(size_dual_ea(spec.read(SPEC), tables), tmp_path / name))
     assert paths[0].read_bytes() == paths[1].read_bytes()

@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from suwldosizer import kit, lef, netlist
-from suwldosizer.design import CELLS
+from suwldosizer.design import DRAWN
 
 METAL_LAYERS = {kit.LAYER[metal][0] for metal in kit.METALS}
 
@@ -70,7 +70,7 @@ def parse_lef(text):
     return pins, size
 
 
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name", DRAWN)
 def test_ports_labelled_once_on_pins(built, name):
     layout, cell = read_gds(built, name)
     labels = metal_labels(layout, cell)
@@ -82,7 +82,7 @@ def test_ports_labelled_once_on_pins(built, name):
     assert set(pins) == set(netlist.PORTS[name])
 
 
-@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("name", DRAWN)
 def test_lef_matches_gds(built, name):
     layout, cell = read_gds(built, name)
     text = (built.folder / f"{name}.lef").read_text()

@@ -55,9 +55,55 @@ def test_subcircuit_form(built, name):
     assert not re.search(r"\bm\s*=", text, re.IGNORECASE)
 
     sizes = re.findall(r"(?<!\S)([wl])=(\S+)", text, re.IGNORECASE)
-    assert sizes
+    assert sizes or name == "ldo_aon"
     for key, text_value in sizes:
         match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)([un]?)", text_value)
         assert match, f"{key}={text_value} in {name}.spice is no length"
         value = float(match.group(1)) * SCALE.get(match.group(2), 1.0)
         assert on_grid(value), f"{key}={text_value} in {name}.spice is off the 10 nm grid"
+
+
+def length(text: str) -> float:
+    match = re.fullmatch(r"([-+]?[0-9.]+)([un])", text)
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+@pytest.mark.parametrize("cell", ["bias", "fast_path", "accurate_path"])
+def test_transistor_cells_against_design(built, cell):
+    devices = built.design[cell]["devices"]
+    found = {}
+    for line in read(built, cell):
+        words = line.split()
+        if words and words[0].startswith("X"):
+            params = dict(word.split("=") for word in words[6:])
+            found[words[0][1:]] = {"nets": words[1:5], "model": words[5], "w": length(params["w"]),
+                                   "l": length(params["l"]), "ng": int(params["ng"])}
+    assert set(found) == set(devices)
+    for name, device in devices.items():
+        assert found[name]["model"] == device["model"]
+        assert found[name]["w"] == pytest.approx(device["w"], abs=1e-12)
+        assert found[name]["l"] == pytest.approx(device["l"], abs=1e-12)
+        assert found[name]["ng"] == device["ng"]
+        assert tuple(found[name]["nets"]) == netlist.NETS[cell][name]
+
+
+def test_top_cell_places_every_cell_once(built):
+    instances = [line.split() for line in read(built, "ldo_aon") if line.startswith("X")]
+    cells = [words[-1] for words in instances]
+    assert sorted(cells) == sorted(name for name in CELLS if name != "ldo_aon")
+    for words in instances:
+        assert len(words) - 2 == len(netlist.PORTS[words[-1]]), words
+    nets = {net for words in instances for net in words[1:-1]}
+    assert set(netlist.PORTS["ldo_aon"]) <= nets
+
+
+def test_mirror_ratios_are_exact(built):
+    # Currents are set by widths at equal lengths, so the ratio of widths is the ratio of currents.
+    bias, fast, accurate = (built.design[cell]["devices"] for cell in ("bias", "fast_path", "accurate_path"))
+    unit = bias["MN0"]["w"]
+    assert bias["MN2"]["w"] == pytest.approx(16 * unit) and bias["MN2"]["l"] == bias["MN0"]["l"]
+    assert fast["MP1"]["w"] == pytest.approx(2 * bias["MP0"]["w"]) and fast["MP1"]["l"] == bias["MP0"]["l"]
+    assert accurate["MN1"]["w"] == pytest.approx(unit / 2, abs=0.01e-6)
+    assert accurate["MP2"]["w"] == pytest.approx(2 * accurate["MP1"]["w"])
+    assert accurate["MP5"]["w"] == pytest.approx(2 * accurate["MP1"]["w"])
+    assert accurate["MN4"]["w"] == pytest.approx(2 * accurate["MN2"]["w"])

@@ -3,9 +3,9 @@ import re
 import pytest
 from conftest import ILOAD, VIN_MIN, VOUT, deck, on_grid
 
-from suwldosizer import ngspice
-from suwldosizer.sizing.power_stage import (AREA_MAX, FINGER_W, PASS_MARGIN, SizingError, pass_area,
-                                            pass_current, size_pass)
+from suwldosizer import kit, ngspice
+from suwldosizer.sizing.power_stage import (AREA_MAX, PASS_MARGIN, SizingError, finger_current, pass_area,
+                                            size_pass)
 
 
 def test_pass_width_matches_hand_calculation(built, tmp_path):
@@ -37,12 +37,19 @@ def _load_for(ng: int, i_finger: float) -> float:
     return (ng - 0.5) * i_finger / (1 + PASS_MARGIN)
 
 
-def test_pass_area_bound(tmp_path):
-    i_finger = pass_current(FINGER_W, 1, VIN_MIN, VOUT, tmp_path / "finger")
+def test_pass_area_bound(tables):
+    pmos = tables[kit.PMOS_HV]
+    i_finger = finger_current(pmos, VIN_MIN, VOUT)
     ng_max = max(ng for ng in range(2, 10000, 2) if pass_area(ng) <= AREA_MAX)
 
     with pytest.raises(SizingError, match=r"40000 um2 \(0.04 mm2\)"):
-        size_pass(VIN_MIN, VOUT, _load_for(ng_max + 2, i_finger), tmp_path / "above")
+        size_pass(pmos, VIN_MIN, VOUT, _load_for(ng_max + 2, i_finger))
+    assert size_pass(pmos, VIN_MIN, VOUT, _load_for(ng_max, i_finger))["ng"] == ng_max
 
-    below = size_pass(VIN_MIN, VOUT, _load_for(ng_max, i_finger), tmp_path / "below")
-    assert below["ng"] == ng_max
+
+def test_pass_width_against_the_table(built, tables):
+    # By hand: one 5 um finger at mos_ss, 125 degC, VSG 1.6 V and VSD 0.6 V, read off the table
+    point = tables[kit.PMOS_HV].at_vgs(1.6, "mos_ss", 125.0, 0.45e-6, 0.6)
+    w_hand = 1.2 * ILOAD / point.id_w
+    w = built.design["pass_pmos"]["w"]
+    assert w_hand <= w < w_hand + 2 * 5e-6

@@ -1,12 +1,11 @@
 import pytest
-from conftest import VIN_MAX, VIN_MIN, VOUT, VREF
+from conftest import CASES, SPEC, TABLES
 
-from suwldosizer import cli, units
+from suwldosizer import cli, spec, units
 
 
 def size_args(iload: str, out) -> list[str]:
-    return ["size", "--stage", "power", "--vin", str(VIN_MIN), str(VIN_MAX), "--vout", str(VOUT),
-            "--iload", iload, "--vref", str(VREF), "--out", str(out)]
+    return ["size", str(SPEC), "--topology", "dual-ea", "--tables", str(TABLES), "--iload", iload, "--out", str(out)]
 
 
 @pytest.mark.parametrize("text", ["2M", "2x", "2mm", "1.8.0", "", "2 m", "2mV", "m", "2e", "2MA"])
@@ -35,8 +34,8 @@ def test_spellings_of_two_milliamperes(text):
 
 
 def test_voltage_with_unit():
-    args = cli.parser().parse_args(["size", "--stage", "power", "--vin", "1.8V", "3600mV", "--vout", "1.2v",
-                                    "--iload", "2mA", "--vref", "600m", "--out", "x"])
+    args = cli.parser().parse_args(["size", str(SPEC), "--topology", "dual-ea", "--vin", "1.8V", "3600mV",
+                                    "--vout", "1.2v", "--iload", "2mA", "--vref", "600m", "--out", "x"])
     assert args.vin == pytest.approx([1.8, 3.6])
     assert args.vout == pytest.approx(1.2)
     assert args.vref == pytest.approx(0.6)
@@ -52,3 +51,13 @@ def test_parse(text, value):
 def test_parse_refuses_and_names_the_key(text):
     with pytest.raises(units.QuantityError, match="^vout: "):
         units.parse(text, "V", name="vout")
+
+
+@pytest.mark.parametrize("text", ["2M", "2x", "2mm", "1.8.0", ""])
+def test_bad_load_in_the_specification_names_the_key(text, tmp_path):
+    # The specification file reads its numbers through the same parser.
+    path = tmp_path / "aon.toml"
+    path.write_text((CASES / "specs" / "minimal.toml").read_text().replace('"2mA"', f'"{text}"'))
+    with pytest.raises(spec.SpecError, match="iload") as error:
+        spec.read(path)
+    assert repr(text) in str(error.value)

@@ -8,11 +8,20 @@ from typing import Any
 
 from . import __version__
 
-FORMAT = 1
+FORMAT = 2
 
 
 class DesignError(RuntimeError):
     pass
+
+
+DEVICE = {"model": str, "w": float, "l": float, "ng": int}
+CAPACITOR = {"model": str, "w": float, "l": float, "units": int, "value": float, "target": float,
+             "provisional": str}
+
+
+class Devices:
+    """A table of devices by instance name, each of the DEVICE schema."""
 
 
 # Keys that later steps read, with their types
@@ -20,23 +29,35 @@ SCHEMA: dict[str, Any] = {
     "format": int,
     "tool_version": str,
     "kit": str,
-    "inputs": {"vin_min": float, "vin_max": float, "vout": float, "iload_max": float, "vref": float},
-    "pass_pmos": {"model": str, "l": float, "w_finger": float, "ng": int, "w": float,
-                  "corner": str, "temp": float, "vgate": float,
-                  "i_finger": float, "i_array": float, "margin": float},
+    "topology": str,
+    "spec": {"name": str, "vin_min": float, "vin_max": float, "vout": float, "iload_min": float,
+             "iload_max": float, "cload_min": float, "cload_max": float, "vref": float, "ibias_min": float,
+             "ibias_max": float},
+    "pass_pmos": {**DEVICE, "w_finger": float, "i_finger": float, "i_array": float, "margin": float},
     "fb_divider": {"model": str, "w": float, "l": float, "units_top": int, "units_bottom": int,
                    "dummies": int, "r_unit": float, "r_total": float, "current": float, "ratio": float,
                    "sigma_vout": float},
-    "cap_cc": {"model": str, "w": float, "l": float, "units": int, "value": float, "target": float,
-               "provisional": str},
-    "cap_out": {"model": str, "w": float, "l": float, "units": int, "value": float, "target": float,
-                "provisional": str},
+    "cap_cc": CAPACITOR,
+    "cap_out": CAPACITOR,
+    "cap_cp": CAPACITOR,
+    "bias": {"devices": Devices},
+    "fast_path": {"devices": Devices},
+    "accurate_path": {"devices": Devices},
+    "predicted": {"iq_min": float, "iq_max": float},
 }
 
-CELLS = ("pass_pmos", "fb_divider", "cap_cc", "cap_out")
+# Cells drawn today, and every cell of the regulator's netlist
+DRAWN = ("pass_pmos", "fb_divider", "cap_cc", "cap_out")
+CELLS = ("pass_pmos", "fb_divider", "cap_cc", "cap_out", "cap_cp", "bias", "fast_path", "accurate_path", "ldo_aon")
 
 
 def _check(data: Any, schema: Any, where: str, path: Path) -> None:
+    if schema is Devices:
+        if not isinstance(data, dict) or not data:
+            raise DesignError(f"{path}: key {where} must be a table of devices")
+        for name, item in data.items():
+            _check(item, DEVICE, f"{where}.{name}", path)
+        return
     if isinstance(schema, dict):
         if not isinstance(data, dict):
             raise DesignError(f"{path}: key {where or 'top level'} must be a table")
@@ -56,6 +77,7 @@ def _check(data: Any, schema: Any, where: str, path: Path) -> None:
 
 def save(design: dict, folder: Path) -> Path:
     design = dict(design, format=FORMAT, tool_version=__version__)
+    folder = Path(folder)
     path = folder / "design.json"
     _check(design, SCHEMA, "", path)
     folder.mkdir(parents=True, exist_ok=True)
@@ -67,6 +89,7 @@ def save(design: dict, folder: Path) -> Path:
 
 
 def load(folder: Path) -> dict:
+    folder = Path(folder)
     path = folder / "design.json" if folder.is_dir() or not folder.suffix else folder
     if not path.is_file():
         raise DesignError(f"{path} does not exist; run 'suwldosizer size' first")
@@ -74,7 +97,36 @@ def load(folder: Path) -> dict:
         data = json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise DesignError(f"{path}: not readable as JSON ({error})") from None
+    if not isinstance(data, dict) or data.get("format") != FORMAT:
+        found = data.get("format") if isinstance(data, dict) else None
+        raise DesignError(f"{path}: key format is {found!r}, this tool reads {FORMAT}")
     _check(data, SCHEMA, "", path)
-    if data["format"] != FORMAT:
-        raise DesignError(f"{path}: key format is {data['format']}, this tool reads {FORMAT}")
     return data
+
+
+class Design(dict):
+    """A sized design: design.json's data, and the views written from it into its folder."""
+
+    def __init__(self, data: dict, folder: Path | None = None):
+        super().__init__(data)
+        self.folder = Path(folder) if folder else Path("build") / data["spec"]["name"]
+
+    def save(self, folder: Path | None = None) -> Path:
+        if folder:
+            self.folder = Path(folder)
+        return save(self, self.folder)
+
+    def write_spice(self, folder: Path | None = None) -> list[Path]:
+        from . import netlist
+        path = self.save(folder)
+        return netlist.write(load(path.parent), self.folder)
+
+    def write_gds(self, folder: Path | None = None) -> list[Path]:
+        from .layout import write_gds
+        path = self.save(folder)
+        return write_gds(path, self.folder)
+
+    def write_lef(self, folder: Path | None = None) -> list[Path]:
+        from . import lef
+        self.write_gds(folder)
+        return [lef.write(self.folder / f"{name}.gds", name, self.folder / f"{name}.lef") for name in DRAWN]

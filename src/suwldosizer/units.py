@@ -3,9 +3,10 @@
 from __future__ import annotations
 
 import re
+from decimal import Decimal
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-         "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+# Powers of ten, so that 10u is exactly the float nearest 1e-05
+SCALE = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6, "g": 9, "t": 12}
 
 _NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
@@ -27,10 +28,10 @@ def parse(text: str | float | int, unit: str = "", name: str = "") -> float:
     match = _NUMBER.match(text)
     if not match:
         raise refuse(f"{text!r} is not a number")
-    number, rest = float(match.group(0)), text[match.end():]
+    number, rest = Decimal(match.group(0)), text[match.end():]
 
     # The scale comes first, as in SPICE, so 1F is a femtofarad and 10pF ten picofarads.
-    scale = 1.0
+    scale = 0
     if rest.lower().startswith("meg"):
         scale, rest = SCALE["meg"], rest[3:]
     elif rest[:1] == "M":
@@ -42,4 +43,4 @@ def parse(text: str | float | int, unit: str = "", name: str = "") -> float:
     if rest and not (unit and rest.lower() == unit.lower()):
         expected = f"a SPICE scale suffix and the unit {unit}" if unit else "a SPICE scale suffix"
         raise refuse(f"{text!r} is not a number with at most {expected}")
-    return number * scale
+    return float(number.scaleb(scale))

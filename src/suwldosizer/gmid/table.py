@@ -134,6 +134,28 @@ class Table:
         blended["gm_id"] = gm_id
         return self._point(vgs, blended, corner, temp, l, vds, vsb)
 
+    def at_id_w(self, id_w: float, corner: str, temp: float, l: float, vds: float, vsb: float = 0.0) -> Point:
+        """The point where the current density is as asked (A/m); the current rises with VGS."""
+        index = self._corner(corner)
+        target = math.log(id_w) if id_w > 0 else float("nan")
+        blended: dict[str, float] = {}
+        vgs = 0.0
+        for node, weight in self._nodes(temp, l, vds, vsb):
+            curve = self.derived["ln_id_w"][(index, *node)]
+            if not (np.all(np.isfinite(curve)) and curve[0] <= target <= curve[-1]):
+                raise TableError(f"id_w = {id_w:g} A/m lies outside the table's current density, "
+                                 f"{math.exp(curve[0]):.4g} to {math.exp(curve[-1]):.4g} A/m, next to {corner}, "
+                                 f"{temp:g} degC, L {l * 1e6:g} um, VDS {vds:g} V, VSB {vsb:g} V")
+            upper = int(np.argmax(curve >= target))
+            lower = max(upper - 1, 0)
+            weight_vgs = 0.0 if upper == lower else (target - curve[lower]) / (curve[upper] - curve[lower])
+            vgs += weight * ((1 - weight_vgs) * self.axes["vgs"][lower] + weight_vgs * self.axes["vgs"][upper])
+            for name, array in self.derived.items():
+                value = (1 - weight_vgs) * array[(index, *node)][lower] + weight_vgs * array[(index, *node)][upper]
+                blended[name] = blended.get(name, 0.0) + weight * value
+        blended["ln_id_w"] = target
+        return self._point(vgs, blended, corner, temp, l, vds, vsb)
+
     def _invert(self, gm_id: float, node: tuple[int, ...], *where) -> tuple[float, dict[str, float]]:
         ratio = self.derived["gm_id"][node]
         corner, temp, l, vds, vsb = where

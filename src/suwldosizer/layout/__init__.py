@@ -8,7 +8,7 @@ import subprocess
 from pathlib import Path
 
 from .. import kit
-from ..design import CELLS
+from ..design import DRAWN
 
 SCRIPT = Path(__file__).with_name("build.py")
 
@@ -22,7 +22,7 @@ def write_gds(design_path: Path, folder: Path) -> list[Path]:
     if klayout is None:
         raise LayoutError("klayout is not on PATH")
     env = {**os.environ, "KLAYOUT_PATH": str(kit.klayout_path())}
-    paths = [folder / f"{name}.gds" for name in CELLS]
+    paths = [folder / f"{name}.gds" for name in DRAWN]
     for path in paths:
         path.unlink(missing_ok=True)
     result = subprocess.run([klayout, "-zz", "-r", str(SCRIPT), "-rd", f"design={design_path}", "-rd", f"out={folder}"],

@@ -3,9 +3,7 @@
 from __future__ import annotations
 
 import math
-from pathlib import Path
-
-from .. import kit, ngspice
+from .. import kit
 
 # The pass gate cannot be pulled closer to VSS than this by the amplifiers' NMOS mirrors.
 PG_LOW = 0.2
@@ -13,10 +11,7 @@ PASS_L = 0.45e-6
 PASS_CORNER = "mos_ss"
 PASS_TEMP = 125.0
 PASS_MARGIN = 0.20
-# Below 0.3 V across the pass device the array grows past any sensible size at full load.
-MIN_DROPOUT = 0.3
 FINGER_W = 5.0e-6
-MAX_ROUNDS = 10
 
 # Outline of the drawn pass array: a pitch of L plus one contacted diffusion a finger, and the
 # tap ring, gate bar and straps around the fingers (read off the generator's cells of 2 to 1000 fingers).
@@ -45,83 +40,41 @@ def snap(value: float, grid: float = kit.GRID) -> float:
     return round(round(value / grid) * grid, 12)
 
 
-def check_inputs(vin_min: float, vin_max: float, vout: float, iload_max: float, vref: float) -> None:
-    if vin_min > vin_max:
-        raise SizingError(f"VIN minimum {vin_min} V is above its maximum {vin_max} V")
-    if iload_max <= 0:
-        raise SizingError(f"load current {iload_max} A must be above zero; the pass device is sized for it")
-    if vout <= 0 or vref <= 0:
-        raise SizingError("VOUT and VREF must be positive")
-    if vref >= vout:
-        raise SizingError(f"VREF {vref} V must lie below VOUT {vout} V, the divider can only divide")
-    headroom = round(vin_min - vout, 9)
-    if headroom < MIN_DROPOUT:
-        raise SizingError(f"VOUT {vout} V is above VIN minimum {vin_min} V less the dropout "
-                          f"{MIN_DROPOUT} V; the pass device cannot carry the load there")
-
-
-def _pass_deck(w: float, ng: int, vin: float, vout: float, vgate: float, corner: str, temp: float) -> str:
-    return "\n".join([
-        "pass device operating point",
-        *ngspice.model_lines(corner)[:1],
-        f".temp {temp}",
-        f"vs s 0 {vin}",
-        f"vd d 0 {vout}",
-        f"vg g 0 {vgate}",
-        f"xm d g s s {kit.PMOS_HV} w={w:.4g} l={PASS_L:.4g} ng={ng}",
-        ".control",
-        "op",
-        "let id = i(vd)",
-        "print id",
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-def pass_current(w: float, ng: int, vin: float, vout: float, work: Path,
-                 vgate: float = PG_LOW, corner: str = PASS_CORNER, temp: float = PASS_TEMP) -> float:
-    figures = ngspice.run(_pass_deck(w, ng, vin, vout, vgate, corner, temp), work, expect=("id",))
-    current = figures["id"]
-    if current <= 0:
-        raise SizingError(f"pass device in {work} carries {current} A from VIN to VOUT; expected a positive current")
-    return current
-
-
 def pass_area(ng: int, w_finger: float = FINGER_W, l: float = PASS_L) -> float:
     return (ng * (l + PASS_DIFFUSION) + PASS_FRAME_X) * (w_finger + PASS_FRAME_Y)
 
 
-def check_pass_area(ng: int, w_finger: float, iload_max: float) -> None:
+def check_pass_area(ng: int, w_finger: float, iload_max: float, area_max: float = AREA_MAX) -> None:
     area = pass_area(ng, w_finger)
-    if area > AREA_MAX:
+    if area > area_max:
         raise SizingError(f"the pass array for {iload_max * 1e3:g} mA needs {ng} fingers of {w_finger * 1e6:g} um "
-                          f"and {area * 1e12:.0f} um2, more than the {AREA_MAX * 1e12:.0f} um2 "
-                          f"({AREA_MAX * 1e6:g} mm2) that the specification's area row allows the whole block")
+                          f"and {area * 1e12:.0f} um2, more than the {area_max * 1e12:.0f} um2 "
+                          f"({area_max * 1e6:g} mm2) that the specification's area row allows the whole block")
 
 
-def size_pass(vin_min: float, vout: float, iload_max: float, work: Path) -> dict:
+def finger_current(table, vin_min: float, vout: float) -> float:
+    """One finger at the sizing point: slow and hot, VIN minimum, PG at its lowest."""
+    if table.width != FINGER_W:
+        raise SizingError(f"the PMOS table is of W = {table.width * 1e6:g} um, the pass finger of "
+                          f"{FINGER_W * 1e6:g} um; sweep the tables again")
+    point = table.at_vgs(vin_min - PG_LOW, PASS_CORNER, PASS_TEMP, PASS_L, vin_min - vout)
+    return point.id_w * FINGER_W
+
+
+def size_pass(table, vin_min: float, vout: float, iload_max: float, area_max: float = AREA_MAX) -> dict:
+    """ng = ceil(1.2 * Iload / Ifinger), rounded up to an even count so that both outer strips are source."""
+    if iload_max <= 0:
+        raise SizingError(f"load current {iload_max} A must be above zero; the pass device is sized for it")
     target = iload_max * (1 + PASS_MARGIN)
     w_finger = snap(FINGER_W)
-    i_finger = pass_current(w_finger, 1, vin_min, vout, work / "finger")
-    ng = math.ceil(target / i_finger)
+    i_finger = finger_current(table, vin_min, vout)
+    ng = math.ceil(target / i_finger - 1e-9)
     ng += ng % 2
-    check_pass_area(ng, w_finger, iload_max)
-
-    # One finger alone sees other edge effects than the array, so the array is checked and grown.
-    for round_ in range(MAX_ROUNDS):
-        i_array = pass_current(ng * w_finger, ng, vin_min, vout, work / f"array{round_}")
-        if i_array >= target:
-            break
-        ng += 2
-        check_pass_area(ng, w_finger, iload_max)
-    else:
-        raise SizingError(f"pass array still short of {target} A after {MAX_ROUNDS} rounds")
-
+    check_pass_area(ng, w_finger, iload_max, area_max)
     return {
         "model": kit.PMOS_HV, "l": PASS_L, "w_finger": w_finger, "ng": ng, "w": snap(ng * w_finger),
         "corner": PASS_CORNER, "temp": PASS_TEMP, "vgate": PG_LOW,
-        "i_finger": i_finger, "i_array": i_array, "margin": i_array / iload_max - 1,
+        "i_finger": i_finger, "i_array": ng * i_finger, "margin": ng * i_finger / iload_max - 1,
     }
 
 
@@ -192,16 +145,3 @@ def size_capacitor(target: float) -> dict:
         raise SizingError(f"capacitor unit of {side * 1e6:.2f} um is below the MIM minimum")
     return {"model": kit.CMIM, "w": side, "l": side, "units": units,
             "value": units * cmim_value(side, side), "target": target, "provisional": PROVISIONAL}
-
-
-def size_power_stage(vin_min: float, vin_max: float, vout: float, iload_max: float, vref: float,
-                     work: Path) -> dict:
-    check_inputs(vin_min, vin_max, vout, iload_max, vref)
-    return {
-        "kit": kit.NAME,
-        "inputs": {"vin_min": vin_min, "vin_max": vin_max, "vout": vout, "iload_max": iload_max, "vref": vref},
-        "pass_pmos": size_pass(vin_min, vout, iload_max, work / "pass"),
-        "fb_divider": size_divider(vout, vref),
-        "cap_cc": size_capacitor(CC),
-        "cap_out": size_capacitor(COUT),
-    }

@@ -1,0 +1,24 @@
+* blocks: quiescent current of each block at no load, against the sizer's prediction
+* Devices are probed by their schematic names, so this bench runs with signoff sim --schematic only.
+xdut VIN VOUT 0 VREF IBIAS ldo_aon
+
+vin VIN 0 {vdd}
+vref VREF 0 0.6
+ibias VIN IBIAS {ibias}
+
+.control
+op
+let bias = @ibias[current] + @n.xdut.xbias.xmp0.nsg13_hv_pmos[ids] + @n.xdut.xbias.xmn2.nsg13_hv_nmos[ids]
+let fast = @n.xdut.xfast.xmp1.nsg13_hv_pmos[ids] + @n.xdut.xfast.xmp4.nsg13_hv_pmos[ids] + @n.xdut.xfast.xmp5.nsg13_hv_pmos[ids]
+let accurate = @n.xdut.xacc.xmp1.nsg13_hv_pmos[ids] + @n.xdut.xacc.xmp2.nsg13_hv_pmos[ids] + @n.xdut.xacc.xmp5.nsg13_hv_pmos[ids]
+let whole = -i(vin)
+let bias_ua = bias * 1e6
+let fast_ua = fast * 1e6
+let accurate_ua = accurate * 1e6
+let whole_ua = whole * 1e6
+echo "iq_bias = $&bias_ua"
+echo "iq_fast_path = $&fast_ua"
+echo "iq_accurate_path = $&accurate_ua"
+echo "iq_regulator = $&whole_ua"
+.endc
+.end

@@ -1,0 +1,34 @@
+* dc: quiescent current at no load, output at 1 mA, and the pass gate at the ends of the load range
+xdut VIN VOUT 0 VREF IBIAS ldo_aon
+
+vin VIN 0 {vdd}
+vref VREF 0 0.6
+* IBIAS is drawn from VIN, so the supply current holds it too
+ibias VIN IBIAS {ibias}
+iload VOUT 0 0
+
+.control
+op
+let iq_ua = -i(vin) * 1e6
+echo "iq = $&iq_ua"
+
+alter iload dc = 1m
+op
+let vout_mv = v(VOUT) * 1e3
+echo "vout = $&vout_mv"
+
+* DR1: PG reaches the level the pass device needs at the least and the full load
+alter iload dc = 10u
+op
+let vout_mv = v(VOUT) * 1e3
+let pg_mv = v(xdut.PG) * 1e3
+echo "vout_10u = $&vout_mv"
+echo "pg_10u = $&pg_mv"
+alter iload dc = 2m
+op
+let vout_mv = v(VOUT) * 1e3
+let pg_mv = v(xdut.PG) * 1e3
+echo "vout_2m = $&vout_mv"
+echo "pg_2m = $&pg_mv"
+.endc
+.end

@@ -1,0 +1,19 @@
+* load: change of the output for a load of 10 uA to 2 mA
+xdut VIN VOUT 0 VREF IBIAS ldo_aon
+
+vin VIN 0 {vdd}
+vref VREF 0 0.6
+ibias VIN IBIAS {ibias}
+iload VOUT 0 10u
+
+.control
+op
+let light = v(VOUT)
+* Vectors stay in their own plot, so the first output is kept as a variable
+set light = $&light
+alter iload dc = 2m
+op
+let dvout_mv = abs(v(VOUT) - $light) * 1e3
+echo "dvout = $&dvout_mv"
+.endc
+.end

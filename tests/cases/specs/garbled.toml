@@ -1,0 +1,6 @@
+# Not TOML: a value without quotes or a number
+vin = ["1.8V", "3.6V"]
+iload = ["10uA", "2mA"]
+cload = ["10pF", "100pF"]
+vref = "0.6V"
+vout = 1.2V

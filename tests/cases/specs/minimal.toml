@@ -1,0 +1,6 @@
+# The least a specification holds: the rest takes its defaults
+vin = ["1.8V", "3.6V"]
+iload = ["10uA", "2mA"]
+cload = ["10pF", "100pF"]
+vref = "0.6V"
+vout = "1.2V"

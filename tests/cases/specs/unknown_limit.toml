@@ -1,0 +1,10 @@
+# A limit that the specification does not have
+vin = ["1.8V", "3.6V"]
+iload = ["10uA", "2mA"]
+cload = ["10pF", "100pF"]
+vref = "0.6V"
+vout = "1.2V"
+
+[limits]
+iq = "10uA"
+noise = "100uV"

@@ -1,0 +1,5 @@
+# VOUT missing
+vin = ["1.8V", "3.6V"]
+iload = ["10uA", "2mA"]
+cload = ["10pF", "100pF"]
+vref = "0.6V"

@@ -1,0 +1,91 @@
+import dataclasses
+import re
+from pathlib import Path
+
+import pytest
+from conftest import ROOT, SPEC
+
+from suwldosizer import kit, ngspice, spec
+from suwldosizer.sizing import SizingError, size_dual_ea
+
+CELLS = ("pass_pmos", "fb_divider", "cap_cc", "cap_out", "cap_cp", "bias", "fast_path", "accurate_path", "ldo_aon")
+
+
+def bench(name: str, folder: Path, built, corner: str, temp: float, vdd: float, ibias: str) -> str:
+    """A bench of benches/ with the models and the built netlists, as signoff would hand it to ngspice."""
+    text = (ROOT / "benches" / f"{name}.sp").read_text().replace("{vdd}", f"{vdd:g}").replace("{ibias}", ibias)
+    title, body = text.split("\n", 1)
+    includes = [f".include {built.folder / (cell + '.spice')}" for cell in CELLS]
+    return "\n".join([title, *ngspice.model_lines(corner), f".temp {temp:g}", *includes, body])
+
+
+def test_branches_add_up_to_the_quiescent_current(built):
+    rows, predicted = built.design["branches"], built.design["predicted"]
+    assert sum(row["i_min"] for row in rows) == pytest.approx(predicted["iq_min"], rel=1e-12)
+    assert sum(row["i_max"] for row in rows) == pytest.approx(predicted["iq_max"], rel=1e-12)
+    for cell in ("bias", "fast_path", "accurate_path"):
+        assert sum(row["i_max"] for row in rows if row["cell"] == cell) == pytest.approx(predicted[f"{cell}_max"])
+
+
+def test_fast_path_currents_by_hand(built, tables):
+    # VSG of the PB diode at IBIAS, read off the table, drives the tail; the tail splits over the pair.
+    nmos, pmos = tables[kit.NMOS_HV], tables[kit.PMOS_HV]
+    ibias = built.design["predicted"]["ibias_design"]
+    bias, fast = built.design["bias"]["devices"], built.design["fast_path"]["devices"]
+    diode = pmos.at_id_w(ibias / bias["MP0"]["w"], "mos_tt", 27.0, bias["MP0"]["l"], 0.75)
+    tail = pmos.at_vgs(diode.vgs, "mos_tt", 27.0, fast["MP1"]["l"], 0.4).id_w * fast["MP1"]["w"]
+    assert tail == pytest.approx(2 * ibias, rel=0.1)
+    pair = pmos.at_id_w(tail / 2 / fast["MP3"]["w"], "mos_tt", 27.0, fast["MP3"]["l"], 0.6)
+    assert pair.gm_id == pytest.approx(20.0, rel=0.1)
+    sink = nmos.at_id_w(tail / 2 / fast["MN4"]["w"], "mos_tt", 27.0, fast["MN4"]["l"], 0.6)
+    assert sink.gm_id == pytest.approx(15.0, rel=0.1)
+
+
+@pytest.mark.parametrize("ibias, end", [("100n", "min"), ("250n", "max")])
+def test_block_currents_against_ngspice(built, tmp_path, ibias, end):
+    # Predicted against simulated at mos_tt, 27 degC: within 20 %, or the miss stands in signoff/pending.
+    figures = ngspice.run(bench("blocks", tmp_path, built, "mos_tt", 27.0, 1.8, ibias), tmp_path,
+                          expect=("iq_bias", "iq_fast_path", "iq_accurate_path", "iq_regulator"))
+    predicted = built.design["predicted"]
+    pending = (ROOT / "signoff" / "pending").read_text()
+    for block, key in (("bias", "bias"), ("fast_path", "fast_path"), ("accurate_path", "accurate_path"),
+                       ("regulator", "iq")):
+        simulated = figures[f"iq_{block}"] * 1e-6
+        expected = predicted[f"{key}_{end}"]
+        if abs(simulated / expected - 1) > 0.2:
+            row = re.search(rf"^suwldosizer:compare:{block}\s.*quiescent", pending, re.MULTILINE)
+            assert row, f"{block}: {simulated * 1e6:.3f} uA simulated, {expected * 1e6:.3f} uA predicted, not listed"
+
+
+@pytest.mark.parametrize("corner, temp, vdd, load", [
+    ("mos_ss", -40.0, 3.6, "10u"), ("mos_ff", 125.0, 3.6, "10u"), ("mos_ss", -40.0, 1.8, "2m"), ("mos_ff", 125.0, 1.8, "2m")])
+def test_pass_gate_reaches_its_level(built, tmp_path, corner, temp, vdd, load):
+    # DR1: PG goes where the pass device needs it at the ends of the load and VIN ranges, and VOUT holds.
+    figures = ngspice.run(bench("dc", tmp_path, built, corner, temp, vdd, "100n"), tmp_path,
+                          expect=(f"vout_{load}", f"pg_{load}"))
+    assert 1170 <= figures[f"vout_{load}"] <= 1230
+    low, high = built.design["predicted"]["pg_low"], built.design["predicted"]["pg_high"]
+    assert low * 1e3 - 50 <= figures[f"pg_{load}"] <= high * 1e3 + 50
+
+
+def test_headroom_refusal_names_the_equation(tables):
+    wanted = dataclasses.replace(spec.read(SPEC), vref=1.0)
+    with pytest.raises(SizingError, match=r"headroom: VIN min 1.8 V < VREF \+ VSG\(pair\) \+ VDSsat\(tail\)"):
+        size_dual_ea(wanted, tables)
+
+
+def test_quiescent_refusal(tables):
+    wanted = dataclasses.replace(spec.read(SPEC), ibias=(400e-9, 500e-9))
+    with pytest.raises(SizingError, match="quiescent current"):
+        size_dual_ea(wanted, tables)
+
+
+def test_design_records_the_tables(built, tables):
+    assert built.design["tables"] == {model: table.kit_version for model, table in tables.items()}
+
+
+def test_python_flow(tmp_path, tables):
+    data = size_dual_ea(spec.LdoSpec(vin=(1.8, 3.6), vout=1.2, iload=(10e-6, 2e-3), cload=(10e-12, 100e-12)),
+                        tables)
+    paths = data.write_spice(tmp_path)
+    assert {path.name for path in paths} == {f"{cell}.spice" for cell in CELLS}

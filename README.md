@@ -2,7 +2,7 @@
 
 suwldosizer sizes a capless low-dropout regulator for always-on domains on IHP SG13G2, writes its SPICE netlist, GDS and LEF from one sized design, and signs it off. The regulator follows the dual error-amplifier idea of *A Design of Wide-Bandwidth LDO Regulator with High Robustness ESD Protection Circuit* (Cho and Koo): a fast path with low gain and a wide band, and an accurate path with high gain and a narrow band, both driving the pass gate. It regulates 1.2 V from 1.8 to 3.6 V at up to 2 mA.
 
-Today the gm/ID tables of the kit's hv devices and the power stage are built: the pass array, the feedback divider and the two MIM capacitors. Everything else stands in `signoff/pending`.
+Today the gm/ID tables of the kit's hv devices, the specification file, the dual-amplifier sizer and the regulator's schematic netlist are built, with the DC benches. The power stage (pass array, feedback divider, Cc and the output capacitor) is drawn. The amplifiers, bias and top cell are not drawn yet, so the DC rows are met on the schematic only. Everything else stands in `signoff/pending`.
 
 ## Running it
 
@@ -18,15 +18,24 @@ On a fresh machine, from the repository's root:
 ## Flow
 
     suwldosizer tables --kit ihp-sg13g2 --devices sg13_hv_nmos,sg13_hv_pmos --out build/gmid --plot
-    suwldosizer size --stage power --vin 1.8 3.6 --vout 1.2 --iload 2m --vref 0.6 --out build/aon
+    suwldosizer size specs/aon_1v2.toml --topology dual-ea --out build/aon
     suwldosizer emit build/aon --spice --gds --lef
     signoff run signoff/aon.toml
+    signoff sim signoff/aon.toml dc --schematic
 
-`tables` sweeps both hv devices over VGS, VDS, VSB and L at the five mos corners and three temperatures, and writes `build/gmid/DEVICE.npz` and, with `--plot`, a sheet of gm/ID curves `build/gmid/DEVICE.png`. `make tables` takes about 40 s on 8 cores. `doc/gmid_tables.rst` gives the grid, the reason for it and the lookup. The power stage does not read the tables yet, because the pass width still comes from ngspice operating points.
+The same flow runs from Python:
 
-Values are SPICE numbers with at most one scale suffix and, if wanted, the option's unit, so `2m`, `2mA`, `2e-3` and `2000u` are the same load. Anything else is refused with the option named, and `M` is refused as ambiguous (SPICE reads it as milli), so write `m` or `meg`. `size` refuses a load whose pass array alone would exceed the 0.04 mm² of the specification's area row.
+    from suwldosizer import LdoSpec, size_dual_ea
+    d = size_dual_ea(LdoSpec(vin=(1.8, 3.6), vout=1.2, iload=(10e-6, 2e-3), cload=(10e-12, 100e-12)))
+    d.write_spice()
 
-`size` writes `build/aon/design.json`, and every later step reads that file and nothing else. `emit --spice` writes one subcircuit per cell. `emit --gds` runs `src/suwldosizer/layout/build.py` under `klayout -zz` with the kit's SG13_dev PCells. `emit --lef` reads each GDS and writes its abstract. The netlist writer and the layout generator share no code, so LVS compares two independent views.
+`tables` sweeps both hv devices over VGS, VDS, VSB and L at the five mos corners and three temperatures, and writes `build/gmid/DEVICE.npz` and, with `--plot`, a sheet of gm/ID curves `build/gmid/DEVICE.png`. `make tables` takes about 40 s on 8 cores. `doc/gmid_tables.rst` gives the grid, the reason for it and the lookup.
+
+`size` reads the specification (VIN, VOUT, load and load-capacitance ranges, VREF, IBIAS, the limits of the specification table and an optional `body_bias`), sizes every device from the tables, prints each branch current and the predicted figures, and refuses on paper what it cannot meet, naming the equation. `--vin`, `--vout`, `--iload` and `--vref` replace the file's values for a quick study. `doc/regulator.rst` describes the circuit and its figures.
+
+Values, in the file and on the command line, are SPICE numbers with at most one scale suffix and, if wanted, the unit, so `2m`, `2mA`, `2e-3` and `2000u` are the same load. Anything else is refused with the key or option named, and `M` is refused as ambiguous (SPICE reads it as milli), so write `m` or `meg`. `size` refuses a load whose pass array alone would exceed the 0.04 mm² of the specification's area row.
+
+`size` writes `build/aon/design.json`, and every later step reads that file and nothing else. `emit --spice` writes one subcircuit per cell, and `ldo_aon.spice` places them. `emit --gds` runs `src/suwldosizer/layout/build.py` under `klayout -zz` with the kit's SG13_dev PCells. `emit --lef` reads each GDS and writes its abstract. The netlist writer and the layout generator share no code, so LVS compares two independent views.
 
 `make designs` copies the netlists and LEFs into `designs/`, and sign-off holds the committed copies equal to the ones just built. The Makefile runs the tool from `src/` of its own tree, so the copies that sign-off makes for planted faults run their own patched code.
 
@@ -38,10 +47,15 @@ Values are SPICE numbers with at most one scale suffix and, if wanted, the optio
 | fb_divider | TOP, FB, VSS | two interleaved strings of 12 rhigh units (1 x 33.72 um), a dummy at each end, ptap1 ties | 56.06 x 41.31 |
 | cap_cc | PLUS, MINUS | Cc, one cap_cmim of 57.68 um square (5.0 pF) | 58.88 x 62.02 |
 | cap_out | PLUS, MINUS | output capacitor, two cap_cmim units of 57.68 um square (10.0 pF) | 118.56 x 62.02 |
+| cap_cp | PLUS, MINUS | Cp of the accurate path, one cap_cmim of 57.68 um square (5.0 pF) | not drawn |
+| bias | VIN, VSS, IBIAS, VOUT, PB | IBIAS diode, PMOS bias and the no-load bleed of 16 x IBIAS | not drawn |
+| fast_path | VIN, VSS, PB, VREF, FB, PG | symmetrical OTA with a PMOS pair, mirrored outputs onto PG | not drawn |
+| accurate_path | VIN, VSS, IBIAS, VREF, FB, PG, P | five-transistor preamplifier and gm2 onto PG, mirrored from its tail leg | not drawn |
+| ldo_aon | VIN, VOUT, VSS, VREF, IBIAS | the regulator | not drawn |
 
 Sizes are the LEF figures of `signoff run signoff/aon.toml` on this tree. PLUS is the MIM top plate on TopMetal1, and MINUS the bottom plate on Metal5. The other ports are on Metal2, except B on Metal1.
 
-The pass width comes from ngspice operating points. One finger of 5 um carries 117.9 uA at mos_ss, 125 degC, VIN 1.8 V, VOUT 1.2 V and the gate at 0.2 V. So 2.4 mA (2 mA with 20 % to spare) needs 21 fingers, rounded up to an even 22, and the whole array carries 2.59 mA there. Cc and the output capacitor are provisional until the compensation is sized.
+The pass width comes from the PMOS table. One finger of 5 um carries 117.9 uA at mos_ss, 125 degC, VIN 1.8 V, VOUT 1.2 V and the gate at 0.2 V. So 2.4 mA (2 mA with 20 % to spare) needs 21 fingers, rounded up to an even 22, and the whole array carries 2.59 mA there. Cc, Cp and the output capacitor are provisional until the compensation is sized.
 
 Source, drain and VOUT straps follow the SG13G2 Process Specification, section 2.15 (Maximum Current Densities): 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.3 mA a contact and 0.4 mA a Via1. The pass array's source and drain straps on Metal2 are 2.15 um wide, and its exits to the cell's edges 18.6 um (source) and 16.4 um (drain), against 1 um for 2 mA. Each finger's Metal1 strip carries at most 0.24 mA, below the 0.36 mA allowed for a narrow Metal1 line, and each strip lands on its strap with 4 Via1s (1.6 mA).
 
@@ -52,6 +66,8 @@ Source, drain and VOUT straps follow the SG13G2 Process Specification, section 2
 | src/suwldosizer | the package; `kit.py` alone names kit paths, devices, PCells, corners and layers |
 | signoff | `aon.toml`, the locked limits, `pending` and the planted faults |
 | designs | committed netlists and LEFs |
-| doc | `design_review.rst`, the project's review table, and `gmid_tables.rst` |
+| specs | `aon_1v2.toml`, the specification of the always-on regulator |
+| benches | the ngspice decks that signoff runs (`dc`, `line`, `load`, and `blocks` for the sizer's comparison) |
+| doc | `design_review.rst`, the project's review table, `regulator.rst` and `gmid_tables.rst` |
 | bench | the tables' benchmark (`make bench-tables`) and grid study (`make grid-study`) |
 | tests | the tests, with inputs written here in `tests/cases/` |
