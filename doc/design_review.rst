@@ -31,7 +31,7 @@ Each finding against the plan stands here with the case that fails, its severity
      - high
      - A break at the pass gate keeps Cc inside the loop, so the crossing moves to about 300 kHz at 10 uA and 60 to 117 MHz at 2 mA into 10 pF. A prediction at FB misses by 3.5 to 1000 times, and a 10 MHz sweep finds no crossing.
      - The sizer predicts the return ratio at the pass gate for the phase-margin row and the FB-broken loop for the report. The loop bench breaks at both points and sweeps 1 Hz to 10 GHz.
-     - Not built yet (``suwldosizer:bench:loop``, ``aon:spec:phase_margin``).
+     - The loop bench breaks at RBRK and sweeps 1 Hz to 10 GHz (``benches/loop.py``), and ``loopfb`` breaks at FB for the report. ``test_ideal_loop_margin`` holds the probe within 1 degree of a nodal solve of an ideal Miller loop of 60 degrees. At FB the schematic gave 100.1 dB and 64.8 kHz against the sizer's 86.1 dB and 50.3 kHz (``suwldosizer:compare:regulator``). The 2 mA, 10 pF case on the extracted netlist waits for the top cell (``aon:spec:phase_margin``).
    * - DR5
      - high
      - No row bounded VOUT itself. With the divider tap shorted to VOUT, VOUT regulates to 0.6 V and every difference row still passes.
@@ -41,7 +41,7 @@ Each finding against the plan stands here with the case that fails, its severity
      - high
      - Magic lists each finger's right-hand diffusion as drain, so a probe that moves only devices with source on VIN and drain on VOUT breaks half of the pass array, and reads 0 dB and 131.5 degrees at 10 uA.
      - Pass devices are matched by model and the unordered pair of VIN and VOUT pieces, and the bench fails unless the moved width adds up to the pass width within 1 % and the broken loop's DC output equals the closed loop's within 1 mV.
-     - Not built yet (``suwldosizer:bench:loop``). The extracted form with swapped fingers and a copy with one finger left behind come with the probe.
+     - ``probe.check_pg_side`` matches pass devices by model and the unordered pair of VIN and VOUT pieces, and the bench fails unless their widths add up to design.json's within 1 % and the broken loop's VOUT equals the closed loop's within 1 mV. ``test_extracted_form_is_found`` runs it on ``tests/cases/loop_extracted.spice`` (swapped fingers, NET__* pieces), and ``test_broken_copies_fail_with_the_part_named`` on copies with a finger left behind, Cc on the PGA side and no RBRK. The extracted pass array of the sign-off run was probed with an RC ladder on PG (``doc/budget.rst``).
    * - DR7
      - high
      - A body-bias generator set to 0.4 V reaches 0.54 to 0.8 V over corners and VIN, and at 125 degC the pass leakage at 0.4 V (2.4 to 2.7 uA) exceeds the divider current, so no gate voltage holds VOUT at no load.
@@ -76,7 +76,7 @@ Each finding against the plan stands here with the case that fails, its severity
      - high
      - The pass-gate break of DR4 moved only the pass gates and left Cc on the amplifiers' side. The loop through the amplifier, Cc, VOUT and FB stays closed, the return ratio has a right-half-plane pole, and its phase runs through +180 degrees, so no margin read from it holds.
      - The probe sits between the amplifiers' output branches and everything else on PG (pass gates and Cc). In the study the crossing then lay at 23 to 99 kHz at every load, with no crossing near 100 MHz at 2 mA into 10 pF.
-     - Not built yet. The loop bench's break at RBRK and its test on an ideal-element loop with Cc wrongly on the PGA side (``suwldosizer:bench:loop``, ``aon:spec:phase_margin``).
+     - The break sits at RBRK between PGA and PG, and the bench refuses a netlist whose Cc has no plate on the PG side. ``test_cc_on_the_wrong_side_gives_another_margin`` moves Cc of the ideal loop to the PGA side, where the probe reads another margin.
    * - F2
      - high
      - Without a bleed the no-load margin into 100 pF was 8 to 36 degrees, worst at 250 nA and -40 degC.
@@ -86,7 +86,7 @@ Each finding against the plan stands here with the case that fails, its severity
      - high
      - With long-channel preamplifier loads the phase came within 8 to 14 degrees of -180 at 1 to 5 kHz while the loop gain was near 40 dB. The loop is conditionally stable, and no row of the specification sees it.
      - Short preamplifier loads (L = 1 um) keep the phase 20 degrees or more from -180 at a cost of 1 to 2 mV of systematic output error. The loop bench is to print ``phase_dip``, and a goal of ``signoff/aon.toml`` is to hold it at 20 degrees or more.
-     - Not built yet (``suwldosizer:bench:loop``, ``suwldosizer:cell:accurate_path``).
+     - The loop bench prints ``phase_dip``, recorded by a stretch row of ``signoff/aon.toml`` and held at 20 degrees or more by its goal. The schematic gives 7.2 degrees at worst, open as ``aon:goals:spec.phase_dip.schematic`` until the compensation is sized. ``test_phase_dip_of_a_typed_curve`` holds the measurement against a typed phase curve.
    * - F4
      - medium
      - DR8's crossing at a tenth of the unity-gain frequency gained 8 to 10 degrees of margin but dropped the PSRR at 1 kHz to 36.8 dB at 100 nA and 125 degC, because the accurate path supplies the loop gain there.
@@ -121,7 +121,7 @@ Each finding against the plan stands here with the case that fails, its severity
      - high
      - The plan gave sign-off 20 minutes, while the lock implies about 14000 core-seconds of benches on the extracted top cell, nearly two hours on 2 cores.
      - CI uses every core and signoff spreads its runs over them. The FB probe runs for the report at mos_tt only. ``doc/budget.rst`` keeps the runs and measured times of each bench, measured again on the first extracted top cell. Runs are made cheaper, never dropped.
-     - The duration of every ``.ci/run``. ``doc/budget.rst`` comes with the first extracted top cell (``suwldosizer:cell:top``).
+     - ``doc/budget.rst`` holds the runs and the measured time of one run of each bench on the schematic and with an extracted pass array and PG. The FB probe is the separate bench ``loopfb``, which no row runs. The duration of every ``.ci/run``.
    * - R2
      - high
      - The amplifiers pull PG up at 2.25 x IBIAS into Cc, about 45 mV/us at 100 nA. A pull-up that fires only on a 10 us ramp passes a bench of 10 us and 1 ms ramps while a 40 us ramp to 3.6 V peaks near 2.35 V. A pull-up that fires on a fast VIN step in normal operation turns the pass device off and empties 110 pF at 9 mV/ns under 1 mA.
@@ -131,7 +131,7 @@ Each finding against the plan stands here with the case that fails, its severity
      - high
      - After RC extraction PG is pieces joined by parasitic resistors. A probe that moves every other terminal on PG also moves those resistors, the pass gates and Cc float, and the phase-margin row fails on every extracted run.
      - The break is drawn into the design. The amplifiers, the hold and the pull-up meet on net PGA, which joins PG through one rsil resistor RBRK below 100 ohm that schematic, layout and extraction all keep. The bench swaps RBRK for the probe and checks the pass width and Cc on the PG side.
-     - Not built yet. The probe test on a typed RC-extracted netlist, with copies that must fail (``suwldosizer:bench:loop``).
+     - RBRK (rsil, 1 x 4 um, 37 ohm) joins PGA to PG in ``ldo_aon``, and the amplifiers drive PGA. The bench swaps RBRK for the probe and checks the pass width and Cc on the PG side, including pieces of ports inside an extracted cell. ``test_extracted_form_is_found`` and ``test_schematic_hierarchy_is_flattened`` run the search on both forms. RBRK is drawn with the top cell (``suwldosizer:cell:top``).
    * - R4
      - medium
      - With every accurate-path current mirrored from its tail, quadrupling the tail adds 0.94 uA at 250 nA, so the quiescent current reaches about 8.2 uA (8.7 uA at res_bcs and 125 degC) and the planted fault cannot fail ``spec:iq``. The same patch moves the crossing from a quarter of the unity-gain frequency to about four times it.

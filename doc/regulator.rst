@@ -48,9 +48,9 @@ Cells
      - Cc from PG (PLUS) to VOUT, Cp from P to VSS, and the on-chip output capacitor
    * - ldo_aon
      - VIN, VOUT, VSS, VREF, IBIAS
-     - the cells above with pass_pmos and fb_divider
+     - the cells above with pass_pmos and fb_divider, and RBRK
 
-Both amplifiers drive PG from mirrored output branches, so PG spans from about 0.2 V to VIN less 0.2 V (DR1). When FB rises, the fast path's sink at PG loses current and its source gains it, and the preamplifier's output P falls, so gm2 sinks less. Both pull PG up and turn the pass device down. Every current of the accurate path is a mirror of its tail leg MP1, so a change of the leg moves the whole path.
+Both amplifiers drive the net PGA, which joins the pass gates and Cc on PG through one rsil resistor RBRK (1 x 4 um, 37 ohm). RBRK is where the loop bench breaks the loop (R3), and with the 5 pF of Cc and the pass gates on PG its pole lies above 500 MHz. Both amplifiers drive PGA from mirrored output branches, so PG spans from about 0.2 V to VIN less 0.2 V (DR1). When FB rises, the fast path's sink at PG loses current and its source gains it, and the preamplifier's output P falls, so gm2 sinks less. Both pull PG up and turn the pass device down. Every current of the accurate path is a mirror of its tail leg MP1, so a change of the leg moves the whole path.
 
 Sizing
 ------
@@ -147,4 +147,33 @@ The sizer's quiescent current of each block was held against the ``blocks`` benc
      - 3.45 / 7.12 uA
      - 3.46 / 7.14 uA
 
-The loop is not measured yet. Cc, Cp and the output capacitor are provisional at 5, 5 and 10 pF, and the sizer's predicted crossing of the two paths (55 kHz) lies above its predicted unity-gain frequency at FB (50 kHz), where the plan wants it near a quarter of it. The compensation is sized with the loop bench.
+Loop on the schematic
+---------------------
+
+``benches/loop.py`` replaces RBRK with Tian's probe and prints the margin at every 0 dB crossing for loads of 10 uA, 100 uA, 1 mA and 2 mA, the margin with no load, and ``phase_dip``. ``benches/psrr.sp`` prints the rejection of VIN at 1 kHz at 10 uA, 1 mA and 2 mA. ``signoff sim signoff/aon.toml loop --schematic`` (80 runs) and ``psrr`` (80 runs) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - schematic
+     - worst at
+   * - phase margin
+     - at least 45 deg
+     - 30.8 to 51.5 deg, 76 of 320 below 45
+     - mos_fs, -40 degC, 3.6 V, 250 nA, 100 pF, 10 uA
+   * - phase margin, no load
+     - at least 45 deg (stretch)
+     - 12.8 to 45.6 deg
+     - mos_fs, -40 degC, 3.6 V, 250 nA, 100 pF
+   * - phase_dip
+     - at least 20 deg (goal)
+     - 7.2 to 12.2 deg
+     - mos_ss, -40 degC, 3.6 V, 250 nA, 100 pF
+   * - PSRR at 1 kHz
+     - at least 40 dB
+     - 53.3 to 71.5 dB
+     - mos_ss, 125 degC, 1.8 V, 100 nA, 10 pF, 2 mA
+
+Every crossing lay between 29 and 128 kHz. The margin and the dip are short because Cc, Cp and the output capacitor are still the provisional 5, 5 and 10 pF, and the crossing of the two paths sits at the unity-gain frequency instead of near a quarter of it. That is the next step of the work. At FB (``loopfb``, mos_tt, 27 degC, 1.8 V, 158.1 nA, 1 mA) the DC loop gain was 100.1 dB, the -3 dB frequency 49 Hz and the unity-gain frequency 64.8 kHz, against the sizer's 86.1 dB and 50.3 kHz.

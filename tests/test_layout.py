@@ -112,3 +112,20 @@ def test_lef_of_unlabelled_cell(tmp_path):
     with pytest.raises(lef.LefError):
         lef.write(gds, "bare", tmp_path / "bare.lef")
     assert not (tmp_path / "bare.lef").exists()
+
+
+def test_parallel_layout_runs(built, tmp_path):
+    # The kit's PCell library preprocesses into fixed names in the temp folder; parallel runs must not clash.
+    from concurrent.futures import ThreadPoolExecutor
+
+    from suwldosizer.layout import write_gds
+
+    folders = []
+    for index in range(6):
+        folder = tmp_path / str(index)
+        folder.mkdir()
+        (folder / "design.json").write_bytes(built.path.read_bytes())
+        folders.append(folder)
+    with ThreadPoolExecutor(max_workers=6) as pool:
+        results = list(pool.map(lambda folder: write_gds(folder / "design.json", folder), folders))
+    assert all(len(paths) == len(DRAWN) for paths in results)

@@ -88,7 +88,10 @@ def test_transistor_cells_against_design(built, cell):
 
 
 def test_top_cell_places_every_cell_once(built):
-    instances = [line.split() for line in read(built, "ldo_aon") if line.startswith("X")]
+    lines = [line.split() for line in read(built, "ldo_aon") if line.startswith("X")]
+    breaks = [words for words in lines if words[0] == "XRBRK"]
+    assert [words[1:5] for words in breaks] == [["PGA", "PG", "VSS", "rsil"]]
+    instances = [words for words in lines if words[0] != "XRBRK"]
     cells = [words[-1] for words in instances]
     assert sorted(cells) == sorted(name for name in CELLS if name != "ldo_aon")
     for words in instances:

@@ -34,3 +34,8 @@ def test_parse_figures():
 def test_unknown_corner_raises(corners):
     with pytest.raises(ngspice.NgspiceError, match="unknown corner"):
         ngspice.model_lines(**corners)
+
+
+def test_operating_point_that_cannot_be_found_raises(tmp_path):
+    with pytest.raises(ngspice.NgspiceError):
+        ngspice.run(deck("op_fails.sp"), tmp_path, expect=("v(a)",))

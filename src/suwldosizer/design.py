@@ -40,6 +40,7 @@ SCHEMA: dict[str, Any] = {
     "cap_cc": CAPACITOR,
     "cap_out": CAPACITOR,
     "cap_cp": CAPACITOR,
+    "rbrk": {"model": str, "w": float, "l": float, "r": float},
     "bias": {"devices": Devices},
     "fast_path": {"devices": Devices},
     "accurate_path": {"devices": Devices},

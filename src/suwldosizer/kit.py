@@ -74,6 +74,7 @@ def ngspice_env() -> dict[str, str]:
 PMOS_HV = "sg13_hv_pmos"
 NMOS_HV = "sg13_hv_nmos"
 RHIGH = "rhigh"
+RSIL = "rsil"
 CMIM = "cap_cmim"
 PTAP = "ptap1"
 NTAP = "ntap1"
@@ -92,7 +93,7 @@ TEMPERATURES = (-40.0, 27.0, 125.0)
 
 PCELL_LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
-PCELL = {PMOS_HV: "pmosHV", NMOS_HV: "nmosHV", RHIGH: "rhigh", CMIM: "cmim",
+PCELL = {PMOS_HV: "pmosHV", NMOS_HV: "nmosHV", RHIGH: "rhigh", RSIL: "rsil", CMIM: "cmim",
          PTAP: "ptap1", NTAP: "ntap1"}
 
 # Device limits
@@ -122,6 +123,8 @@ RHIGH_DW = 0.08e-6
 RHIGH_RZ = 80e-6              # head resistance, ohm*m, rz = RZ / w at each end
 RHIGH_TC1 = -2300e-6
 RHIGH_WMIN = 0.50e-6
+RSIL_SHEET = 7.0              # ohm/sq, typical
+RSIL_RZ = 4.5e-6              # head resistance, ohm*m, rz = RZ / w at each end
 RHIGH_LMIN = 0.96e-6
 # Mismatch of the kit's model (smm_rsh): 5 % of the sheet for 1 um2 of body,
 # sigma(dR/R) = MATCH / sqrt((w - DW) * l)

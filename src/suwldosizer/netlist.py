@@ -61,8 +61,8 @@ TOP = [
     ("Xcout", ("VOUT", "VSS"), "cap_out"),
     ("Xcp", ("P", "VSS"), "cap_cp"),
     ("Xbias", ("VIN", "VSS", "IBIAS", "VOUT", "PB"), "bias"),
-    ("Xfast", ("VIN", "VSS", "PB", "VREF", "FB", "PG"), "fast_path"),
-    ("Xacc", ("VIN", "VSS", "IBIAS", "VREF", "FB", "PG", "P"), "accurate_path"),
+    ("Xfast", ("VIN", "VSS", "PB", "VREF", "FB", "PGA"), "fast_path"),
+    ("Xacc", ("VIN", "VSS", "IBIAS", "VREF", "FB", "PGA", "P"), "accurate_path"),
 ]
 
 
@@ -106,7 +106,10 @@ def transistors(name: str):
 
 
 def top(design: dict) -> list[str]:
-    return [f"{instance} {' '.join(nets)} {cell}" for instance, nets, cell in TOP]
+    # The amplifiers drive PGA, which reaches the pass gates and Cc on PG only through RBRK.
+    rbrk = design["rbrk"]
+    return [*(f"{instance} {' '.join(nets)} {cell}" for instance, nets, cell in TOP),
+            f"XRBRK PGA PG VSS {rbrk['model']} w={um(rbrk['w'])} l={um(rbrk['l'])} b=0"]
 
 
 WRITERS = {"pass_pmos": pass_pmos, "fb_divider": fb_divider, "cap_cc": capacitor, "cap_out": capacitor,

@@ -10,8 +10,10 @@ from pathlib import Path
 from . import kit
 
 _FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-_ERROR = re.compile(r"(^|\s)(error|fatal)\b|could not find|no such|unknown (sub)?circuit|singular matrix|timestep too small",
-                    re.IGNORECASE)
+# A singular-matrix warning that gmin stepping then resolves is no failure, so it is not matched;
+# an operating point that cannot be found ends in Error lines and "simulation(s) aborted".
+_ERROR = re.compile(r"(^|\s)(error|fatal)\b|could not find|no such|unknown (sub)?circuit|aborted|"
+                    r"could not be simulated|timestep too small", re.IGNORECASE)
 
 
 class NgspiceError(RuntimeError):

@@ -12,8 +12,8 @@ from pathlib import Path
 from .. import gmid, kit
 from ..design import Design
 from ..spec import LdoSpec
-from .power_stage import (CC, COUT, PG_LOW, SizingError, check_pass_area, size_capacitor, size_divider,
-                          size_pass, snap)
+from .power_stage import (CC, COUT, SizingError, check_pass_area, size_capacitor, size_divider, size_pass,
+                          size_rbrk, snap)
 
 CP = 5e-12
 TYPICAL = ("mos_tt", 27.0)
@@ -256,7 +256,7 @@ def size_dual_ea(spec: LdoSpec, tables: Path | dict = Path("build/gmid")) -> Des
     return Design({
         "kit": spec.kit, "topology": "dual-ea", "spec": spec_record(spec),
         "tables": {model: table.kit_version for model, table in tables.items()},
-        "pass_pmos": pass_cell, "fb_divider": divider, **caps, **cells,
+        "pass_pmos": pass_cell, "fb_divider": divider, **caps, **cells, "rbrk": size_rbrk(),
         "branches": rows, "predicted": predicted,
     })
 

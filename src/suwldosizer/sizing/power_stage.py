@@ -127,6 +127,16 @@ def size_divider(vout: float, vref: float, current: float = DIVIDER_CURRENT) -> 
     }
 
 
+RBRK_W = 1e-6
+RBRK_L = 4e-6
+
+
+def size_rbrk() -> dict:
+    """The loop's break: one short rsil between PGA and PG, well below 100 ohm."""
+    r = kit.RSIL_SHEET * RBRK_L / RBRK_W + 2 * kit.RSIL_RZ / RBRK_W
+    return {"model": kit.RSIL, "w": RBRK_W, "l": RBRK_L, "r": r}
+
+
 def cmim_value(w: float, l: float) -> float:
     return kit.CMIM_DENSITY * w * l + kit.CMIM_PERIMETER * 2 * (w + l)
 

@@ -1,0 +1,48 @@
+Budget of the sign-off runs
+===========================
+
+The lock runs every binding row at the five mos corners and at every combination of its ``at``, so the count of runs follows from it. This table holds the counts and the measured time of one run of each bench. Later benches add their rows, and the first extracted top cell replaces the schematic times with measured ones. Where the total grows past the CI budget of 60 minutes, runs are made cheaper (fewer AC points, a coarser step where the figure does not move), and no row, corner, ``at`` value or sample is dropped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - analyses a run
+     - schematic (s)
+     - pass array and PG extracted (s)
+     - core-seconds
+   * - dc
+     - 40
+     - 4 operating points
+     - 0.53
+     - 
+     - 21
+   * - line
+     - 20
+     - 2 operating points
+     - 0.38
+     - 
+     - 8
+   * - load
+     - 40
+     - 2 operating points
+     - 0.39
+     - 
+     - 16
+   * - loop
+     - 80
+     - 10 operating points, 10 AC sweeps of 201 points
+     - 3.0
+     - 3.4
+     - 272
+   * - psrr
+     - 80
+     - 3 AC points
+     - 0.45
+     - 0.55
+     - 44
+
+The times are wall-clock seconds of one run on one thread, at mos_tt, -40 degC, 1.8 V, 100 nA and 100 pF. The extracted column swaps the pass array for its RC extraction (``signoff extract signoff/aon.toml pass_pmos``) and splits PG into a ladder of 20 pieces of 0.1 ohm and 4 fF, about 200 um of Metal2, the length that the top cell's PG is expected to have. The core-seconds take the larger time. The loop bench sweeps 1 Hz to 10 GHz at 20 points a decade, which puts a point every 12 % in frequency, and the margin is read between points, so we keep that count.
+
+A whole ``signoff run signoff/aon.toml`` of the tree that added the loop and PSRR benches took 51 s on 8 cores, 37 s of it in spec on the schematic and 13 s in the faults. The fault ``cc_removed`` did not run its copy, because the row it guards still fails on the clean design.

@@ -22,6 +22,7 @@ On a fresh machine, from the repository's root:
     suwldosizer emit build/aon --spice --gds --lef
     signoff run signoff/aon.toml
     signoff sim signoff/aon.toml dc --schematic
+    signoff sim signoff/aon.toml loop --schematic
 
 The same flow runs from Python:
 
@@ -51,7 +52,7 @@ Values, in the file and on the command line, are SPICE numbers with at most one 
 | bias | VIN, VSS, IBIAS, VOUT, PB | IBIAS diode, PMOS bias and the no-load bleed of 16 x IBIAS | not drawn |
 | fast_path | VIN, VSS, PB, VREF, FB, PG | symmetrical OTA with a PMOS pair, mirrored outputs onto PG | not drawn |
 | accurate_path | VIN, VSS, IBIAS, VREF, FB, PG, P | five-transistor preamplifier and gm2 onto PG, mirrored from its tail leg | not drawn |
-| ldo_aon | VIN, VOUT, VSS, VREF, IBIAS | the regulator | not drawn |
+| ldo_aon | VIN, VOUT, VSS, VREF, IBIAS | the regulator; the amplifiers drive PGA, which reaches PG through the rsil RBRK, the loop's break | not drawn |
 
 Sizes are the LEF figures of `signoff run signoff/aon.toml` on this tree. PLUS is the MIM top plate on TopMetal1, and MINUS the bottom plate on Metal5. The other ports are on Metal2, except B on Metal1.
 
@@ -67,7 +68,7 @@ Source, drain and VOUT straps follow the SG13G2 Process Specification, section 2
 | signoff | `aon.toml`, the locked limits, `pending` and the planted faults |
 | designs | committed netlists and LEFs |
 | specs | `aon_1v2.toml`, the specification of the always-on regulator |
-| benches | the ngspice decks that signoff runs (`dc`, `line`, `load`, and `blocks` for the sizer's comparison) |
-| doc | `design_review.rst`, the project's review table, `regulator.rst` and `gmid_tables.rst` |
+| benches | the benches that signoff runs: decks `dc`, `line`, `load`, `psrr`, the command benches `loop.py` and `loopfb.py`, and `blocks` for the sizer's comparison |
+| doc | `design_review.rst`, the project's review table, `regulator.rst`, `gmid_tables.rst` and `budget.rst` |
 | bench | the tables' benchmark (`make bench-tables`) and grid study (`make grid-study`) |
 | tests | the tests, with inputs written here in `tests/cases/` |
