@@ -6,6 +6,9 @@ vin VIN 0 {vdd}
 vref VREF 0 0.6
 ibias VIN IBIAS {ibias}
 
+* From scratch the operating point can stall in the nodes of 100 nA; this starts it at the target.
+.nodeset v(VOUT)=1.2
+
 .control
 op
 let bias = @ibias[current] + @n.xdut.xbias.xmp0.nsg13_hv_pmos[ids] + @n.xdut.xbias.xmn2.nsg13_hv_nmos[ids]

@@ -7,6 +7,9 @@ vref VREF 0 0.6
 ibias VIN IBIAS {ibias}
 iload VOUT 0 0
 
+* From scratch the operating point can stall in the nodes of 100 nA; this starts it at the target.
+.nodeset v(VOUT)=1.2
+
 .control
 op
 let iq_ua = -i(vin) * 1e6

@@ -6,6 +6,9 @@ vref VREF 0 0.6
 ibias VIN IBIAS {ibias}
 iload VOUT 0 1m
 
+* From scratch the operating point can stall in the nodes of 100 nA; this starts it at the target.
+.nodeset v(VOUT)=1.2
+
 .control
 op
 let low = v(VOUT)

@@ -31,6 +31,8 @@ def testbench(netlist: Path, header: Path, ports: str, extra: list[str], control
         "ibias VIN IBIAS {ibias}",
         "iload VOUT 0 0",
         "cload VOUT 0 {cload}",
+        # From scratch the operating point can stall in the nodes of 100 nA; this starts it at the target.
+        ".nodeset v(VOUT)=1.2",
         *extra,
         ".control",
         *control,
@@ -61,8 +63,9 @@ def measure(work: Path, netlist_path: Path, header: Path, pass_width: float) -> 
     rbrk = probe.find_break(flat)
     found = probe.check_pg_side(flat, pass_width)
     broken, pga, pg = probe.break_netlist(netlist, TOP, rbrk)
+    cc = f"Cc ({', '.join(found['cc'])})" if found["cc"] else "no Cc at all"
     print(f"loop: {rbrk.name} broken between {pga} and {pg}; {found['pass_devices']} pass devices of "
-          f"{found['pass_width'] * 1e6:.2f} um and Cc ({', '.join(found['cc'])}) on the PG side")
+          f"{found['pass_width'] * 1e6:.2f} um and {cc} on the PG side")
 
     (work / "broken.spice").write_text(broken)
     closed = ngspice.run(testbench(netlist_path, header, "", [], operating_points()), work / "closed",

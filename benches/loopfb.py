@@ -1,10 +1,13 @@
 """loopfb: the loop broken at FB, for the report: DC loop gain, -3 dB and unity-gain frequencies at 1 mA.
 
 A command bench on the schematic: FB is split between the divider's tap and the amplifiers' inputs, and
-Tian's probe joins the two halves. It runs at mos_tt and 27 degC only and no row reads it."""
+Tian's probe joins the two halves. It runs at mos_tt and 27 degC only and no row reads it. With --path
+fast the accurate path's node P is held by 1 F, and with --path accurate the fast path's input reaches FB
+through 1 Gohm and 1 F, so each path's own loop is measured with the other's operating point kept."""
 
 from __future__ import annotations
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -18,8 +21,13 @@ DIVIDER = "fb_divider"
 LOAD = 1e-3
 
 
-def split_fb(netlist: probe.Netlist) -> str:
-    """FB stays on the divider; every other device of the top cell on FB moves to FB_AMP."""
+FAST = "fast_path"
+HOLD = {"fast": ["chold P VSS 1"], "accurate": ["rhold FB_AMP FB_FAST 1g", "chold FB_FAST VSS 1"], "both": []}
+
+
+def split_fb(netlist: probe.Netlist, path: str = "both") -> str:
+    """FB stays on the divider; every other device of the top cell on FB moves to FB_AMP.
+    The bench's own elements that silence one path go into the copy of the top cell."""
     subckt = netlist.subckts.get(TOP)
     if subckt is None:
         raise probe.ProbeError(f"netlist has no .subckt {TOP}")
@@ -27,14 +35,17 @@ def split_fb(netlist: probe.Netlist) -> str:
     moved = 0
     for device in subckt.devices:
         if "FB" in device.nodes and device.model != DIVIDER:
+            net = "FB_FAST" if path == "accurate" and device.model == FAST else "FB_AMP"
             words = lines[subckt.lines[device.name]].split()
-            lines[subckt.lines[device.name]] = " ".join("FB_AMP" if word == "FB" else word for word in words)
+            lines[subckt.lines[device.name]] = " ".join(net if word == "FB" else word for word in words)
             moved += 1
     dividers = [device for device in subckt.devices if device.model == DIVIDER and "FB" in device.nodes]
     if moved == 0 or len(dividers) != 1:
         raise probe.ProbeError(f"FB of {TOP} must join one {DIVIDER} to the amplifiers; found {len(dividers)} "
                                f"dividers and {moved} other devices (the schematic's hierarchy is needed)")
     lines[subckt.header] += " FB FB_AMP"
+    ends = next(index for index in range(subckt.header, len(lines)) if lines[index].lower().startswith(".ends"))
+    lines[ends:ends] = HOLD[path]
     return "\n".join(lines) + "\n"
 
 
@@ -52,16 +63,19 @@ def figures(freq: np.ndarray, loop: np.ndarray) -> dict[str, float]:
 
 
 def main() -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--path", choices=sorted(HOLD), default="both")
+    args = parser.parse_args()
     try:
         netlist_path, header, work = probe.signoff_paths()
-        (work / "split.spice").write_text(split_fb(probe.parse(netlist_path.read_text())))
+        (work / "split.spice").write_text(split_fb(probe.parse(netlist_path.read_text()), args.path))
         deck = "\n".join([
             "loopfb: the loop broken at FB",
             f".include {header}",
             f".include {work / 'split.spice'}",
             f"xdut VIN VOUT 0 VREF IBIAS brk_pga brk_pg {TOP}",
             "vin VIN 0 {vdd}", "vref VREF 0 0.6", "ibias VIN IBIAS {ibias}",
-            f"iload VOUT 0 {LOAD:g}", "cload VOUT 0 {cload}",
+            f"iload VOUT 0 {LOAD:g}", "cload VOUT 0 {cload}", ".nodeset v(VOUT)=1.2",
             *probe.PROBE,
             ".control", *probe.sweep_lines("fb", 20, 1e-3, 1e9), ".endc", ".end", ""])
         ngspice.run(deck, work / "fb")

@@ -7,6 +7,9 @@ ibias VIN IBIAS {ibias}
 iload VOUT 0 10u
 cload VOUT 0 {cload}
 
+* From scratch the operating point can stall in the nodes of 100 nA; this starts it at the target.
+.nodeset v(VOUT)=1.2
+
 .control
 foreach load 10u 1m 2m
   alter iload dc = $load

@@ -21,7 +21,7 @@ Each finding against the plan stands here with the case that fails, its severity
      - high
      - At no load the pass device carries only the divider current (0.69 uA at res_wcs and -40 degC). Macro-models give 14.5 to 29 degrees of phase margin there, and that is exactly where the quiescent current is measured.
      - Compensation planned at the divider's worst-corner current, a bleed from the IBIAS mirror rather than a resistor, and adaptive bias of the fast path as the alternative. The locked stretch row ``phase_margin_no_load``.
-     - Not built yet (``suwldosizer:stretch:phase_margin_no_load``, ``suwldosizer:cell:bias``, ``suwldosizer:bench:loop``).
+     - The sizer's loop model predicts the margin with no load at every condition and chooses the bleed (20 x IBIAS from the IBIAS mirror) and Cc to hold it. The loop bench measured 49.2 deg at worst on the schematic (mos_fs, -40 degC, 3.6 V, 250 nA, 100 pF), 54.5 deg predicted. ``test_output_pole_with_no_load_by_hand`` holds the predicted output pole against gmp/Cout from the table. The extracted netlist waits for the top cell.
    * - DR3
      - high
      - Sizing from a coarser table in CI than on the designer's machine moves an interpolated width by 2.7 % (25 mV grid) to 10.2 % (50 mV), so the committed views differ from the rebuilt ones.
@@ -51,7 +51,7 @@ Each finding against the plan stands here with the case that fails, its severity
      - medium
      - With the accurate path's current split like the fast path's, a crossing a decade below the unity-gain frequency needs Cp of 50 to 218 pF, which no area budget counted.
      - The sizer meets the crossing with a small gm_pre x gm2, using source degeneration on gm2, and Cp is counted in the area.
-     - Not built yet (``suwldosizer:build:sizer``, ``suwldosizer:stretch:area``).
+     - The accurate path's current is not split like the fast path's: gm2 carries IBIAS / 8 and the crossing is placed by the trade of F4 with Cp = 2.55 pF, counted in the area. ``test_loop_at_fb_against_ngspice`` holds the sizer's loop at FB, for each path and the whole, against ngspice (a factor of 2 fails, misses past 20 % stand in ``signoff/pending``).
    * - DR9
      - medium
      - Quadrupling a 1 uA tail of the accurate path adds 3 uA and the quiescent current still passes, so the planted tail fault is not caught.
@@ -76,12 +76,12 @@ Each finding against the plan stands here with the case that fails, its severity
      - high
      - The pass-gate break of DR4 moved only the pass gates and left Cc on the amplifiers' side. The loop through the amplifier, Cc, VOUT and FB stays closed, the return ratio has a right-half-plane pole, and its phase runs through +180 degrees, so no margin read from it holds.
      - The probe sits between the amplifiers' output branches and everything else on PG (pass gates and Cc). In the study the crossing then lay at 23 to 99 kHz at every load, with no crossing near 100 MHz at 2 mA into 10 pF.
-     - The break sits at RBRK between PGA and PG, and the bench refuses a netlist whose Cc has no plate on the PG side. ``test_cc_on_the_wrong_side_gives_another_margin`` moves Cc of the ideal loop to the PGA side, where the probe reads another margin.
+     - The break sits at RBRK between PGA and PG, and the bench refuses a netlist whose Cc has no plate on the PG side. ``test_cc_on_the_wrong_side_gives_another_margin`` moves Cc of the ideal loop to the PGA side, where the probe reads another margin. A netlist with no Cc at all is measured, because no loop through Cc can then stay closed, so the planted removal of Cc fails ``spec:phase_margin`` by its margin (``test_no_cc_at_all_is_measured``).
    * - F2
      - high
      - Without a bleed the no-load margin into 100 pF was 8 to 36 degrees, worst at 250 nA and -40 degC.
      - A bleed of 16 x IBIAS from VOUT, mirrored from IBIAS, gave 47.5 degrees or more at every corner for 4 uA of quiescent current at 250 nA. Adaptive bias of the fast path stays the alternative.
-     - Not built yet (``suwldosizer:cell:bias``, ``suwldosizer:stretch:phase_margin_no_load``).
+     - The bleed is mirrored from IBIAS and chosen by the compensation among 16, 20 and 24 x IBIAS; 20 x IBIAS held the no-load margin at 49.2 deg on the schematic with the quiescent current at 8.27 uA at worst. ``pm_no_load`` of every ``signoff run``.
    * - F3
      - high
      - With long-channel preamplifier loads the phase came within 8 to 14 degrees of -180 at 1 to 5 kHz while the loop gain was near 40 dB. The loop is conditionally stable, and no row of the specification sees it.
@@ -91,7 +91,7 @@ Each finding against the plan stands here with the case that fails, its severity
      - medium
      - DR8's crossing at a tenth of the unity-gain frequency gained 8 to 10 degrees of margin but dropped the PSRR at 1 kHz to 36.8 dB at 100 nA and 125 degC, because the accurate path supplies the loop gain there.
      - The sizer places the crossing by the trade between margin and PSRR (about a quarter of the unity-gain frequency with Cc = Cp = 5 pF in the study), not by a fixed ratio.
-     - Not built yet (``suwldosizer:build:sizer``, ``aon:spec:psrr_1k``, ``aon:spec:phase_margin``).
+     - The sizer tries crossings of the paths at 1/2 to 1/8 of the unity-gain frequency, keeps those whose margins hold with the least Cc, and takes the one with the best PSRR; it chose 1/6. On the schematic the PSRR at 1 kHz was 45.1 dB at worst (43.2 dB predicted) with 62.2 deg of margin. ``test_load_capacitance_beyond_compensation_is_refused`` shows the refusal that names the limiting pole.
    * - F5
      - medium
      - A 1 mA load released into 100 pF lifted VOUT by 385 to 533 mV, beyond the rating of a 1.2 V domain, and the undershoot of the 10 uA to 1 mA step was 398 to 569 mV. No boost that was tried met 200 mV at every corner without losing the PSRR row.

@@ -49,3 +49,26 @@ def built(tmp_path_factory, tables):
     for name in design.DRAWN:
         lef.write(folder / f"{name}.gds", name, folder / f"{name}.lef")
     return SimpleNamespace(folder=folder, design=design.load(folder), path=path)
+
+
+NETLIST_CELLS = ("pass_pmos", "fb_divider", "cap_cc", "cap_out", "cap_cp", "bias", "fast_path", "accurate_path",
+                 "ldo_aon")
+
+
+def command_bench(built, folder: Path, script: str, *arguments: str, corner: str = "mos_tt", temp: float = 27.0,
+                  vdd: float = 1.8, ibias: str = "100n", cload: str = "100p"):
+    """Run a command bench of benches/ as signoff runs it, on the built netlists; return its output."""
+    import os
+    import subprocess
+
+    from suwldosizer import ngspice
+
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join((built.folder / f"{cell}.spice").read_text() for cell in NETLIST_CELLS))
+    header = folder / "header.spice"
+    header.write_text("\n".join([f"* {corner} {temp:g} degC", *ngspice.model_lines(corner), f".temp {temp:g}",
+                                 f".param vdd={vdd:g}", f".param ibias={ibias}", f".param cload={cload}", ""]))
+    env = {**os.environ, "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_HEADER": str(header), "SIGNOFF_DIR": str(folder)}
+    return subprocess.run([sys.executable, str(ROOT / "benches" / script), *arguments], cwd=ROOT, env=env,
+                          capture_output=True, text=True)

@@ -15,8 +15,8 @@ def capacitance(built, tmp_path_factory):
     return {"cap_cc": figures["c_cc"], "cap_out": figures["c_out"]}
 
 
-@pytest.mark.parametrize("name, nominal", [("cap_cc", 5e-12), ("cap_out", 10e-12)])
-def test_capacitance_at_1mhz(built, capacitance, name, nominal):
+@pytest.mark.parametrize("name", ["cap_cc", "cap_out"])
+def test_capacitance_at_1mhz(built, capacitance, name):
     value = built.design[name]["value"]
-    assert abs(value / nominal - 1) < 0.02
+    assert abs(value / built.design[name]["target"] - 1) < 0.02
     assert abs(capacitance[name] / value - 1) < 0.02, f"{name} simulates to {capacitance[name]} F, design {value} F"

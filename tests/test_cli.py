@@ -47,7 +47,8 @@ def test_size_prints_every_branch_and_the_quiescent_current(tmp_path, capsys, ta
     for row in data["branches"]:
         assert f"{row['cell']}: {row['branch']}" in out
     assert "quiescent current" in out
-    for figure in ("DC loop gain", "unity-gain frequency at FB", "crossing of the two paths", "PG range"):
+    for figure in ("DC loop gain", "unity gain at", "margin at 10u", "margin at no_load", "phase dip",
+                   "PSRR at 1 kHz", "crossing of the paths", "PG range"):
         assert figure in out
 
 

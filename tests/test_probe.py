@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 import pytest
-from conftest import CASES, ROOT
+from conftest import CASES, NETLIST_CELLS as CELLS, ROOT, command_bench
 
 from suwldosizer import ngspice, probe
 
@@ -176,23 +176,13 @@ def test_bench_without_netlist_exits_non_zero(tmp_path):
     assert "pm =" not in result.stdout
 
 
-CELLS = ("pass_pmos", "fb_divider", "cap_cc", "cap_out", "cap_cp", "bias", "fast_path", "accurate_path", "ldo_aon")
-
-
 @pytest.fixture(scope="module")
 def loop_run(built, tmp_path_factory):
     """benches/loop.py end to end at mos_tt, 27 degC, 1.8 V, 100 nA and 100 pF, as signoff calls it."""
     work = tmp_path_factory.mktemp("loop")
-    netlist = work / "cells.spice"
-    netlist.write_text("\n".join((built.folder / f"{cell}.spice").read_text() for cell in CELLS))
-    header = work / "header.spice"
-    header.write_text("\n".join(["* mos_tt 27 degC", *ngspice.model_lines("mos_tt"), ".temp 27",
-                                 ".param vdd=1.8", ".param ibias=100n", ".param cload=100p", ""]))
-    env = {**os.environ, "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_HEADER": str(header), "SIGNOFF_DIR": str(work)}
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "loop.py"), "--design", str(built.path)],
-                            cwd=ROOT, env=env, capture_output=True, text=True)
+    result = command_bench(built, work, "loop.py", "--design", str(built.path))
     assert result.returncode == 0, result.stderr
-    return work, header, netlist, ngspice.parse_figures(result.stdout), result.stdout
+    return work, work / "header.spice", work / "cells.spice", ngspice.parse_figures(result.stdout), result.stdout
 
 
 def test_loop_bench_prints_every_load(loop_run):
@@ -241,3 +231,35 @@ def test_loopfb_splits_fb_between_divider_and_amplifiers(built):
     assert "Xdiv VOUT FB VSS fb_divider" in top
     assert "Xfast VIN VSS PB VREF FB_AMP PGA fast_path" in top
     assert "Xacc VIN VSS IBIAS VREF FB_AMP PGA P accurate_path" in top
+
+
+@pytest.mark.parametrize("values, key", [
+    ({"a": 50.0, "b": 40.0}, "b"), ({"b": 40.0, "a": 50.0}, "b"), ({"a": 40.0, "b": 50.0}, "a"),
+    ({"b": 50.0, "a": 40.0}, "a")])
+def test_least_figure_in_both_orders(values, key):
+    from suwldosizer.sizing.compensation import least
+    assert least(values) == (key, values[key])
+
+
+def test_worst_predicted_margin_over_loads_and_corners():
+    from suwldosizer.sizing.compensation import summary
+    results = {
+        (("mos_ss", -40.0), "10u"): {"margins": [62.0, 55.0], "phase_dip": 31.0, "psrr_1k_db": 50.0},
+        (("mos_ff", 125.0), "10u"): {"margins": [58.0], "phase_dip": 29.0, "psrr_1k_db": 51.0},
+        (("mos_ss", -40.0), "no_load"): {"margins": [49.0], "phase_dip": 33.0, "psrr_1k_db": 40.0},
+        (("mos_ff", 125.0), "2m"): {"margins": [70.0], "phase_dip": 30.0, "psrr_1k_db": 44.0},
+    }
+    worst = summary(results)
+    assert worst["pm"] == ((("mos_ss", -40.0), "10u"), 55.0)
+    assert worst["pm_no_load"] == ((("mos_ss", -40.0), "no_load"), 49.0)
+    assert worst["psrr_1k"] == ((("mos_ff", 125.0), "2m"), 44.0)
+    assert worst["phase_dip"] == ((("mos_ff", 125.0), "10u"), 29.0)
+    reordered = dict(reversed(list(results.items())))
+    assert summary(reordered) == worst
+
+
+def test_no_cc_at_all_is_measured():
+    # Without any Cc the break cannot be on the wrong side of it, so the bench measures the bare loop.
+    _, flat = extracted()
+    flat = [device for device in flat if device.name != "X11"]
+    assert probe.check_pg_side(flat, PASS_W)["cc"] == []

@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 import pytest
-from conftest import ROOT, SPEC
+from conftest import ROOT, SPEC, command_bench
 
 from suwldosizer import kit, ngspice, spec
 from suwldosizer.sizing import SizingError, size_dual_ea
@@ -76,7 +76,7 @@ def test_headroom_refusal_names_the_equation(tables):
 
 def test_quiescent_refusal(tables):
     wanted = dataclasses.replace(spec.read(SPEC), ibias=(400e-9, 500e-9))
-    with pytest.raises(SizingError, match="quiescent current"):
+    with pytest.raises(SizingError, match="above the 10 uA limit"):
         size_dual_ea(wanted, tables)
 
 
@@ -89,3 +89,55 @@ def test_python_flow(tmp_path, tables):
                         tables)
     paths = data.write_spice(tmp_path)
     assert {path.name for path in paths} == {f"{cell}.spice" for cell in CELLS}
+
+
+@pytest.fixture(scope="module")
+def fb_loops(built, tmp_path_factory):
+    """The loop at FB of the whole regulator and of each path, at the sizer's design point."""
+    ibias = f"{built.design['predicted']['ibias_design'] * 1e9:.1f}n"
+    found = {}
+    for name, path in (("regulator", "both"), ("fast_path", "fast"), ("accurate_path", "accurate")):
+        result = command_bench(built, tmp_path_factory.mktemp(path), "loopfb.py", "--path", path, ibias=ibias)
+        assert result.returncode == 0, result.stderr
+        found[name] = ngspice.parse_figures(result.stdout)
+    return found
+
+
+@pytest.mark.parametrize("block", ["regulator", "fast_path", "accurate_path"])
+def test_loop_at_fb_against_ngspice(built, fb_loops, block):
+    # A factor of 2 fails outright; more than 20 % apart must stand in signoff/pending with both numbers.
+    predicted, measured = built.design["predicted"], fb_loops[block]
+    pending = (ROOT / "signoff" / "pending").read_text()
+    for name, ratio in (("gain", 10 ** ((predicted[f"gain_fb_db_{block}"] - measured["gain_dc"]) / 20)),
+                        ("ugf", predicted[f"ugf_fb_hz_{block}"] / measured["ugf"])):
+        assert 0.5 < ratio < 2.0, f"{block} {name}: predicted / simulated = {ratio:.2f}"
+        if abs(ratio - 1) > 0.2:
+            assert re.search(rf"^suwldosizer:compare:{block}\s.*{'DC loop gain' if name == 'gain' else 'unity-gain'}",
+                             pending, re.MULTILINE), f"{block} {name} {ratio:.2f} is not listed"
+
+
+def test_unity_gain_frequency_by_hand(built, tables):
+    # beta gm1 / (2 pi Cc), gm1 of one fast-path input device read off the table at its current
+    fast = built.design["fast_path"]["devices"]
+    side = fast["MP3"]["ratio"] * built.design["predicted"]["ibias_design"]
+    gm1 = tables[kit.PMOS_HV].at_id_w(side / fast["MP3"]["w"], "mos_tt", 27.0, fast["MP3"]["l"], 0.6).gm_id * side
+    beta = built.design["spec"]["vref"] / built.design["spec"]["vout"]
+    hand = beta * gm1 / (2 * 3.141592653589793 * built.design["cap_cc"]["value"])
+    assert built.design["predicted"]["ugf_fb_hz_regulator"] == pytest.approx(hand, rel=0.25)
+
+
+def test_output_pole_with_no_load_by_hand(built, tables):
+    # gmp / (2 pi Cout) at the divider's and the bleed's current, mos_tt, 27 degC, VIN minimum
+    design = built.design
+    current = design["fb_divider"]["current"] + design["predicted"]["bleed"] * design["predicted"]["ibias_design"]
+    passed = design["pass_pmos"]
+    point = tables[kit.PMOS_HV].at_id_w(current / passed["w"], "mos_tt", 27.0, passed["l"], 0.6)
+    cout = design["cap_out"]["value"] + design["spec"]["cload_max"]
+    hand = point.gm_id * current / (2 * 3.141592653589793 * cout)
+    assert design["predicted"]["output_pole_no_load_hz"] == pytest.approx(hand, rel=0.05)
+
+
+def test_load_capacitance_beyond_compensation_is_refused(tables):
+    wanted = dataclasses.replace(spec.read(SPEC), cload=(10e-12, 10e-9))
+    with pytest.raises(SizingError, match="output pole"):
+        size_dual_ea(wanted, tables)

@@ -17,7 +17,7 @@ class DesignError(RuntimeError):
 
 DEVICE = {"model": str, "w": float, "l": float, "ng": int}
 CAPACITOR = {"model": str, "w": float, "l": float, "units": int, "value": float, "target": float,
-             "provisional": str}
+             "basis": str}
 
 
 class Devices:

@@ -175,11 +175,12 @@ def check_pg_side(flat: list[Device], pass_width: float) -> dict:
                          f"{pass_width * 1e6:.3f} um (more than {PASS_TOLERANCE:.0%} apart)")
     caps = [device for device in flat if device.model == kit.CMIM
             and any(side(node) == "PG" for node in device.nodes[:2])]
-    if not caps:
-        wrong = [device.name for device in flat if device.model == kit.CMIM
-                 and any(side(node) == "PGA" for node in device.nodes[:2])]
-        where = f"; {', '.join(wrong)} sit on the PGA side" if wrong else ""
-        raise ProbeError(f"Cc has no plate on the PG side of the break{where}")
+    wrong = [device.name for device in flat if device.model == kit.CMIM
+             and any(side(node) == "PGA" for node in device.nodes[:2])]
+    # Cc on the PGA side would keep the loop through Cc closed across the break. With no Cc at all
+    # there is no such loop and the break stands, so the margin is measured (the planted cc_removed).
+    if wrong and not caps:
+        raise ProbeError(f"Cc has no plate on the PG side of the break; {', '.join(wrong)} sit on the PGA side")
     return {"pass_devices": len(pass_devices), "pass_width": total, "cc": [device.name for device in caps]}
 
 

@@ -6,26 +6,29 @@ mos_tt and 27 degC, and the design is then checked on paper at the corners that 
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import gmid, kit
 from ..design import Design
 from ..spec import LdoSpec
-from .power_stage import (CC, COUT, SizingError, check_pass_area, size_capacitor, size_divider, size_pass,
-                          size_rbrk, snap)
+from . import compensation
+from .loop_model import fb_figures, loop_at_fb, stack
+from .power_stage import (COUT, SizingError, check_pass_area, size_capacitor, size_divider, size_pass, size_rbrk,
+                          snap)
 
-CP = 5e-12
 TYPICAL = ("mos_tt", 27.0)
 WORST_CORNERS = [(corner, temp) for corner in kit.MOS_CORNERS for temp in (-40.0, 125.0)]
 VDS_SIZING = 0.6
 
-# Currents as multiples of IBIAS
-BLEED = 16
-FAST_TAIL = 2
+# Currents as multiples of IBIAS. The fast tail and the bleed are chosen by the compensation, in this
+# order of quiescent current. gm2 runs at an eighth of IBIAS, so that the accurate path adds about 25 dB
+# to the fast path's gain and the two integrators keep their phase 20 degrees from -180 (F3).
+PLANS = ((2, 16), (2, 20), (2, 24), (4, 16), (4, 24))
 ACCURATE_LEG = 0.5
 ACCURATE_TAIL = 1
-ACCURATE_GM2 = 1
+ACCURATE_GM2 = 0.125
+GM2_L = 4e-6
 
 
 @dataclass(frozen=True)
@@ -43,9 +46,9 @@ class Role:
 # gain, and with it the phase dip of the two integrators, in bounds.
 NMOS_UNIT = Role(kit.NMOS_HV, 10e-6, 15.0, 1, "NMOS mirror unit, IBIAS")
 PMOS_UNIT = Role(kit.PMOS_HV, 10e-6, 10.0, 1, "PMOS mirror unit, IBIAS")
-FAST_PAIR = Role(kit.PMOS_HV, 2e-6, 20.0, FAST_TAIL / 2, "fast-path input pair")
-FAST_NLOAD = Role(kit.NMOS_HV, 4e-6, 15.0, FAST_TAIL / 2, "fast-path NMOS diodes and mirrors")
-FAST_PLOAD = Role(kit.PMOS_HV, 4e-6, 15.0, FAST_TAIL / 2, "fast-path PMOS diode and mirror")
+FAST_PAIR = Role(kit.PMOS_HV, 2e-6, 20.0, 1, "fast-path input pair")
+FAST_NLOAD = Role(kit.NMOS_HV, 4e-6, 15.0, 1, "fast-path NMOS diodes and mirrors")
+FAST_PLOAD = Role(kit.PMOS_HV, 4e-6, 15.0, 1, "fast-path PMOS diode and mirror")
 ACC_PAIR = Role(kit.PMOS_HV, 4e-6, 20.0, ACCURATE_TAIL / 2, "accurate-path input pair")
 ACC_LOAD = Role(kit.NMOS_HV, 1e-6, 22.0, ACCURATE_TAIL / 2, "preamplifier loads")
 ACC_PUNIT = Role(kit.PMOS_HV, 10e-6, 10.0, ACCURATE_LEG, "accurate-path PMOS unit, its tail leg")
@@ -72,16 +75,24 @@ def device(model: str, w_finger: float, l: float, ng: int = 1, **extra) -> dict:
     return {"model": model, "w": snap(w_finger * ng), "l": l, "ng": ng, **extra}
 
 
-def size_amplifiers(spec: LdoSpec, tables) -> dict:
+def size_amplifiers(spec: LdoSpec, tables, fast_tail: int, bleed: int) -> dict:
     i = ibias_design(spec)
+    side = fast_tail / 2 * i
     n_unit = width(tables, NMOS_UNIT, i)
     p_unit = width(tables, PMOS_UNIT, i)
     p_leg = width(tables, ACC_PUNIT, ACCURATE_LEG * i)
-    pair = width(tables, FAST_PAIR, FAST_PAIR.ratio * i)
-    nload = width(tables, FAST_NLOAD, FAST_NLOAD.ratio * i)
-    pload = width(tables, FAST_PLOAD, FAST_PLOAD.ratio * i)
+    pair = width(tables, FAST_PAIR, side)
+    nload = width(tables, FAST_NLOAD, side)
+    pload = width(tables, FAST_PLOAD, side)
     acc_pair = width(tables, ACC_PAIR, ACC_PAIR.ratio * i)
     acc_load = width(tables, ACC_LOAD, ACC_LOAD.ratio * i)
+
+    # gm2 carries its share of IBIAS at the loads' VGS, which is where P rests.
+    nmos = tables[kit.NMOS_HV]
+    v_p = nmos.at_id_w(ACC_LOAD.ratio * i / acc_load, *TYPICAL, ACC_LOAD.l, VDS_SIZING).vgs
+    gm2 = snap(ACCURATE_GM2 * i / nmos.at_vgs(v_p, *TYPICAL, GM2_L, VDS_SIZING).id_w)
+    if gm2 < kit.MOS_WMIN:
+        raise SizingError(f"gm2: W = {gm2 * 1e6:.2f} um at L = {GM2_L * 1e6:g} um is below the kit's minimum")
 
     def role(name: Role, ratio: float, about: str = ""):
         return {"ratio": ratio, "role": about or name.about}
@@ -90,15 +101,15 @@ def size_amplifiers(spec: LdoSpec, tables) -> dict:
         "MN0": device(kit.NMOS_HV, n_unit, NMOS_UNIT.l, **role(NMOS_UNIT, 1)),
         "MN1": device(kit.NMOS_HV, n_unit, NMOS_UNIT.l, **role(NMOS_UNIT, 1)),
         "MP0": device(kit.PMOS_HV, p_unit, PMOS_UNIT.l, **role(PMOS_UNIT, 1)),
-        "MN2": device(kit.NMOS_HV, n_unit, NMOS_UNIT.l, BLEED, **role(NMOS_UNIT, BLEED, "no-load bleed from VOUT")),
+        "MN2": device(kit.NMOS_HV, n_unit, NMOS_UNIT.l, bleed, **role(NMOS_UNIT, bleed, "no-load bleed from VOUT")),
     }
     fast = {
-        "MP1": device(kit.PMOS_HV, p_unit, PMOS_UNIT.l, FAST_TAIL, **role(PMOS_UNIT, FAST_TAIL, "fast-path tail")),
-        "MP2": device(kit.PMOS_HV, pair, FAST_PAIR.l, **role(FAST_PAIR, FAST_PAIR.ratio)),
-        "MP3": device(kit.PMOS_HV, pair, FAST_PAIR.l, **role(FAST_PAIR, FAST_PAIR.ratio)),
-        **{name: device(kit.NMOS_HV, nload, FAST_NLOAD.l, **role(FAST_NLOAD, FAST_NLOAD.ratio))
+        "MP1": device(kit.PMOS_HV, p_unit, PMOS_UNIT.l, fast_tail, **role(PMOS_UNIT, fast_tail, "fast-path tail")),
+        "MP2": device(kit.PMOS_HV, pair, FAST_PAIR.l, **role(FAST_PAIR, fast_tail / 2)),
+        "MP3": device(kit.PMOS_HV, pair, FAST_PAIR.l, **role(FAST_PAIR, fast_tail / 2)),
+        **{name: device(kit.NMOS_HV, nload, FAST_NLOAD.l, **role(FAST_NLOAD, fast_tail / 2))
            for name in ("MN1", "MN2", "MN3", "MN4")},
-        **{name: device(kit.PMOS_HV, pload, FAST_PLOAD.l, **role(FAST_PLOAD, FAST_PLOAD.ratio))
+        **{name: device(kit.PMOS_HV, pload, FAST_PLOAD.l, **role(FAST_PLOAD, fast_tail / 2))
            for name in ("MP4", "MP5")},
     }
     # The leg is the NMOS unit scaled to half its width; every other current of the path mirrors the leg.
@@ -112,26 +123,25 @@ def size_amplifiers(spec: LdoSpec, tables) -> dict:
         "MP4": device(kit.PMOS_HV, acc_pair, ACC_PAIR.l, **role(ACC_PAIR, ACC_PAIR.ratio)),
         "MN2": device(kit.NMOS_HV, acc_load, ACC_LOAD.l, **role(ACC_LOAD, ACC_LOAD.ratio)),
         "MN3": device(kit.NMOS_HV, acc_load, ACC_LOAD.l, **role(ACC_LOAD, ACC_LOAD.ratio)),
-        "MN4": device(kit.NMOS_HV, acc_load, ACC_LOAD.l, round(ACCURATE_GM2 / ACC_LOAD.ratio),
-                      **role(ACC_LOAD, ACCURATE_GM2, "gm2, preamplifier loads in parallel")),
-        "MP5": device(kit.PMOS_HV, p_leg, ACC_PUNIT.l, round(ACCURATE_GM2 / ACCURATE_LEG),
+        "MN4": device(kit.NMOS_HV, gm2, GM2_L, **role(ACC_LOAD, ACCURATE_GM2, "gm2, at the loads' VGS")),
+        "MP5": device(kit.PMOS_HV, snap(p_leg * ACCURATE_GM2 / ACCURATE_LEG), ACC_PUNIT.l,
                       **role(ACC_PUNIT, ACCURATE_GM2, "source against gm2, from the tail leg")),
     }
     return {"bias": {"devices": bias}, "fast_path": {"devices": fast}, "accurate_path": {"devices": accurate}}
 
 
-def branches(spec: LdoSpec, divider_current: float) -> list[dict]:
+def branches(spec: LdoSpec, divider_current: float, fast_tail: int, bleed: int) -> list[dict]:
     """Every branch from VIN to VSS, as a multiple of IBIAS or a fixed current."""
     rows = [
         ("bias", "IBIAS itself", 1, 0.0),
         ("bias", "PB diode MP0 and MN1", 1, 0.0),
-        ("bias", "bleed MN2 from VOUT", BLEED, 0.0),
-        ("fast_path", "tail MP1", FAST_TAIL, 0.0),
-        ("fast_path", "diode MP4 and mirror MN3", FAST_TAIL / 2, 0.0),
-        ("fast_path", "output MP5 and MN4 at PG", FAST_TAIL / 2, 0.0),
+        ("bias", "bleed MN2 from VOUT", bleed, 0.0),
+        ("fast_path", "tail MP1", fast_tail, 0.0),
+        ("fast_path", "diode MP4 and mirror MN3", fast_tail / 2, 0.0),
+        ("fast_path", "output MP5 and MN4 at PGA", fast_tail / 2, 0.0),
         ("accurate_path", "leg MP1 and MN1", ACCURATE_LEG, 0.0),
         ("accurate_path", "tail MP2", ACCURATE_TAIL, 0.0),
-        ("accurate_path", "gm2 MN4 against MP5 at PG", ACCURATE_GM2, 0.0),
+        ("accurate_path", "gm2 MN4 against MP5 at PGA", ACCURATE_GM2, 0.0),
         ("fb_divider", "divider", 0, divider_current),
     ]
     return [{"cell": cell, "branch": name, "ratio": ratio,
@@ -143,49 +153,6 @@ def _point(tables, dev: dict, current: float, vds: float, corner=TYPICAL):
     """The operating point of a sized device at a current."""
     table = tables[dev["model"]]
     return table.at_id_w(current / dev["w"], *corner, dev["l"], vds)
-
-
-def predict(spec: LdoSpec, tables, cells: dict, pass_cell: dict, divider: dict, caps: dict) -> dict:
-    i = ibias_design(spec)
-    fast, accurate = cells["fast_path"]["devices"], cells["accurate_path"]["devices"]
-    beta = spec.vref / spec.vout
-
-    # Small-signal figures at the design IBIAS, mos_tt, 27 degC
-    gm1 = _point(tables, fast["MP3"], FAST_PAIR.ratio * i, VDS_SIZING).gm_id * FAST_PAIR.ratio * i
-    pre = _point(tables, accurate["MP4"], ACC_PAIR.ratio * i, VDS_SIZING)
-    gm_pre = pre.gm_id * ACC_PAIR.ratio * i
-    load = _point(tables, accurate["MN3"], ACC_LOAD.ratio * i, VDS_SIZING)
-    r_p = 1 / (gm_pre / pre.gm_gds + load.gm_id * ACC_LOAD.ratio * i / load.gm_gds)
-    gm2_point = _point(tables, accurate["MN4"], ACCURATE_GM2 * i, VDS_SIZING)
-    gm2 = gm2_point.gm_id * ACCURATE_GM2 * i
-    g_pg = gm2 / gm2_point.gm_gds
-    for name, current in (("MN4", FAST_TAIL / 2 * i), ("MP5", FAST_TAIL / 2 * i)):
-        point = _point(tables, fast[name], current, VDS_SIZING)
-        g_pg += point.gm_id * current / point.gm_gds
-    point = _point(tables, accurate["MP5"], ACCURATE_GM2 * i, VDS_SIZING)
-    g_pg += point.gm_id * ACCURATE_GM2 * i / point.gm_gds
-    r_pg = 1 / g_pg
-
-    # Pass device at 1 mA: gmp and its output conductance, with the divider and bleed as load
-    pmos = tables[kit.PMOS_HV]
-    vds_pass = spec.vin[0] - spec.vout
-    i_load = 1e-3
-    pass_point = pmos.at_id_w(i_load / pass_cell["w"], *TYPICAL, pass_cell["l"], vds_pass)
-    gmp = pass_point.gm_id * i_load
-    r_out = 1 / (gmp / pass_point.gm_gds + i_load / spec.vout)
-    gain_fast = gm1 * r_pg
-    gain_accurate = gm_pre * r_p * gm2 * r_pg
-    loop_gain = beta * (gain_fast + gain_accurate) * gmp * r_out
-
-    return {
-        "ibias_design": i,
-        "gm1": gm1, "gm_pre": gm_pre, "gm2": gm2, "r_pg": r_pg, "r_p": r_p,
-        "gain_fast_db": 20 * math.log10(gain_fast),
-        "gain_accurate_db": 20 * math.log10(gain_accurate),
-        "loop_gain_db": 20 * math.log10(loop_gain),
-        "ugf_fb_hz": beta * gm1 / (2 * math.pi * caps["cap_cc"]["value"]),
-        "wz_hz": gm_pre * gm2 / (2 * math.pi * caps["cap_cp"]["value"] * gm1),
-    }
 
 
 def pg_range(spec: LdoSpec, tables, pass_cell: dict) -> dict:
@@ -208,7 +175,7 @@ def check_headroom(spec: LdoSpec, tables, cells: dict, pg: dict) -> dict:
     for corner, temp in WORST_CORNERS:
         where = (corner, temp)
         i = spec.ibias[1]
-        for pair, tail, current in ((fast["MP3"], fast["MP1"], FAST_PAIR.ratio * i),
+        for pair, tail, current in ((fast["MP3"], fast["MP1"], fast["MP3"]["ratio"] * i),
                                     (accurate["MP4"], accurate["MP2"], ACC_PAIR.ratio * i)):
             vsg = _point(tables, pair, current, VDS_SIZING, where).vgs
             tail_point = _point(tables, tail, 2 * current, VDS_SIZING, where)
@@ -221,10 +188,9 @@ def check_headroom(spec: LdoSpec, tables, cells: dict, pg: dict) -> dict:
                           f"IBIAS {spec.ibias[1] * 1e9:g} nA")
 
     # The pass gate's sinks and sources must stay saturated at the ends of PG's range.
-    sink = max(2 / _point(tables, fast["MN4"], FAST_TAIL / 2 * spec.ibias[1], 0.2, where).gm_id
-               for where in WORST_CORNERS)
-    source = max(2 / _point(tables, fast["MP5"], FAST_TAIL / 2 * spec.ibias[1], 0.2, where).gm_id
-                 for where in WORST_CORNERS)
+    side = fast["MN4"]["ratio"] * spec.ibias[1]
+    sink = max(2 / _point(tables, fast["MN4"], side, 0.2, where).gm_id for where in WORST_CORNERS)
+    source = max(2 / _point(tables, fast["MP5"], side, 0.2, where).gm_id for where in WORST_CORNERS)
     if pg["pg_low"] < sink:
         raise SizingError(f"PG range: the pass device needs PG at {pg['pg_low']:.3f} V at full load and VIN min, "
                           f"below VDSsat {sink:.3f} V of the NMOS that pull PG down; widen the pass device")
@@ -234,31 +200,67 @@ def check_headroom(spec: LdoSpec, tables, cells: dict, pg: dict) -> dict:
     return {**worst, "pg_sink_vdsat": sink, "pg_source_vdsat": source}
 
 
+def quiescent(spec: LdoSpec, rows: list[dict]) -> dict:
+    iq = {"iq_min": sum(row["i_min"] for row in rows), "iq_max": sum(row["i_max"] for row in rows)}
+    for cell in ("bias", "fast_path", "accurate_path"):
+        iq[f"{cell}_min"] = sum(row["i_min"] for row in rows if row["cell"] == cell)
+        iq[f"{cell}_max"] = sum(row["i_max"] for row in rows if row["cell"] == cell)
+    return iq
+
+
 def size_dual_ea(spec: LdoSpec, tables: Path | dict = Path("build/gmid")) -> Design:
     if not isinstance(tables, dict):
         tables = load_tables(Path(tables))
     pass_cell = size_pass(tables[kit.PMOS_HV], spec.vin[0], spec.vout, spec.iload[1])
     check_pass_area(pass_cell["ng"], pass_cell["w_finger"], spec.iload[1], spec.limits.area_mm2 * 1e-6)
     divider = size_divider(spec.vout, spec.vref)
-    caps = {"cap_cc": size_capacitor(CC), "cap_out": size_capacitor(COUT), "cap_cp": size_capacitor(CP)}
-    cells = size_amplifiers(spec, tables)
     pg = pg_range(spec, tables, pass_cell)
-    headroom = check_headroom(spec, tables, cells, pg)
-    rows = branches(spec, divider["current"])
-    iq = {"iq_min": sum(row["i_min"] for row in rows), "iq_max": sum(row["i_max"] for row in rows)}
-    for cell in ("bias", "fast_path", "accurate_path"):
-        iq[f"{cell}_min"] = sum(row["i_min"] for row in rows if row["cell"] == cell)
-        iq[f"{cell}_max"] = sum(row["i_max"] for row in rows if row["cell"] == cell)
-    if iq["iq_max"] > spec.limits.iq:
-        raise SizingError(f"quiescent current: the branches draw {iq['iq_max'] * 1e6:.2f} uA at IBIAS "
+    base = {"kit": spec.kit, "topology": "dual-ea", "spec": spec_record(spec),
+            "tables": {model: table.kit_version for model, table in tables.items()},
+            "pass_pmos": pass_cell, "fb_divider": divider, "rbrk": size_rbrk(),
+            "cap_out": size_capacitor(COUT, "on-chip part of the output capacitance, fixed")}
+
+    misses = []
+    for fast_tail, bleed in PLANS:
+        rows = branches(spec, divider["current"], fast_tail, bleed)
+        iq = quiescent(spec, rows)
+        if iq["iq_max"] > spec.limits.iq:
+            misses.append(f"fast tail {fast_tail} and bleed {bleed} x IBIAS draw {iq['iq_max'] * 1e6:.2f} uA at "
                           f"{spec.ibias[1] * 1e9:g} nA, above the {spec.limits.iq * 1e6:g} uA limit")
-    predicted = {**predict(spec, tables, cells, pass_cell, divider, caps), **iq, **pg, **headroom}
-    return Design({
-        "kit": spec.kit, "topology": "dual-ea", "spec": spec_record(spec),
-        "tables": {model: table.kit_version for model, table in tables.items()},
-        "pass_pmos": pass_cell, "fb_divider": divider, **caps, **cells, "rbrk": size_rbrk(),
-        "branches": rows, "predicted": predicted,
-    })
+            continue
+        cells = size_amplifiers(spec, tables, fast_tail, bleed)
+        headroom = check_headroom(spec, tables, cells, pg)
+        data = {**base, **cells}
+        plan = {"fast_tail": fast_tail, "accurate_tail": ACCURATE_TAIL, "accurate_gm2": ACCURATE_GM2}
+        found = compensation.compensate(spec, tables, data, plan, bleed)
+        if "miss" in found:
+            misses.append(f"fast tail {fast_tail} and bleed {bleed} x IBIAS: {found['miss']}")
+            continue
+        data.update(cap_cc=found["cap_cc"], cap_cp=found["cap_cp"])
+        predicted = {"ibias_design": ibias_design(spec), **iq, **pg, **headroom, **found["predicted"],
+                     **predict_fb(spec, tables, data, plan, bleed), "fast_tail": fast_tail, "bleed": bleed}
+        return Design({**data, "branches": rows, "predicted": predicted})
+    raise SizingError("compensation: no plan of fast-path current and bleed holds the loop rows on paper; "
+                      + "; ".join(misses))
+
+
+def predict_fb(spec: LdoSpec, tables, data: dict, plan: dict, bleed: int) -> dict:
+    """The loop broken at FB at mos_tt, 27 degC, VIN minimum, the design IBIAS, 100 pF and 1 mA, for
+    the whole regulator and for each path alone, with the output pole at no load."""
+    where = {"corner": "mos_tt", "temp": 27.0, "vin": spec.vin[0], "ibias": ibias_design(spec),
+             "cload": spec.cload[1]}
+    small = compensation.operating_point(spec, tables, data, plan, where, 1e-3, bleed)
+    small = replace(small, cc=data["cap_cc"]["value"], c_p=small.c_p + data["cap_cp"]["value"])
+    result = {}
+    for name, variant in (("regulator", small), ("fast_path", replace(small, gm2=0.0)),
+                          ("accurate_path", replace(small, gm1=0.0))):
+        figures = fb_figures(loop_at_fb(stack([variant]))[0])
+        result.update({f"{key}_{name}": value for key, value in figures.items()})
+    idle = compensation.operating_point(spec, tables, data, plan, where, 0.0, bleed)
+    result["output_pole_no_load_hz"] = compensation.output_pole_hz(idle)
+    result["gmp_no_load"] = idle.gmp
+    result["beta_gm1_over_cc_hz"] = small.beta * small.gm1 / (2 * math.pi * small.cc)
+    return result
 
 
 def spec_record(spec: LdoSpec) -> dict:

@@ -27,9 +27,7 @@ DIVIDER_UNIT_LMAX = 40e-6
 DIVIDER_MAX_UNITS = 40
 DIVIDER_RATIO_TOL = 1e-3
 
-CC = 5e-12
 COUT = 10e-12
-PROVISIONAL = "provisional until the compensation is sized"
 
 
 class SizingError(ValueError):
@@ -141,7 +139,7 @@ def cmim_value(w: float, l: float) -> float:
     return kit.CMIM_DENSITY * w * l + kit.CMIM_PERIMETER * 2 * (w + l)
 
 
-def size_capacitor(target: float) -> dict:
+def size_capacitor(target: float, basis: str) -> dict:
     if target <= 0:
         raise SizingError(f"capacitor of {target} F must be positive")
     unit_max = min(kit.CMIM_CMAX, cmim_value(math.sqrt(kit.CMIM_AREA_MAX), math.sqrt(kit.CMIM_AREA_MAX)))
@@ -154,4 +152,4 @@ def size_capacitor(target: float) -> dict:
     if side < kit.CMIM_SIDE_MIN:
         raise SizingError(f"capacitor unit of {side * 1e6:.2f} um is below the MIM minimum")
     return {"model": kit.CMIM, "w": side, "l": side, "units": units,
-            "value": units * cmim_value(side, side), "target": target, "provisional": PROVISIONAL}
+            "value": units * cmim_value(side, side), "target": target, "basis": basis}

@@ -18,7 +18,8 @@ def report(design: dict) -> str:
                  f"3 sigma of VOUT {3 * item['sigma_vout'] * spec['vout'] * 1e3:.1f} mV")
     for name in ("cap_cc", "cap_cp", "cap_out"):
         item = design[name]
-        lines.append(f"{name:<14} {item['units']} x {item['w'] * 1e6:.2f} um square, {item['value'] * 1e12:.3f} pF")
+        lines.append(f"{name:<14} {item['units']} x {item['w'] * 1e6:.2f} um square, {item['value'] * 1e12:.3f} pF "
+                     f"({item['basis']})")
     for cell in ("bias", "fast_path", "accurate_path"):
         for name, item in design[cell]["devices"].items():
             lines.append(f"{cell + '.' + name:<20} {item['model']:<13} W = {item['w'] * 1e6:7.2f} um "
@@ -32,13 +33,24 @@ def report(design: dict) -> str:
     predicted = design["predicted"]
     lines.append(f"{'quiescent current':<40} {'':>8} {predicted['iq_min'] * 1e6:14.3f} {predicted['iq_max'] * 1e6:14.3f}")
 
-    lines += ["", f"predicted at IBIAS {predicted['ibias_design'] * 1e9:.1f} nA, mos_tt, 27 degC, 1 mA:",
-              f"  DC gain, fast path to PG        {predicted['gain_fast_db']:.1f} dB",
-              f"  DC gain, accurate path to PG    {predicted['gain_accurate_db']:.1f} dB",
-              f"  DC loop gain broken at FB       {predicted['loop_gain_db']:.1f} dB",
-              f"  unity-gain frequency at FB      {predicted['ugf_fb_hz'] / 1e3:.1f} kHz (beta gm1 / 2 pi Cc)",
-              f"  crossing of the two paths       {predicted['wz_hz'] / 1e3:.2f} kHz (gm_pre gm2 / 2 pi Cp gm1)",
-              f"  PG range over the corners       {predicted['pg_low']:.3f} to {predicted['pg_high']:.3f} V",
-              f"  VIN needed by the input pairs   {predicted['vin_needed']:.3f} V at {predicted['corner']} "
-              f"{predicted['temp']:g} degC"]
+    lines += ["", f"compensation: fast tail {predicted['fast_tail']:g} x IBIAS, bleed {predicted['bleed']:g} x IBIAS, "
+                  f"Cc {design['cap_cc']['value'] * 1e12:.2f} pF, Cp {design['cap_cp']['value'] * 1e12:.2f} pF, "
+                  f"crossing of the paths at {predicted['wz_over_wu']:.3g} x the unity-gain frequency",
+              "predicted at the pass-gate break over every condition of the lock (worst, where):"]
+    for load in predicted["loads"]:
+        low, high = predicted[f"crossing_{load}_hz"]
+        lines.append(f"  margin at {load:<8} {predicted[f'pm_{load}']:6.1f} deg at {predicted[f'pm_{load}_at']}; "
+                     f"crossing {low / 1e3:.3g} to {high / 1e3:.3g} kHz")
+    lines += [f"  phase dip        {predicted['phase_dip']:6.1f} deg at {predicted['phase_dip_at']}",
+              f"  PSRR at 1 kHz    {predicted['psrr_1k']:6.1f} dB at {predicted['psrr_1k_at']}",
+              "",
+              f"predicted at FB, mos_tt, 27 degC, VIN {spec['vin_min']:g} V, IBIAS {predicted['ibias_design'] * 1e9:.1f} nA, "
+              f"{spec['cload_max'] * 1e12:g} pF, 1 mA:"]
+    for name in ("regulator", "fast_path", "accurate_path"):
+        lines.append(f"  {name:<14} DC loop gain {predicted[f'gain_fb_db_{name}']:6.1f} dB, -3 dB at "
+                     f"{predicted[f'f3db_fb_hz_{name}']:.3g} Hz, unity gain at {predicted[f'ugf_fb_hz_{name}'] / 1e3:.3g} kHz")
+    lines += [f"  beta gm1 / 2 pi Cc {predicted['beta_gm1_over_cc_hz'] / 1e3:.3g} kHz; output pole with no load "
+              f"{predicted['output_pole_no_load_hz'] / 1e3:.3g} kHz",
+              f"  PG range over the corners {predicted['pg_low']:.3f} to {predicted['pg_high']:.3f} V; the input pairs "
+              f"need VIN of {predicted['vin_needed']:.3f} V at {predicted['corner']} {predicted['temp']:g} degC"]
     return "\n".join(lines)

@@ -46,17 +46,17 @@ Values, in the file and on the command line, are SPICE numbers with at most one 
 |---|---|---|---|
 | pass_pmos | S (VIN), D (VOUT), G (pass gate), B (well) | sg13_hv_pmos, 22 fingers of 5 um at L = 0.45 um, ntap1 ring | 23.94 x 10.64 |
 | fb_divider | TOP, FB, VSS | two interleaved strings of 12 rhigh units (1 x 33.72 um), a dummy at each end, ptap1 ties | 56.06 x 41.31 |
-| cap_cc | PLUS, MINUS | Cc, one cap_cmim of 57.68 um square (5.0 pF) | 58.88 x 62.02 |
+| cap_cc | PLUS, MINUS | Cc, one cap_cmim of 51.59 um square (4.0 pF) | 52.79 x 55.93 |
 | cap_out | PLUS, MINUS | output capacitor, two cap_cmim units of 57.68 um square (10.0 pF) | 118.56 x 62.02 |
-| cap_cp | PLUS, MINUS | Cp of the accurate path, one cap_cmim of 57.68 um square (5.0 pF) | not drawn |
-| bias | VIN, VSS, IBIAS, VOUT, PB | IBIAS diode, PMOS bias and the no-load bleed of 16 x IBIAS | not drawn |
+| cap_cp | PLUS, MINUS | Cp of the accurate path, one cap_cmim of 41.16 um square (2.55 pF) | not drawn |
+| bias | VIN, VSS, IBIAS, VOUT, PB | IBIAS diode, PMOS bias and the no-load bleed of 20 x IBIAS | not drawn |
 | fast_path | VIN, VSS, PB, VREF, FB, PG | symmetrical OTA with a PMOS pair, mirrored outputs onto PG | not drawn |
 | accurate_path | VIN, VSS, IBIAS, VREF, FB, PG, P | five-transistor preamplifier and gm2 onto PG, mirrored from its tail leg | not drawn |
 | ldo_aon | VIN, VOUT, VSS, VREF, IBIAS | the regulator; the amplifiers drive PGA, which reaches PG through the rsil RBRK, the loop's break | not drawn |
 
 Sizes are the LEF figures of `signoff run signoff/aon.toml` on this tree. PLUS is the MIM top plate on TopMetal1, and MINUS the bottom plate on Metal5. The other ports are on Metal2, except B on Metal1.
 
-The pass width comes from the PMOS table. One finger of 5 um carries 117.9 uA at mos_ss, 125 degC, VIN 1.8 V, VOUT 1.2 V and the gate at 0.2 V. So 2.4 mA (2 mA with 20 % to spare) needs 21 fingers, rounded up to an even 22, and the whole array carries 2.59 mA there. Cc, Cp and the output capacitor are provisional until the compensation is sized.
+The pass width comes from the PMOS table. One finger of 5 um carries 117.9 uA at mos_ss, 125 degC, VIN 1.8 V, VOUT 1.2 V and the gate at 0.2 V. So 2.4 mA (2 mA with 20 % to spare) needs 21 fingers, rounded up to an even 22, and the whole array carries 2.59 mA there. Cc and Cp are sized by the compensation (doc/regulator.rst), and the on-chip output capacitor is a fixed 10 pF.
 
 Source, drain and VOUT straps follow the SG13G2 Process Specification, section 2.15 (Maximum Current Densities): 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.3 mA a contact and 0.4 mA a Via1. The pass array's source and drain straps on Metal2 are 2.15 um wide, and its exits to the cell's edges 18.6 um (source) and 16.4 um (drain), against 1 um for 2 mA. Each finger's Metal1 strip carries at most 0.24 mA, below the 0.36 mA allowed for a narrow Metal1 line, and each strip lands on its strap with 4 Via1s (1.6 mA).
 
