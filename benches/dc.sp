@@ -19,6 +19,9 @@ alter iload dc = 1m
 op
 let vout_mv = v(VOUT) * 1e3
 echo "vout = $&vout_mv"
+echo "op_1m = $&vout_mv"
+let vin_op = v(VIN)
+set vin_op = $&vin_op
 
 * DR1: PG reaches the level the pass device needs at the least and the full load
 alter iload dc = 10u
@@ -33,5 +36,19 @@ let vout_mv = v(VOUT) * 1e3
 let pg_mv = v(xdut.PG) * 1e3
 echo "vout_2m = $&vout_mv"
 echo "pg_2m = $&pg_mv"
+
+* F7: the same point reached by slow ramps, of the load from 10 uA and of VIN from 1.8 V
+dc iload 10u 2m 10u
+let ramp_mv = v(VOUT)[99] * 1e3
+echo "ramp_load = $&ramp_mv"
+alter iload dc = 1m
+dc vin 1.8 3.6 0.01
+* The ramp ends where the operating point sits, at 1.8 V or at 3.6 V
+if $vin_op < 2.7
+  let ramp_mv = v(VOUT)[0] * 1e3
+else
+  let ramp_mv = v(VOUT)[length(v(VOUT)) - 1] * 1e3
+end
+echo "ramp_vin = $&ramp_mv"
 .endc
 .end

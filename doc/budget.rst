@@ -42,13 +42,25 @@ The lock runs every binding row at the five mos corners and at every combination
      - 0.45
      - 0.55
      - 44
-   * - fault cc_removed (loop)
-     - 80
+   * - mc
+     - 240
+     - 1 operating point
+     - 0.4
+     - 
+     - 96
+   * - dc (with the ramps of F7)
+     - 40
+     - 4 operating points, 2 DC sweeps
+     - 0.6
+     - 
+     - 24
+   * - faults cc_removed and tail_quadrupled_pm (loop)
+     - 160
      - as loop
      - 3.0
      - 3.4
-     - 272
+     - 544
 
 The times are wall-clock seconds of one run on one thread, at mos_tt, -40 degC, 1.8 V, 100 nA and 100 pF. The extracted column swaps the pass array for its RC extraction (``signoff extract signoff/aon.toml pass_pmos``) and splits PG into a ladder of 20 pieces of 0.1 ohm and 4 fF, about 200 um of Metal2, the length that the top cell's PG is expected to have. The core-seconds take the larger time. The loop bench sweeps 1 Hz to 10 GHz at 20 points a decade, which puts a point every 12 % in frequency, and the margin is read between points, so we keep that count.
 
-The planted fault ``cc_removed`` runs the loop bench again on its own copy, 80 runs that fail by margin (-81.8 to 40.4 deg). A whole ``signoff run signoff/aon.toml`` of the tree that sized the compensation took 94 s on 8 cores, 26 s of it in spec on the schematic and 66 s in the three faults.
+The planted faults ``cc_removed`` and ``tail_quadrupled_pm`` run the loop bench again on their own copies, 80 runs each, and ``tail_quadrupled_iq`` would run the dc bench once the row it guards passes. A whole ``signoff run signoff/aon.toml`` of the tree that added the Monte Carlo bench took 174 s on 8 cores, 38 s of it in spec on the schematic and 135 s in the five faults.

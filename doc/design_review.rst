@@ -21,7 +21,7 @@ Each finding against the plan stands here with the case that fails, its severity
      - high
      - At no load the pass device carries only the divider current (0.69 uA at res_wcs and -40 degC). Macro-models give 14.5 to 29 degrees of phase margin there, and that is exactly where the quiescent current is measured.
      - Compensation planned at the divider's worst-corner current, a bleed from the IBIAS mirror rather than a resistor, and adaptive bias of the fast path as the alternative. The locked stretch row ``phase_margin_no_load``.
-     - The sizer's loop model predicts the margin with no load at every condition and chooses the bleed (20 x IBIAS from the IBIAS mirror) and Cc to hold it. The loop bench measured 49.2 deg at worst on the schematic (mos_fs, -40 degC, 3.6 V, 250 nA, 100 pF), 54.5 deg predicted. ``test_output_pole_with_no_load_by_hand`` holds the predicted output pole against gmp/Cout from the table. The extracted netlist waits for the top cell.
+     - The sizer's loop model predicts the margin with no load at every condition and chooses the bleed (20 x IBIAS from the IBIAS mirror) and Cc to hold it. The loop bench measured 49.8 deg at worst on the schematic (mos_fs, -40 degC, 3.6 V, 250 nA, 100 pF), 53.9 deg predicted. ``test_output_pole_with_no_load_by_hand`` holds the predicted output pole against gmp/Cout from the table. The extracted netlist waits for the top cell.
    * - DR3
      - high
      - Sizing from a coarser table in CI than on the designer's machine moves an interpolated width by 2.7 % (25 mV grid) to 10.2 % (50 mV), so the committed views differ from the rebuilt ones.
@@ -51,12 +51,12 @@ Each finding against the plan stands here with the case that fails, its severity
      - medium
      - With the accurate path's current split like the fast path's, a crossing a decade below the unity-gain frequency needs Cp of 50 to 218 pF, which no area budget counted.
      - The sizer meets the crossing with a small gm_pre x gm2, using source degeneration on gm2, and Cp is counted in the area.
-     - The accurate path's current is not split like the fast path's: gm2 carries IBIAS / 8 and the crossing is placed by the trade of F4 with Cp = 2.55 pF, counted in the area. ``test_loop_at_fb_against_ngspice`` holds the sizer's loop at FB, for each path and the whole, against ngspice (a factor of 2 fails, misses past 20 % stand in ``signoff/pending``).
+     - The accurate path's current is not split like the fast path's: gm2 carries about IBIAS / 50 behind long preamplifier loads, and the crossing is placed by the trade of F4 with Cp = 0.57 pF, counted in the area. ``test_loop_at_fb_against_ngspice`` holds the sizer's loop at FB, for each path and the whole, against ngspice (a factor of 2 fails, misses past 20 % stand in ``signoff/pending``).
    * - DR9
      - medium
      - Quadrupling a 1 uA tail of the accurate path adds 3 uA and the quiescent current still passes, so the planted tail fault is not caught.
      - Every current of the accurate path is mirrored from its tail leg. The design is never made larger to catch the fault, and a fault that still passes stays listed as a miss.
-     - Not built yet (``suwldosizer:fault:tail_quadrupled``).
+     - Every current of the accurate path mirrors its tail leg MN1, and the planted fault ``tail_quadrupled`` widens that leg four times. Its ``spec:iq`` entry is expected to pass and stands as a miss in ``signoff/pending`` with the figure reached; the design was not made larger to catch it.
    * - DR10
      - medium
      - The plan quoted 120 minutes for CI and 30 % agreement for the whole design, against 60 minutes and 20 % for each block.
@@ -71,7 +71,7 @@ Each finding against the plan stands here with the case that fails, its severity
      - high
      - The pin table allows IBIAS from 100 to 250 nA, and the bleed, bias mirrors and amplifiers (5 to 6 uA of the budget) scale with it. Met at 100 nA, the quiescent current is 13.5 to 16 uA at 250 nA. Met at 250 nA, the unity-gain frequency falls to 40 to 60 kHz at 100 nA and the PSRR at 1 kHz to 32 to 36 dB. The benches use one IBIAS, so one convenient value passes every row.
      - Not fixed yet, because the bias is not built. The rule for it is that every row runs at IBIAS 100 nA and 250 nA, and the branch currents must hold over that range (for example by a bias cell that regulates its own current from IBIAS rather than copying it).
-     - Every binding row of the lock runs at IBIAS 100 nA and 250 nA (``ibias`` in each row's ``at``). Open as ``suwldosizer:bench:ibias`` until the benches feed ``{ibias}``.
+     - Every branch, the bleed too, is a multiple of IBIAS, and every bench feeds the pin from ``{ibias}`` at 100 and 250 nA as the lock asks. The sizer prints the IBIAS window in which its predictions hold every row (83 to 316 nA: PSRR at mos_ss, 125 degC sets the low end, the quiescent current at 125 degC the high end); ``test_quiescent_current_and_window_by_hand`` holds it against the mirror ratios. The rows at both ends on the schematic: ``signoff sim`` of dc, line, load, loop, psrr and mc.
    * - F1
      - high
      - The pass-gate break of DR4 moved only the pass gates and left Cc on the amplifiers' side. The loop through the amplifier, Cc, VOUT and FB stays closed, the return ratio has a right-half-plane pole, and its phase runs through +180 degrees, so no margin read from it holds.
@@ -81,17 +81,17 @@ Each finding against the plan stands here with the case that fails, its severity
      - high
      - Without a bleed the no-load margin into 100 pF was 8 to 36 degrees, worst at 250 nA and -40 degC.
      - A bleed of 16 x IBIAS from VOUT, mirrored from IBIAS, gave 47.5 degrees or more at every corner for 4 uA of quiescent current at 250 nA. Adaptive bias of the fast path stays the alternative.
-     - The bleed is mirrored from IBIAS and chosen by the compensation among 16, 20 and 24 x IBIAS; 20 x IBIAS held the no-load margin at 49.2 deg on the schematic with the quiescent current at 8.27 uA at worst. ``pm_no_load`` of every ``signoff run``.
+     - The bleed is mirrored from IBIAS and chosen by the compensation among 16, 20 and 24 x IBIAS; 20 x IBIAS held the no-load margin at 49.8 deg on the schematic with the quiescent current at 8.24 uA at worst. ``pm_no_load`` of every ``signoff run``.
    * - F3
      - high
      - With long-channel preamplifier loads the phase came within 8 to 14 degrees of -180 at 1 to 5 kHz while the loop gain was near 40 dB. The loop is conditionally stable, and no row of the specification sees it.
      - Short preamplifier loads (L = 1 um) keep the phase 20 degrees or more from -180 at a cost of 1 to 2 mV of systematic output error. The loop bench is to print ``phase_dip``, and a goal of ``signoff/aon.toml`` is to hold it at 20 degrees or more.
-     - The loop bench prints ``phase_dip``, recorded by a stretch row of ``signoff/aon.toml`` and held at 20 degrees or more by its goal. The schematic gives 7.2 degrees at worst, open as ``aon:goals:spec.phase_dip.schematic`` until the compensation is sized. ``test_phase_dip_of_a_typed_curve`` holds the measurement against a typed phase curve.
+     - The loop bench prints ``phase_dip``, recorded by a stretch row of ``signoff/aon.toml`` and held at 20 degrees or more by its goal. The schematic gives 21.6 degrees at worst (mos_ss, -40 degC, 1.8 V, 100 nA, 100 pF) with K = A1 gm2 / gm1 kept small. ``test_phase_dip_of_a_typed_curve`` holds the measurement against a typed phase curve.
    * - F4
      - medium
      - DR8's crossing at a tenth of the unity-gain frequency gained 8 to 10 degrees of margin but dropped the PSRR at 1 kHz to 36.8 dB at 100 nA and 125 degC, because the accurate path supplies the loop gain there.
      - The sizer places the crossing by the trade between margin and PSRR (about a quarter of the unity-gain frequency with Cc = Cp = 5 pF in the study), not by a fixed ratio.
-     - The sizer tries crossings of the paths at 1/2 to 1/8 of the unity-gain frequency, keeps those whose margins hold with the least Cc, and takes the one with the best PSRR; it chose 1/6. On the schematic the PSRR at 1 kHz was 45.1 dB at worst (43.2 dB predicted) with 62.2 deg of margin. ``test_load_capacitance_beyond_compensation_is_refused`` shows the refusal that names the limiting pole.
+     - The sizer tries crossings of the paths at 1/2 to 1/8 of the unity-gain frequency, keeps those whose margins hold with the least Cc, and takes the one with the best PSRR; it chose 1/8. On the schematic the PSRR at 1 kHz was 45.1 dB at worst (42.6 dB predicted) with 63.0 deg of margin. ``test_load_capacitance_beyond_compensation_is_refused`` shows the refusal that names the limiting pole.
    * - F5
      - medium
      - A 1 mA load released into 100 pF lifted VOUT by 385 to 533 mV, beyond the rating of a 1.2 V domain, and the undershoot of the 10 uA to 1 mA step was 398 to 569 mV. No boost that was tried met 200 mV at every corner without losing the PSRR row.
@@ -106,7 +106,7 @@ Each finding against the plan stands here with the case that fails, its severity
      - medium
      - A transient-boost variant had a second DC solution at 350 nA, mos_ss and -40 degC: VOUT 1.105 V with the boost node stuck, where a slow load ramp gave 1.198 V.
      - Every boost and hold node gets a defined DC path, and the dc bench holds its operating point against a slow load and VIN ramp, failing on a difference above 1 mV.
-     - Not built yet (``suwldosizer:bench:dc``).
+     - Every node of the bias and amplifiers has a DC path through a diode or a mirror. The dc bench reaches VOUT at 1 mA again by a DC sweep of the load from 10 uA and of VIN from 1.8 V, and its post script ``benches/oppoint.py`` fails the run past 1 mV; every dc run of the schematic agreed to the 10 uV the deck prints. ``tests/test_oppoint.py`` holds the check with points 0.9 and 1.1 mV apart in both orders and a missing ramp. The benches start their operating point at VOUT = 1.2 V with a nodeset, which the ramps do not use beyond their first point.
    * - F8
      - high
      - A hold that watches only IBIAS let a 1 ms VIN ramp with the bias present lift VOUT to 1.42 V, because the accurate path needs 30 to 100 us to leave saturation once VIN passes the target. With VIN first on a 1 ms ramp at mos_ff and 125 degC the latch never set (VOUT 3.02 V).
@@ -136,4 +136,4 @@ Each finding against the plan stands here with the case that fails, its severity
      - medium
      - With every accurate-path current mirrored from its tail, quadrupling the tail adds 0.94 uA at 250 nA, so the quiescent current reaches about 8.2 uA (8.7 uA at res_bcs and 125 degC) and the planted fault cannot fail ``spec:iq``. The same patch moves the crossing from a quarter of the unity-gain frequency to about four times it.
      - The ``spec:iq`` entry stays and is listed as a miss, and the design is not made larger. A second entry of the same patch must fail ``spec:phase_margin``.
-     - Not built yet (``suwldosizer:fault:tail_quadrupled``).
+     - Two ``[[fault]]`` entries of one patch, ``tail_quadrupled_iq`` (``spec:iq``) and ``tail_quadrupled_pm`` (``spec:phase_margin``).

@@ -42,7 +42,7 @@ Cells
      - tail MP1 (2 x IBIAS) and PMOS pair MP2 (VREF) and MP3 (FB); FB's side mirrors through MN2 and MN4 straight to a sink at PG, and VREF's side through MN1, MN3 and the PMOS mirror MP4, MP5 to a source at PG
    * - accurate_path
      - VIN, VSS, IBIAS, VREF, FB, PG, P
-     - tail leg MN1 into the diode MP1 (0.5 x IBIAS), tail MP2, PMOS pair MP3 (VREF) and MP4 (FB) on the loads MN2 and MN3 with the output P on FB's side, gm2 MN4 (IBIAS / 8, at L = 4 um) from P onto PGA against the source MP5
+     - tail leg MN1 into the diode MP1 (0.5 x IBIAS), tail MP2, PMOS pair MP3 (VREF) and MP4 (FB) on the loads MN2 and MN3 with the output P on FB's side, gm2 MN4 (about IBIAS / 50, at L = 10 um) from P onto PGA against the source MP5
    * - cap_cc, cap_cp, cap_out
      - PLUS, MINUS
      - Cc from PG (PLUS) to VOUT, Cp from P to VSS, and the on-chip output capacitor
@@ -55,18 +55,25 @@ Both amplifiers drive the net PGA, which joins the pass gates and Cc on PG throu
 Sizing
 ------
 
-Devices are sized at the geometric mean of the IBIAS range (158 nA), mos_tt and 27 degC, from W = I / (ID/W) at a chosen gm/ID and length. Mirrors sit at L = 10 um and gm/ID of 10 (PMOS) and 15 (NMOS), because at tens of nanoamperes a shorter device falls below the minimum width. The input pairs sit in weak inversion (gm/ID 20) at L = 2 um (fast) and 4 um (accurate). The preamplifier's loads are short (L = 1 um) to keep its gain in bounds (F3). gm2 carries only an eighth of IBIAS and is sized to do so at the loads' VGS, where P rests. With the preamplifier's gain A1 of about 110, the accurate path then adds K = A1 gm2 / gm1 of about 18 to the fast path's gain. Between the preamplifier's pole and the crossing of the two paths the loop holds two integrators, and the phase stays 2 atan(1 / sqrt(1 + K)) from -180 degrees, about 26 degrees, so a larger gm2 would buy PSRR with the phase dip. Mirror ratios are exact multiples of one unit width at one length.
+Devices are sized at the geometric mean of the IBIAS range (158 nA), mos_tt and 27 degC, from W = I / (ID/W) at a chosen gm/ID and length. Mirrors sit at L = 10 um and gm/ID of 10 (PMOS) and 15 (NMOS), because at tens of nanoamperes a shorter device falls below the minimum width. The input pairs sit in weak inversion (gm/ID 20) at L = 2 um (fast) and 4 um (accurate). The preamplifier's loads are long (L = 4 um, 3.8 um wide), because their mismatch reaches VOUT doubled, and they give the preamplifier a gain A1 of several hundred. gm2 is therefore small: its current is set so that the accurate path adds K = A1 gm2 / gm1 = 8 to the fast path's gain on paper, and it is drawn at L = 10 um and the least width, where it carries IBIAS / 51. Between the preamplifier's pole and the crossing of the two paths the loop holds two integrators, and the phase stays 2 atan(1 / sqrt(1 + K)) from -180 degrees. The table of 5 um wide devices reads the narrow gm2 poorly, and ngspice showed a K about 2.6 times larger, so the dip is 21.6 degrees on the schematic where the formula gives 39. Mirror ratios are exact multiples of one unit width at one length.
 
 The pass array takes its finger current from the PMOS table at mos_ss, 125 degC, VSG 1.6 V and VSD 0.6 V (117.9 uA), and 2.4 mA needs 22 fingers. The sizer then refuses on paper where the input pairs lack headroom at VIN minimum (VREF + VSG of the pair + VDSsat of the tail, at every corner and the largest IBIAS), where PG would leave the range of its sinks and sources, and where the branches exceed the quiescent-current limit. Each refusal names its equation.
 
 Compensation
 ------------
 
-The sizer holds a small-signal model of the loop (``sizing/loop_model.py``): PGA, PG, VOUT and P with the transconductances, output conductances and gate capacitances that the tables give at each device's operating point, the mirror poles of both paths, RBRK, Cc, Cp and the load. It breaks the model at RBRK with the loop bench's two injections, at FB for the report, and drives VIN for the PSRR, at every corner, temperature, VIN, IBIAS and load capacitance of the lock and at each load.
+The sizer holds a small-signal model of the loop (``sizing/loop_model.py``): PGA, PG, VOUT and P with the transconductances, output conductances and gate capacitances that the tables give at each device's operating point, the mirror poles of both paths, RBRK, Cc, Cp and the load. It breaks the model at RBRK with the loop bench's two injections, at FB for the report, and drives VIN for the PSRR, at every corner, temperature, VIN, IBIAS and load capacitance of the specification and at each load.
 
-It tries the plans of fast-path current and bleed in the order of their quiescent current (2 x IBIAS and a bleed of 16, 20 or 24 x IBIAS, then 4 x IBIAS). For each, and for each crossing of the paths wz = gm_pre gm2 / (Cp gm1) at 1/2 to 1/8 of the unity-gain frequency beta gm1 / Cc, it finds the least Cc whose margins hold everywhere, and Cp from wz. Of those crossings it takes the one with the best PSRR (F4). The margins must clear their limits by 8 degrees and the phase dip its goal by 3 degrees, because the model read 4 to 6 degrees more margin than ngspice at -40 degC, where its table of 5 um wide devices misses the narrow gm2 and loads. The PSRR must clear its limit, and the model read it 2 dB below ngspice. The first plan that holds everything wins, and where none does the sizer refuses, naming the output pole, the phase dip or the trade between margin and PSRR.
+It tries the plans of fast-path current and bleed in the order of their quiescent current (2 x IBIAS and a bleed of 16, 20 or 24 x IBIAS, then 4 x IBIAS). For each, and for each crossing of the paths wz = gm_pre gm2 / (Cp gm1) at 1/2 to 1/8 of the unity-gain frequency beta gm1 / Cc, it finds the least Cc whose margins hold everywhere, and Cp from wz. Of those crossings it takes the one with the best PSRR (F4). The margins must clear their limits by 8 degrees and the phase dip its goal by 6 degrees, because the model read 4 to 6 degrees more margin than ngspice at -40 degC and, with the narrow gm2, up to 10 degrees more dip. The PSRR must clear its limit, and the model read it 2 to 3 dB below ngspice. The first plan that holds everything wins, and where none does the sizer refuses, naming the output pole, the phase dip or the trade between margin and PSRR.
 
-For the reference specification the bleed of 16 x IBIAS left the margin with no load short on paper, and 20 x IBIAS held it with Cc = 4.0 pF and Cp = 2.55 pF, the crossing of the paths at a sixth of the unity-gain frequency.
+For the reference specification the bleed of 16 x IBIAS left the margin with no load short on paper, and 20 x IBIAS held it with Cc = 3.5 pF and Cp = 0.57 pF, the crossing of the paths at an eighth of the unity-gain frequency.
+
+Output spread and the IBIAS window
+----------------------------------
+
+The sizer predicts the spread of VOUT from the kit's mismatch (sigma of VT = 4.5 mV um / sqrt(W L) for the PMOS and 7 mV um for the NMOS): the accurate pair and its loads, weighed by gm/ID, give 3.0 mV at the input and 6.0 mV at VOUT, the fast path's offset is divided by 1 + K, and the divider adds 2.2 mV. That is 19.3 mV at 3 sigma. The mc bench (``signoff sim signoff/aon.toml mc --schematic``, 30 fixed-seed samples at mos_tt, both temperatures, VIN and IBIAS ends) gave a sigma of 5.36 to 5.88 mV and a band of 3 sigma about the mean from 16.0 mV below to 19.3 mV above 1.2 V, worst at 125 degC, 1.8 V and 100 nA. The row's statistic judges both edges of that band, so the bench prints the departure from 1.2 V and ``signoff/aon.toml`` adds a row for the lower edge.
+
+The predictions hold every row for IBIAS from 84 to 310 nA. Below, the PSRR at mos_ss, 125 degC, 1.8 V and 2 mA falls under 40 dB; above, the quiescent current at 125 degC passes 10 uA.
 
 Branch currents
 ---------------
@@ -97,17 +104,17 @@ The sizer prints every branch. At IBIAS 100 and 250 nA they are:
      - 0.40
      - 1.00
    * - accurate path: leg, tail, gm2 branch
-     - 0.5 + 1 + 0.125
-     - 0.16
-     - 0.41
+     - 0.5 + 1 + 0.02
+     - 0.15
+     - 0.38
    * - divider
      - 
      - 1.00
      - 1.00
    * - total
      - 
-     - 3.76
-     - 7.91
+     - 3.75
+     - 7.88
 
 DC figures on the schematic
 ---------------------------
@@ -122,18 +129,18 @@ DC figures on the schematic
      - schematic, over 40 runs (line: 20)
    * - quiescent current
      - at most 10 uA
-     - 3.64 to 8.27 uA, worst at mos_ff, 125 degC, 3.6 V, 250 nA
+     - 3.63 to 8.24 uA, worst at mos_ff, 125 degC, 3.6 V, 250 nA
    * - output voltage at 1 mA
      - 1170 to 1230 mV
-     - 1199.1 to 1200.0 mV
+     - 1199.5 to 1199.8 mV
    * - line regulation
      - at most 10 mV
-     - 0.06 to 0.22 mV
+     - 0.001 to 0.057 mV
    * - load regulation
      - at most 15 mV
-     - 0.15 to 0.57 mV
+     - 0.11 to 0.41 mV
 
-The dc bench also prints PG at 10 uA and at 2 mA. PG reached 2863 mV at mos_ss, -40 degC, 3.6 V, 250 nA and 10 uA, 3197 mV at mos_ff, 125 degC, 3.6 V, 100 nA and 10 uA, and 355 mV at mos_ss, 125 degC, 1.8 V, 250 nA and 2 mA, with VOUT within 0.7 mV of 1.2 V in each. The sizer predicts PG between 0.356 and 3.217 V over the corners.
+The dc bench also reaches VOUT at 1 mA by a DC sweep of the load from 10 uA and of VIN from 1.8 V, and its post script fails the run where either lands more than 1 mV from the operating point (F7); every run agreed to the 10 uV that the deck prints. It prints PG at 10 uA and at 2 mA as well. PG reached about 2.87 V at mos_ss, -40 degC, 3.6 V and 10 uA, 3.20 V at mos_ff, 125 degC, 3.6 V and 10 uA, and 0.355 V at mos_ss, 125 degC, 1.8 V and 2 mA, with VOUT within 0.7 mV of 1.2 V in each (``test_pass_gate_reaches_its_level``). The sizer predicts PG between 0.356 and 3.217 V over the corners.
 
 The sizer's quiescent current of each block was held against the ``blocks`` bench (``signoff sim signoff/aon.toml blocks --schematic --corner mos_tt --at temp=27 --at vdd=1.8 --at ibias=100n,250n``), and ``test_block_currents_against_ngspice`` repeats it on every test run.
 
@@ -150,11 +157,11 @@ The sizer's quiescent current of each block was held against the ``blocks`` benc
      - 0.40 / 1.00 uA
      - 0.41 / 1.01 uA
    * - accurate path
-     - 0.16 / 0.41 uA
-     - 0.16 / 0.39 uA
+     - 0.15 / 0.38 uA
+     - 0.15 / 0.37 uA
    * - whole regulator
-     - 3.76 / 7.91 uA
-     - 3.78 / 7.94 uA
+     - 3.75 / 7.88 uA
+     - 3.77 / 7.92 uA
 
 Loop on the schematic
 ---------------------
@@ -171,26 +178,26 @@ Loop on the schematic
      - predicted
    * - phase margin
      - at least 45 deg
-     - 62.2 to 78.1 deg
+     - 63.0 to 80.7 deg
      - mos_fs, -40 degC, 3.6 V, 250 nA, 100 pF, 10 uA
-     - 67.2 deg, same condition
+     - 67.3 deg, same condition
    * - phase margin, no load
      - at least 45 deg (stretch)
-     - 49.2 to 73.9 deg
+     - 49.8 to 78.1 deg
      - mos_fs, -40 degC, 3.6 V, 250 nA, 100 pF
-     - 54.5 deg (mos_ff, -40 degC)
+     - 53.9 deg (mos_ff, -40 degC)
    * - phase_dip
      - at least 20 deg (goal)
-     - 26.9 to 34.4 deg
+     - 21.6 to 30.3 deg
      - mos_ss, -40 degC, 1.8 V, 100 nA, 100 pF
-     - 27.7 deg
+     - 31.4 deg (mos_ff, 125 degC)
    * - PSRR at 1 kHz
      - at least 40 dB
-     - 45.1 to 62.5 dB
-     - mos_ss, 125 degC, 1.8 V, 100 nA, 10 pF, 2 mA
-     - 43.2 dB, same corner and load at 100 pF
+     - 45.1 to 64.8 dB
+     - mos_ff, 125 degC, 3.6 V, 100 nA, 100 pF, 10 uA
+     - 42.6 dB (mos_ss, 125 degC, 1.8 V, 2 mA)
 
-Every crossing lay between 27 and 123 kHz. At FB (``loopfb``, ``loopfb_fast`` and ``loopfb_accurate`` at mos_tt, 27 degC, 1.8 V, 158.1 nA, 100 pF and 1 mA) the schematic and the sizer gave:
+At FB (``loopfb``, ``loopfb_fast`` and ``loopfb_accurate`` at mos_tt, 27 degC, 1.8 V, 158.1 nA, 100 pF and 1 mA) the schematic and the sizer gave:
 
 .. list-table::
    :header-rows: 1
@@ -199,13 +206,13 @@ Every crossing lay between 27 and 123 kHz. At FB (``loopfb``, ``loopfb_fast`` an
      - DC loop gain, simulated / predicted
      - unity-gain frequency, simulated / predicted
    * - whole regulator
-     - 94.4 / 96.0 dB
-     - 62.3 / 61.5 kHz
+     - 98.7 / 94.5 dB
+     - 71.1 / 69.7 kHz
    * - fast path alone (P held)
-     - 71.5 / 74.0 dB
-     - 60.5 / 60.4 kHz
+     - 73.5 / 74.9 dB
+     - 69.1 / 69.0 kHz
    * - accurate path alone (the fast path's input held)
-     - 93.8 / 95.3 dB
-     - 28.8 / 25.1 kHz
+     - 98.2 / 93.5 dB
+     - 34.0 / 24.7 kHz
 
-The DC loop gain of the fast path is 1.33 times too high on paper and that of the whole regulator 1.20 times, so both stand in ``signoff/pending``. ``test_loop_at_fb_against_ngspice`` repeats the comparison on every test run and fails outright at a factor of 2.
+The accurate path's gain is 0.58 times too low on paper and its unity-gain frequency 0.73 times, which is the narrow gm2 again, and the whole regulator's gain 0.62 times; all three stand in ``signoff/pending``. ``test_loop_at_fb_against_ngspice`` repeats the comparison on every test run and fails outright at a factor of 2.

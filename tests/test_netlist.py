@@ -109,4 +109,6 @@ def test_mirror_ratios_are_exact(built):
     assert fast["MP1"]["w"] == pytest.approx(2 * bias["MP0"]["w"]) and fast["MP1"]["l"] == bias["MP0"]["l"]
     assert accurate["MN1"]["w"] == pytest.approx(unit / 2, abs=0.01e-6)
     assert accurate["MP2"]["w"] == pytest.approx(2 * accurate["MP1"]["w"])
-    assert accurate["MP5"]["w"] == pytest.approx(accurate["MP1"]["w"] / 4, abs=0.01e-6)
+    ratio = accurate["MN4"]["ratio"] / accurate["MP1"]["ratio"]
+    assert accurate["MP5"]["w"] == pytest.approx(accurate["MP1"]["w"] * ratio, abs=0.01e-6)
+    assert accurate["MP5"]["l"] == accurate["MP1"]["l"]

@@ -141,3 +141,26 @@ def test_load_capacitance_beyond_compensation_is_refused(tables):
     wanted = dataclasses.replace(spec.read(SPEC), cload=(10e-12, 10e-9))
     with pytest.raises(SizingError, match="output pole"):
         size_dual_ea(wanted, tables)
+
+
+def test_spread_by_hand(built):
+    # sigma(VT) = AVT / sqrt(W L): 7 mV um (NMOS) and 4.5 mV um (PMOS); the accurate path sets VOUT,
+    # its loads weighed by gm/ID 22 over the pair's 20, and the input offset is multiplied by 1 / beta = 2.
+    acc, design = built.design["accurate_path"]["devices"], built.design
+    pair = 4.5e-3 / ((acc["MP4"]["w"] * acc["MP4"]["l"]) ** 0.5 * 1e6)
+    load = 7.0e-3 / ((acc["MN3"]["w"] * acc["MN3"]["l"]) ** 0.5 * 1e6) * 22 / 20
+    divider = design["fb_divider"]["sigma_vout"] * 1.2
+    hand = 3 * ((2 * (2 * pair ** 2 + 2 * load ** 2) ** 0.5) ** 2 + divider ** 2) ** 0.5
+    assert design["predicted"]["spread_3sigma"] == pytest.approx(hand, rel=0.05)
+
+
+def test_quiescent_current_and_window_by_hand(built):
+    # Every branch is a multiple of IBIAS; the divider draws its most at 125 degC (rhigh -2300 ppm/K).
+    design = built.design
+    ratios = sum(row["ratio"] for row in design["branches"])
+    divider = 1.2 / (design["fb_divider"]["r_total"] * (1 - 2300e-6 * 98))
+    assert design["predicted"]["iq_max_hot"] == pytest.approx(ratios * 250e-9 + divider, rel=0.01)
+    low, high = design["predicted"]["ibias_window"]
+    if "quiescent" in design["predicted"]["ibias_window_high_set_by"]:
+        assert high == pytest.approx((10e-6 - divider) / ratios, rel=0.03)
+    assert low <= 100e-9 and high >= 250e-9

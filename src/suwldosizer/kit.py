@@ -105,6 +105,8 @@ MOS_LMIN = {PMOS_HV: HV_PMOS_LMIN, NMOS_HV: HV_NMOS_LMIN}
 # PSP reports both polarities as magnitudes (ids, vgs, vds and vsb of a PMOS are positive when it
 # conducts with its well above the source), so a PMOS bench applies the negated voltages.
 MOS_POLARITY = {PMOS_HV: -1, NMOS_HV: +1}
+# Mismatch of the kit's hv models (sg13g2_moshv_mismatch.lib): sigma(delvto) = AVT / sqrt(W L)
+MOS_AVT = {NMOS_HV: 7.0e-3 * 1e-6, PMOS_HV: 4.5e-3 * 1e-6}    # V*m
 
 
 def mos_instance(model: str, subcircuit: str = "xm1") -> str:

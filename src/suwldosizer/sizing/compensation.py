@@ -25,7 +25,7 @@ def loads(spec) -> dict[str, float]:
 
 # Room kept above each limit on paper, for what the model leaves out
 GUARD_PM = 8.0
-GUARD_DIP = 3.0
+GUARD_DIP = 6.0
 GUARD_PSRR = 2.0
 DIP_GOAL = 20.0
 

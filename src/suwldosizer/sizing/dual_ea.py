@@ -22,13 +22,14 @@ WORST_CORNERS = [(corner, temp) for corner in kit.MOS_CORNERS for temp in (-40.0
 VDS_SIZING = 0.6
 
 # Currents as multiples of IBIAS. The fast tail and the bleed are chosen by the compensation, in this
-# order of quiescent current. gm2 runs at an eighth of IBIAS, so that the accurate path adds about 25 dB
-# to the fast path's gain and the two integrators keep their phase 20 degrees from -180 (F3).
+# order of quiescent current. gm2's current is set so that the accurate path adds K = A1 gm2 / gm1 to
+# the fast path's gain: the two integrators then keep 2 atan(1 / sqrt(1 + K)) of phase from -180 deg,
+# 39 deg for K = 8 on paper (F3), while the preamplifier's long loads match well for the output spread.
 PLANS = ((2, 16), (2, 20), (2, 24), (4, 16), (4, 24))
 ACCURATE_LEG = 0.5
 ACCURATE_TAIL = 1
-ACCURATE_GM2 = 0.125
-GM2_L = 4e-6
+ACCURATE_K = 8.0
+GM2_L = 10e-6
 
 
 @dataclass(frozen=True)
@@ -42,15 +43,15 @@ class Role:
 
 
 # Mirrors run near moderate inversion at the longest length for matching at tens of nanoamperes.
-# Input pairs sit in weak inversion for gm. The preamplifier's loads are short (L = 1 um) to keep its
-# gain, and with it the phase dip of the two integrators, in bounds.
+# Input pairs sit in weak inversion for gm. The preamplifier's loads are long (L = 4 um) and wide for
+# the output spread, and the small gm2 keeps the accurate path's gain in bounds instead.
 NMOS_UNIT = Role(kit.NMOS_HV, 10e-6, 15.0, 1, "NMOS mirror unit, IBIAS")
 PMOS_UNIT = Role(kit.PMOS_HV, 10e-6, 10.0, 1, "PMOS mirror unit, IBIAS")
 FAST_PAIR = Role(kit.PMOS_HV, 2e-6, 20.0, 1, "fast-path input pair")
 FAST_NLOAD = Role(kit.NMOS_HV, 4e-6, 15.0, 1, "fast-path NMOS diodes and mirrors")
 FAST_PLOAD = Role(kit.PMOS_HV, 4e-6, 15.0, 1, "fast-path PMOS diode and mirror")
 ACC_PAIR = Role(kit.PMOS_HV, 4e-6, 20.0, ACCURATE_TAIL / 2, "accurate-path input pair")
-ACC_LOAD = Role(kit.NMOS_HV, 1e-6, 22.0, ACCURATE_TAIL / 2, "preamplifier loads")
+ACC_LOAD = Role(kit.NMOS_HV, 4e-6, 22.0, ACCURATE_TAIL / 2, "preamplifier loads")
 ACC_PUNIT = Role(kit.PMOS_HV, 10e-6, 10.0, ACCURATE_LEG, "accurate-path PMOS unit, its tail leg")
 
 
@@ -80,19 +81,29 @@ def size_amplifiers(spec: LdoSpec, tables, fast_tail: int, bleed: int) -> dict:
     side = fast_tail / 2 * i
     n_unit = width(tables, NMOS_UNIT, i)
     p_unit = width(tables, PMOS_UNIT, i)
-    p_leg = width(tables, ACC_PUNIT, ACCURATE_LEG * i)
     pair = width(tables, FAST_PAIR, side)
     nload = width(tables, FAST_NLOAD, side)
     pload = width(tables, FAST_PLOAD, side)
     acc_pair = width(tables, ACC_PAIR, ACC_PAIR.ratio * i)
     acc_load = width(tables, ACC_LOAD, ACC_LOAD.ratio * i)
 
-    # gm2 carries its share of IBIAS at the loads' VGS, which is where P rests.
-    nmos = tables[kit.NMOS_HV]
-    v_p = nmos.at_id_w(ACC_LOAD.ratio * i / acc_load, *TYPICAL, ACC_LOAD.l, VDS_SIZING).vgs
-    gm2 = snap(ACCURATE_GM2 * i / nmos.at_vgs(v_p, *TYPICAL, GM2_L, VDS_SIZING).id_w)
-    if gm2 < kit.MOS_WMIN:
-        raise SizingError(f"gm2: W = {gm2 * 1e6:.2f} um at L = {GM2_L * 1e6:g} um is below the kit's minimum")
+    # gm2 = K gm1 / A1, with A1 = gm_pre / (gds_pre + gds_load), carried at the loads' VGS, where P rests
+    nmos, pmos = tables[kit.NMOS_HV], tables[kit.PMOS_HV]
+    pre_side = ACC_PAIR.ratio * i
+    pre = pmos.at_gm_id(ACC_PAIR.gm_id, *TYPICAL, ACC_PAIR.l, VDS_SIZING)
+    load = nmos.at_gm_id(ACC_LOAD.gm_id, *TYPICAL, ACC_LOAD.l, VDS_SIZING)
+    gain = ACC_PAIR.gm_id / (ACC_PAIR.gm_id / pre.gm_gds + ACC_LOAD.gm_id / load.gm_gds)
+    gm1 = pmos.at_gm_id(FAST_PAIR.gm_id, *TYPICAL, FAST_PAIR.l, VDS_SIZING).gm_id * side
+    gm2_point = nmos.at_vgs(load.vgs, *TYPICAL, GM2_L, VDS_SIZING)
+    wanted = ACCURATE_K * gm1 / gain / gm2_point.gm_id
+    # At the longest L the least width may carry a little more than K asks; K then rises with it.
+    gm2 = max(snap(wanted / gm2_point.id_w), kit.MOS_WMIN)
+    gm2_ratio = gm2 * gm2_point.id_w / i
+    if gm2_ratio > 2 * wanted / i:
+        raise SizingError(f"gm2: the least width at L = {GM2_L * 1e6:g} um carries {gm2_ratio:.3f} x IBIAS, twice "
+                          f"what K = {ACCURATE_K:g} asks; the phase dip of the two integrators would be lost")
+    # The leg's PMOS unit is wide enough that the source against gm2, a fraction of it, can be drawn.
+    p_leg = max(width(tables, ACC_PUNIT, ACCURATE_LEG * i), snap(kit.MOS_WMIN * ACCURATE_LEG / gm2_ratio + 5e-9))
 
     def role(name: Role, ratio: float, about: str = ""):
         return {"ratio": ratio, "role": about or name.about}
@@ -123,14 +134,14 @@ def size_amplifiers(spec: LdoSpec, tables, fast_tail: int, bleed: int) -> dict:
         "MP4": device(kit.PMOS_HV, acc_pair, ACC_PAIR.l, **role(ACC_PAIR, ACC_PAIR.ratio)),
         "MN2": device(kit.NMOS_HV, acc_load, ACC_LOAD.l, **role(ACC_LOAD, ACC_LOAD.ratio)),
         "MN3": device(kit.NMOS_HV, acc_load, ACC_LOAD.l, **role(ACC_LOAD, ACC_LOAD.ratio)),
-        "MN4": device(kit.NMOS_HV, gm2, GM2_L, **role(ACC_LOAD, ACCURATE_GM2, "gm2, at the loads' VGS")),
-        "MP5": device(kit.PMOS_HV, snap(p_leg * ACCURATE_GM2 / ACCURATE_LEG), ACC_PUNIT.l,
-                      **role(ACC_PUNIT, ACCURATE_GM2, "source against gm2, from the tail leg")),
+        "MN4": device(kit.NMOS_HV, gm2, GM2_L, **role(ACC_LOAD, gm2_ratio, "gm2, at the loads' VGS")),
+        "MP5": device(kit.PMOS_HV, snap(p_leg * gm2_ratio / ACCURATE_LEG), ACC_PUNIT.l,
+                      **role(ACC_PUNIT, gm2_ratio, "source against gm2, from the tail leg")),
     }
     return {"bias": {"devices": bias}, "fast_path": {"devices": fast}, "accurate_path": {"devices": accurate}}
 
 
-def branches(spec: LdoSpec, divider_current: float, fast_tail: int, bleed: int) -> list[dict]:
+def branches(spec: LdoSpec, divider_current: float, fast_tail: int, bleed: int, gm2_ratio: float) -> list[dict]:
     """Every branch from VIN to VSS, as a multiple of IBIAS or a fixed current."""
     rows = [
         ("bias", "IBIAS itself", 1, 0.0),
@@ -141,7 +152,7 @@ def branches(spec: LdoSpec, divider_current: float, fast_tail: int, bleed: int) 
         ("fast_path", "output MP5 and MN4 at PGA", fast_tail / 2, 0.0),
         ("accurate_path", "leg MP1 and MN1", ACCURATE_LEG, 0.0),
         ("accurate_path", "tail MP2", ACCURATE_TAIL, 0.0),
-        ("accurate_path", "gm2 MN4 against MP5 at PGA", ACCURATE_GM2, 0.0),
+        ("accurate_path", "gm2 MN4 against MP5 at PGA", gm2_ratio, 0.0),
         ("fb_divider", "divider", 0, divider_current),
     ]
     return [{"cell": cell, "branch": name, "ratio": ratio,
@@ -222,26 +233,89 @@ def size_dual_ea(spec: LdoSpec, tables: Path | dict = Path("build/gmid")) -> Des
 
     misses = []
     for fast_tail, bleed in PLANS:
-        rows = branches(spec, divider["current"], fast_tail, bleed)
+        cells = size_amplifiers(spec, tables, fast_tail, bleed)
+        gm2_ratio = cells["accurate_path"]["devices"]["MN4"]["ratio"]
+        rows = branches(spec, divider["current"], fast_tail, bleed, gm2_ratio)
         iq = quiescent(spec, rows)
         if iq["iq_max"] > spec.limits.iq:
             misses.append(f"fast tail {fast_tail} and bleed {bleed} x IBIAS draw {iq['iq_max'] * 1e6:.2f} uA at "
                           f"{spec.ibias[1] * 1e9:g} nA, above the {spec.limits.iq * 1e6:g} uA limit")
             continue
-        cells = size_amplifiers(spec, tables, fast_tail, bleed)
         headroom = check_headroom(spec, tables, cells, pg)
         data = {**base, **cells}
-        plan = {"fast_tail": fast_tail, "accurate_tail": ACCURATE_TAIL, "accurate_gm2": ACCURATE_GM2}
+        plan = {"fast_tail": fast_tail, "accurate_tail": ACCURATE_TAIL, "accurate_gm2": gm2_ratio}
         found = compensation.compensate(spec, tables, data, plan, bleed)
         if "miss" in found:
             misses.append(f"fast tail {fast_tail} and bleed {bleed} x IBIAS: {found['miss']}")
             continue
         data.update(cap_cc=found["cap_cc"], cap_cp=found["cap_cp"])
         predicted = {"ibias_design": ibias_design(spec), **iq, **pg, **headroom, **found["predicted"],
-                     **predict_fb(spec, tables, data, plan, bleed), "fast_tail": fast_tail, "bleed": bleed}
+                     **predict_fb(spec, tables, data, plan, bleed), "fast_tail": fast_tail, "bleed": bleed,
+                     **predict_spread(spec, data), **ibias_window(spec, tables, data, plan, bleed, rows),
+                     "iq_max_hot": iq["iq_max"] + spec.vout / (divider["r_total"] * (1 + kit.RHIGH_TC1 * 98.0))
+                     - divider["current"]}
         return Design({**data, "branches": rows, "predicted": predicted})
     raise SizingError("compensation: no plan of fast-path current and bleed holds the loop rows on paper; "
                       + "; ".join(misses))
+
+
+def sigma_vt(device: dict) -> float:
+    return kit.MOS_AVT[device["model"]] / math.sqrt(device["w"] * device["l"])
+
+
+def predict_spread(spec: LdoSpec, data: dict) -> dict:
+    """Sigma of VOUT from the divider and the input offset of each path, the fast path's divided by 1 + K.
+
+    An input pair adds sqrt(2) sigma(VT) of its device, and a mirror sqrt(2) sigma(VT) times its gm over
+    the pair's gm, which in weak and moderate inversion is the ratio of their gm/ID."""
+    fast, acc = data["fast_path"]["devices"], data["accurate_path"]["devices"]
+    beta = spec.vref / spec.vout
+    accurate = math.sqrt(2 * sigma_vt(acc["MP4"]) ** 2
+                         + 2 * (sigma_vt(acc["MN3"]) * ACC_LOAD.gm_id / ACC_PAIR.gm_id) ** 2)
+    fast_in = math.sqrt(2 * sigma_vt(fast["MP3"]) ** 2
+                        + 2 * (sigma_vt(fast["MN2"]) * FAST_NLOAD.gm_id / FAST_PAIR.gm_id) ** 2
+                        + 2 * (sigma_vt(fast["MP5"]) * FAST_PLOAD.gm_id / FAST_PAIR.gm_id) ** 2)
+    divider = data["fb_divider"]["sigma_vout"] * spec.vout
+    total = math.sqrt((accurate / beta) ** 2 + (fast_in / (1 + ACCURATE_K) / beta) ** 2 + divider ** 2)
+    return {"sigma_vout": total, "sigma_in_accurate": accurate, "sigma_in_fast": fast_in,
+            "sigma_vout_divider": divider, "spread_3sigma": 3 * total}
+
+
+def ibias_window(spec: LdoSpec, tables, data: dict, plan: dict, bleed: int, rows: list[dict]) -> dict:
+    """The IBIAS range in which the predictions hold every row, and what sets each end."""
+    per_ibias = sum(row["ratio"] for row in rows)
+    divider_hot = spec.vout / (data["fb_divider"]["r_total"] * (1 + kit.RHIGH_TC1 * (125.0 - 27.0)))
+
+    def failing(ibias: float) -> str:
+        iq = per_ibias * ibias + divider_hot
+        if iq > spec.limits.iq:
+            return f"quiescent current {iq * 1e6:.2f} uA at 125 degC"
+        wanted = replace(spec, ibias=(ibias, ibias))
+        worst = compensation.summary(compensation.Model(wanted, tables, data, plan, bleed)
+                                     .evaluate(data["cap_cc"]["value"], data["cap_cp"]["value"]))
+        for name, limit in (("pm", spec.limits.phase_margin), ("pm_no_load", spec.limits.phase_margin_no_load),
+                            ("psrr_1k", spec.limits.psrr_1k), ("phase_dip", compensation.DIP_GOAL)):
+            key, value = worst[name]
+            if value < limit:
+                return f"{name} {value:.1f} at {compensation.describe(key)}"
+        return ""
+
+    ends = {}
+    for end, inside, outside in (("low", spec.ibias[0], spec.ibias[0] / 10), ("high", spec.ibias[1], spec.ibias[1] * 4)):
+        if failing(inside):
+            raise SizingError(f"IBIAS window: the predictions miss a row at the {end} end of the range itself, "
+                              f"{failing(inside)}")
+        reason = failing(outside)
+        if not reason:
+            ends[end] = (outside, f"beyond {outside * 1e9:g} nA, not searched further")
+            continue
+        for _ in range(6):                        # geometric bisection to within a few percent
+            middle = math.sqrt(inside * outside)
+            found = failing(middle)
+            inside, outside, reason = (middle, outside, reason) if not found else (inside, middle, found)
+        ends[end] = (inside, reason)
+    return {"ibias_window": [ends["low"][0], ends["high"][0]], "ibias_window_low_set_by": ends["low"][1],
+            "ibias_window_high_set_by": ends["high"][1]}
 
 
 def predict_fb(spec: LdoSpec, tables, data: dict, plan: dict, bleed: int) -> dict:

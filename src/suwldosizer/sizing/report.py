@@ -51,6 +51,12 @@ def report(design: dict) -> str:
                      f"{predicted[f'f3db_fb_hz_{name}']:.3g} Hz, unity gain at {predicted[f'ugf_fb_hz_{name}'] / 1e3:.3g} kHz")
     lines += [f"  beta gm1 / 2 pi Cc {predicted['beta_gm1_over_cc_hz'] / 1e3:.3g} kHz; output pole with no load "
               f"{predicted['output_pole_no_load_hz'] / 1e3:.3g} kHz",
+              f"  output spread    3 sigma {predicted['spread_3sigma'] * 1e3:.1f} mV (accurate pair and loads "
+              f"{predicted['sigma_in_accurate'] * 1e3:.2f} mV at the input, divider {predicted['sigma_vout_divider'] * 1e3:.2f} mV "
+              f"at VOUT, one sigma)",
+              f"  quiescent current {predicted['iq_max_hot'] * 1e6:.2f} uA at IBIAS {spec['ibias_max'] * 1e9:g} nA and 125 degC",
+              f"  IBIAS window     {predicted['ibias_window'][0] * 1e9:.0f} to {predicted['ibias_window'][1] * 1e9:.0f} nA; "
+              f"below, {predicted['ibias_window_low_set_by']}; above, {predicted['ibias_window_high_set_by']}",
               f"  PG range over the corners {predicted['pg_low']:.3f} to {predicted['pg_high']:.3f} V; the input pairs "
               f"need VIN of {predicted['vin_needed']:.3f} V at {predicted['corner']} {predicted['temp']:g} degC"]
     return "\n".join(lines)

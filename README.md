@@ -46,9 +46,9 @@ Values, in the file and on the command line, are SPICE numbers with at most one 
 |---|---|---|---|
 | pass_pmos | S (VIN), D (VOUT), G (pass gate), B (well) | sg13_hv_pmos, 22 fingers of 5 um at L = 0.45 um, ntap1 ring | 23.94 x 10.64 |
 | fb_divider | TOP, FB, VSS | two interleaved strings of 12 rhigh units (1 x 33.72 um), a dummy at each end, ptap1 ties | 56.06 x 41.31 |
-| cap_cc | PLUS, MINUS | Cc, one cap_cmim of 51.59 um square (4.0 pF) | 52.79 x 55.93 |
+| cap_cc | PLUS, MINUS | Cc, one cap_cmim of 48.25 um square (3.5 pF) | 49.45 x 52.59 |
 | cap_out | PLUS, MINUS | output capacitor, two cap_cmim units of 57.68 um square (10.0 pF) | 118.56 x 62.02 |
-| cap_cp | PLUS, MINUS | Cp of the accurate path, one cap_cmim of 41.16 um square (2.55 pF) | not drawn |
+| cap_cp | PLUS, MINUS | Cp of the accurate path, one cap_cmim of 19.40 um square (0.57 pF) | not drawn |
 | bias | VIN, VSS, IBIAS, VOUT, PB | IBIAS diode, PMOS bias and the no-load bleed of 20 x IBIAS | not drawn |
 | fast_path | VIN, VSS, PB, VREF, FB, PG | symmetrical OTA with a PMOS pair, mirrored outputs onto PG | not drawn |
 | accurate_path | VIN, VSS, IBIAS, VREF, FB, PG, P | five-transistor preamplifier and gm2 onto PG, mirrored from its tail leg | not drawn |
@@ -68,7 +68,7 @@ Source, drain and VOUT straps follow the SG13G2 Process Specification, section 2
 | signoff | `aon.toml`, the locked limits, `pending` and the planted faults |
 | designs | committed netlists and LEFs |
 | specs | `aon_1v2.toml`, the specification of the always-on regulator |
-| benches | the benches that signoff runs: decks `dc`, `line`, `load`, `psrr`, the command benches `loop.py` and `loopfb.py`, and `blocks` for the sizer's comparison |
+| benches | the benches that signoff runs: decks `dc` (with its post script `oppoint.py`), `line`, `load`, `psrr` and `mc`, the command benches `loop.py` and `loopfb.py`, and `blocks` for the sizer's comparison |
 | doc | `design_review.rst`, the project's review table, `regulator.rst`, `gmid_tables.rst` and `budget.rst` |
 | bench | the tables' benchmark (`make bench-tables`) and grid study (`make grid-study`) |
 | tests | the tests, with inputs written here in `tests/cases/` |
