@@ -48,7 +48,7 @@ def test_pass_area_bound(tables):
 
 
 def test_pass_width_against_the_table(built, tables):
-    # By hand: one 5 um finger at mos_ss, 125 degC, VSG 1.6 V and VSD 0.6 V, read off the table
+    # The hand calculation: one 5 um finger at mos_ss, 125 degC, VSG 1.6 V and VSD 0.6 V, read off the table
     point = tables[kit.PMOS_HV].at_vgs(1.6, "mos_ss", 125.0, 0.45e-6, 0.6)
     w_hand = 1.2 * ILOAD / point.id_w
     w = built.design["pass_pmos"]["w"]
