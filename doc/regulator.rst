@@ -64,7 +64,7 @@ Compensation
 
 The sizer holds a small-signal model of the loop (``sizing/loop_model.py``): PGA, PG, VOUT and P with the transconductances, output conductances and gate capacitances that the tables give at each device's operating point, the mirror poles of both paths, RBRK, Cc, Cp and the load. It breaks the model at RBRK with the loop bench's two injections, at FB for the report, and drives VIN for the PSRR, at every corner, temperature, VIN, IBIAS and load capacitance of the specification and at each load.
 
-It tries the plans of fast-path current and bleed in the order of their quiescent current (2 x IBIAS and a bleed of 16, 20 or 24 x IBIAS, then 4 x IBIAS). For each, and for each crossing of the paths wz = gm_pre gm2 / (Cp gm1) at 1/2 to 1/8 of the unity-gain frequency beta gm1 / Cc, it finds the least Cc whose margins hold everywhere, and Cp from wz. Of those crossings it takes the one with the best PSRR (F4). The margins must clear their limits by 8 degrees and the phase dip its goal by 6 degrees, because the model read 4 to 6 degrees more margin than ngspice at -40 degC and, with the narrow gm2, up to 10 degrees more dip. The PSRR must clear its limit, and the model read it 2 to 3 dB below ngspice. The first plan that holds everything wins, and where none does the sizer refuses, naming the output pole, the phase dip or the trade between margin and PSRR.
+It tries the plans of fast-path current and bleed in the order of their quiescent current (2 x IBIAS and a bleed of 16, 20 or 24 x IBIAS, then 4 x IBIAS). For each, and for each crossing of the paths wz = gm_pre gm2 / (Cp gm1) at 1/2 to 1/8 of the unity-gain frequency beta gm1 / Cc, it finds the least Cc whose margins hold everywhere, and Cp from wz. Of those crossings it takes the one with the best PSRR (F4). The margins must clear their limits by 8 degrees and the phase dip its goal by 6 degrees, because the model read 4 to 6 degrees more margin than ngspice at -40 degC and, with the narrow gm2, up to 10 degrees more dip. The PSRR must clear its limit by 2 dB, and the model read it 2 to 3 dB below ngspice. The first plan that holds everything wins, and where none does the sizer refuses, naming the output pole, the phase dip or the trade between margin and PSRR.
 
 For the reference specification the bleed of 16 x IBIAS left the margin with no load short on paper, and 20 x IBIAS held it with Cc = 3.5 pF and Cp = 0.57 pF, the crossing of the paths at an eighth of the unity-gain frequency.
 

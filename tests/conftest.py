@@ -51,8 +51,7 @@ def built(tmp_path_factory, tables):
     return SimpleNamespace(folder=folder, design=design.load(folder), path=path)
 
 
-NETLIST_CELLS = ("pass_pmos", "fb_divider", "cap_cc", "cap_out", "cap_cp", "bias", "fast_path", "accurate_path",
-                 "ldo_aon")
+NETLIST_CELLS = design.CELLS
 
 
 def command_bench(built, folder: Path, script: str, *arguments: str, corner: str = "mos_tt", temp: float = 27.0,

@@ -6,9 +6,8 @@ import pytest
 from conftest import ROOT, SPEC, command_bench
 
 from suwldosizer import kit, ngspice, spec
+from suwldosizer.design import CELLS
 from suwldosizer.sizing import SizingError, size_dual_ea
-
-CELLS = ("pass_pmos", "fb_divider", "cap_cc", "cap_out", "cap_cp", "bias", "fast_path", "accurate_path", "ldo_aon")
 
 
 def bench(name: str, folder: Path, built, corner: str, temp: float, vdd: float, ibias: str) -> str:
