@@ -9,7 +9,7 @@ NETLISTS = $(CELLS) cap_cp bias fast_path accurate_path ldo_aon
 GMID = build/gmid
 DEVICES = sg13_hv_nmos,sg13_hv_pmos
 
-.PHONY: setup tables test-tables bench-tables grid-study size emit spice gds lef designs signoff test clean
+.PHONY: setup tables test-tables bench-tables grid-study size emit spice gds lef designs signoff test clean powerup-long
 
 setup:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
@@ -44,6 +44,10 @@ lef: gds
 	$(SUWLDOSIZER) emit $(DESIGN) --lef
 
 emit: spice gds lef
+
+# The power-up bench's long form at every corner and condition of its row; it runs outside CI
+powerup-long: spice
+	$(PYTHON) benches/powerup.py --long $(DESIGN)
 
 designs: emit
 	for cell in $(NETLISTS); do cp $(DESIGN)/$$cell.spice designs/; done

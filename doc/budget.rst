@@ -54,6 +54,24 @@ The lock runs every binding row at the five mos corners and at every combination
      - 0.6
      - 
      - 24
+   * - powerup (short form, in CI)
+     - 40
+     - 19 transients, 0.73 to 1.72 ms each
+     - 24.8 (1.30 a transient)
+     - 
+     - 992
+   * - powerup (long form, outside CI)
+     - 40
+     - 84 transients
+     - 107 (1.27 a transient)
+     - 
+     - 4268
+   * - step
+     - 20
+     - 1 transient of 1.2 ms
+     - 6.3
+     - 
+     - 126
    * - faults cc_removed and tail_quadrupled_pm (loop)
      - 160
      - as loop
@@ -62,5 +80,7 @@ The lock runs every binding row at the five mos corners and at every combination
      - 544
 
 The times are wall-clock seconds of one run on one thread, at mos_tt, -40 degC, 1.8 V, 100 nA and 100 pF. The extracted column swaps the pass array for its RC extraction (``signoff extract signoff/aon.toml pass_pmos``) and splits PG into a ladder of 20 pieces of 0.1 ohm and 4 fF, about 200 um of Metal2, the length that the top cell's PG is expected to have. The core-seconds take the larger time. The loop bench sweeps 1 Hz to 10 GHz at 20 points a decade, which puts a point every 12 % in frequency, and the margin is read between points, so we keep that count.
+
+The power-up bench's short form runs 19 transients in one deck: a 10 us VIN ramp took 0.93 s and a 1 ms ramp 1.87 s on one thread (mos_tt, -40 degC, 1.8 V, 100 nA), and the whole run 24.8 s. Its long form (``make powerup-long``) ran 3360 transients, 84 at each of the 40 conditions, in 13 min 44 s on 7 workers (71 min of CPU). The step bench's one transient covers the VIN steps and both load steps.
 
 The planted faults ``cc_removed`` and ``tail_quadrupled_pm`` run the loop bench again on their own copies, 80 runs each, and ``tail_quadrupled_iq`` would run the dc bench once the row it guards passes. A whole ``signoff run signoff/aon.toml`` of the tree that added the Monte Carlo bench took 174 s on 8 cores, 38 s of it in spec on the schematic and 135 s in the five faults.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the plan stands here with the case that fails, its severity, what we did about it, and the test or run that covers it. Where the part is not built yet, the row names the pending row that holds it open. Findings DR1 to DR10 come from the review of the architecture of 2026-12-24. SR1 and SR2 come from a second reading of the plan and the specification, in which nothing was simulated, and each was then run here at the shortest bench that shows it. F1 to F7 come from a feasibility study of the loop on the schematic with ideal capacitors and the kit's transistors, F8 and F9 from a feasibility study of the power-up hold, and R1 to R4 from a third reading of the revised plan with hand calculations only. The figures of F1 to F9 are those studies' figures, and none of them was run again in this repository.
+Each finding against the plan stands here with the case that fails, its severity, what we did about it, and the test or run that covers it. Where the part is not built yet, the row names the pending row that holds it open. Findings DR1 to DR10 come from the review of the architecture of 2026-12-24. SR1 and SR2 come from a second reading of the plan and the specification, in which nothing was simulated, and each was then run here at the shortest bench that shows it. F1 to F7 come from a feasibility study of the loop on the schematic with ideal capacitors and the kit's transistors, F8 and F9 from a feasibility study of the power-up hold, R1 to R4 from a third reading of the revised plan with hand calculations only, and H1 to H3 from the simulation of the hold built here. The figures of F1 to F9 are those studies' figures, and none of them was run again in this repository.
 
 .. list-table::
    :header-rows: 1
@@ -65,13 +65,13 @@ Each finding against the plan stands here with the case that fails, its severity
    * - SR1
      - high
      - VIN rises before IBIAS and VREF arrive. Nothing drives PG, the pass device lifts VOUT, and VOUT lifts PG through Cc until the pass device is almost off. A run of ``tests/cases/powerup_unbiased.sp`` (the committed power-stage views, PG driven only through Cc, VIN 0 to 3.6 V in 100 us, 100 pF load) showed VOUT at 2.92 V (mos_ss, -40 degC) to 3.27 V (mos_ff, 125 degC). The case holds for the plan.
-     - Not fixed yet, because the amplifiers and bias are not built. The rule for them is a PG hold circuit that works from VIN alone and holds PG at VIN until IBIAS and VREF are present, and a power-up bench that applies VIN, IBIAS and VREF in each order and bounds peak VOUT at 1.32 V, the rating of the 1.2 V domain.
-     - The locked row ``powerup_peak`` (at most 1320 mV at every corner and IBIAS end), open as ``aon:spec:powerup_peak`` and ``suwldosizer:bench:powerup`` in ``signoff/pending``.
+     - The bias cell holds a power-up hold that works from VIN alone: SI senses IBIAS and VREF against a leaker, a headroom gate waits for VIN, and while either is missing MPU holds PGA at VIN and the soft start of VREF stays empty (the regulator's page, "Power-up hold").
+     - The ``powerup`` bench (``benches/powerup.sp`` with its post script ``benches/powerup.py``), 19 transients a run at every corner and ``at`` combination of ``powerup_peak``: 1220.9 to 1250.7 mV on the schematic, worst at mos_ss, 125 degC, 1.8 V, 250 nA with IBIAS lost for 100 us (``signoff sim signoff/aon.toml powerup --schematic``). The same run on a copy whose netlist writer leaves the hold out (``tests/cases/hold_removed.patch``) gave 1520.7 to 3261.1 mV. ``tests/test_powerup.py`` holds the post script against typed runs. The row waits for the extracted top cell (``aon:spec:powerup_peak``).
    * - SR2
      - high
      - The pin table allows IBIAS from 100 to 250 nA, and the bleed, bias mirrors and amplifiers (5 to 6 uA of the budget) scale with it. Met at 100 nA, the quiescent current is 13.5 to 16 uA at 250 nA. Met at 250 nA, the unity-gain frequency falls to 40 to 60 kHz at 100 nA and the PSRR at 1 kHz to 32 to 36 dB. The benches use one IBIAS, so one convenient value passes every row.
      - Not fixed yet, because the bias is not built. The rule for it is that every row runs at IBIAS 100 nA and 250 nA, and the branch currents must hold over that range (for example by a bias cell that regulates its own current from IBIAS rather than copying it).
-     - Every branch, the bleed too, is a multiple of IBIAS, and every bench feeds the pin from ``{ibias}`` at 100 and 250 nA as the lock asks. The sizer prints the IBIAS window in which its predictions hold every row (83 to 316 nA: PSRR at mos_ss, 125 degC sets the low end, the quiescent current at 125 degC the high end); ``test_quiescent_current_and_window_by_hand`` holds it against the mirror ratios. The rows at both ends on the schematic: ``signoff sim`` of dc, line, load, loop, psrr and mc.
+     - Every branch, the bleed too, is a multiple of IBIAS, and every bench feeds the pin from ``{ibias}`` at 100 and 250 nA as the lock asks. The sizer prints the IBIAS window in which its predictions hold every row (83 to 316 nA: PSRR at mos_ss, 125 degC sets the low end, the quiescent current at 125 degC the high end); ``test_quiescent_current_and_window_by_hand`` holds it against the mirror ratios. The rows at both ends on the schematic: ``signoff sim`` of dc, line, load, loop, psrr, mc and powerup. The step bench's stretch rows name no IBIAS, and it runs at 100 nA.
    * - F1
      - high
      - The pass-gate break of DR4 moved only the pass gates and left Cc on the amplifiers' side. The loop through the amplifier, Cc, VOUT and FB stays closed, the return ratio has a right-half-plane pole, and its phase runs through +180 degrees, so no margin read from it holds.
@@ -100,23 +100,24 @@ Each finding against the plan stands here with the case that fails, its severity
    * - F6
      - high
      - With IBIAS and VREF present, VIN ramped from 0 to 3.6 V in 20 us at no load into 100 pF lifted VOUT to 1.88 to 2.81 V, because the pass device conducts before the class-A outputs pull PG up. The hold of SR1 alone does not cover it.
-     - PG follows VIN while VIN rises, through an edge tracker that feeds about Cc x dVIN/dt into PGA and leaves normal operation alone. The power-up bench ramps VIN in 10 us and 1 ms with the bias present and absent.
-     - Not built yet (``aon:spec:powerup_peak``, ``suwldosizer:bench:powerup``).
+     - PG follows VIN while VIN rises: MPU holds it at VIN until the headroom gate releases, and after release the edge tracker gives PGA the charging current of CT = Cc / 2 from VIN, mirrored twice.
+     - ``powerup`` ramps VIN in 10 us and 1 ms in all six orders with the bias present and absent; the orders with IBIAS first peaked at 1247.0 mV at worst (IBIAS, VREF, VIN, 30 us, mos_ff, 125 degC, 3.6 V, 100 nA). ``test_edge_tracker_gives_about_cc`` holds the tracker's mirror against Cc.
    * - F7
      - medium
      - A transient-boost variant had a second DC solution at 350 nA, mos_ss and -40 degC: VOUT 1.105 V with the boost node stuck, where a slow load ramp gave 1.198 V.
-     - Every boost and hold node gets a defined DC path, and the dc bench holds its operating point against a slow load and VIN ramp, failing on a difference above 1 mV.
+     - Every boost and hold node gets a defined DC path, and the dc bench holds its operating point against a slow load and VIN ramp, failing on a difference above 1 mV. Every net of the bias cell with the hold reaches a drain, a source or a resistor.
      - Every node of the bias and amplifiers has a DC path through a diode or a mirror. The dc bench reaches VOUT at 1 mA again by a DC sweep of the load from 10 uA and of VIN from 1.8 V, and its post script ``benches/oppoint.py`` fails the run past 1 mV; every dc run of the schematic agreed to the 10 uV the deck prints. ``tests/test_oppoint.py`` holds the check with points 0.9 and 1.1 mV apart in both orders and a missing ramp. The benches start their operating point at VOUT = 1.2 V with a nodeset, which the ramps do not use beyond their first point.
    * - F8
      - high
      - A hold that watches only IBIAS let a 1 ms VIN ramp with the bias present lift VOUT to 1.42 V, because the accurate path needs 30 to 100 us to leave saturation once VIN passes the target. With VIN first on a 1 ms ramp at mos_ff and 125 degC the latch never set (VOUT 3.02 V).
      - The latch also waits for a headroom gate, a leaker sets it on slow ramps, and VREF reaches the amplifiers through a soft start of about 100 us that is discharged while the latch is set. The study's worst peak was 1.201 V in 540 cases, with 0.75 nA drawn after release.
-     - Not built yet (``aon:spec:powerup_peak``, ``suwldosizer:cell:bias``).
+     - The headroom gate keeps the hold set until VIN exceeds VREF by a PMOS threshold at IBIAS / 104 (1.04 to 1.41 V on paper; the sizer refuses one within 0.1 V of the least VIN), the leaker and CSI set SI on slow and fast ramps, and the soft start of VREFS is emptied while held.
+     - ``powerup`` with 1 ms ramps in all six orders, at every corner and IBIAS end; ``test_hold_releases_where_the_sizer_says`` sweeps VIN at mos_tt, 27 degC and finds the release between the predicted ends, and ``test_release_too_close_to_the_least_vin_is_refused`` holds the refusal.
    * - F9
      - high
      - A soft start of 10 Mohm and 10 pF let VIN couple into the filtered VREF through the input pairs, and the PSRR at 1 kHz fell by 4.7 dB. The study's latch also did not set again when IBIAS was lost after release.
-     - The soft start uses 2.6 Mohm and 40 pF (0.2 dB of PSRR, 0.027 mm2 of MIM) until a denser capacitor or another soft start is found. The hold sets again on loss of IBIAS and on a VIN brown-out, and the power-up bench removes IBIAS for 100 us.
-     - Not built yet (``aon:spec:powerup_peak``, ``aon:spec:psrr_1k``, ``suwldosizer:stretch:area``).
+     - The soft start is RSS (5.0 Mohm of rhigh) and CSS (2.5 pF), and the bypass MNB closes over RSS once VG has ramped on IBIAS / 10 into 1 pF, so that VREFS sees a few kilohms in normal operation. Against the same regulator without the hold, the PSRR at 1 kHz moved by 0.39 dB and the phase margin by 0.60 deg at most, at mos_tt 27 degC and mos_ff 125 degC. The hold sets again when SI rises or G falls: on a VIN brown-out below the headroom gate's threshold, and when IBIAS is lost, but the latter only as fast as the leaker's leakage (below).
+     - ``powerup`` removes IBIAS for 100 us in its short form; ``test_soft_start_time_constant_by_hand`` and ``test_bypass_ramp_by_hand`` hold the sizer's figures; the long form (``python3 benches/powerup.py --long build/aon``) adds the VIN dip to 1.0 V. The loss of IBIAS stands as the miss ``suwldosizer:hold:ibias_loss``.
    * - R1
      - high
      - The plan gave sign-off 20 minutes, while the lock implies about 14000 core-seconds of benches on the extracted top cell, nearly two hours on 2 cores.
@@ -126,12 +127,27 @@ Each finding against the plan stands here with the case that fails, its severity
      - high
      - The amplifiers pull PG up at 2.25 x IBIAS into Cc, about 45 mV/us at 100 nA. A pull-up that fires only on a 10 us ramp passes a bench of 10 us and 1 ms ramps while a 40 us ramp to 3.6 V peaks near 2.35 V. A pull-up that fires on a fast VIN step in normal operation turns the pass device off and empties 110 pF at 9 mV/ns under 1 mA.
      - The lock runs ``powerup_peak`` at both IBIAS ends, the bench adds 30 us and 100 us ramps with IBIAS present first, and the pull-up gives PG about Cc x dVIN/dt at every slope. The locked stretch row ``line_transient`` records VOUT while VIN steps with 10 us edges at 1 mA.
-     - Not built yet (``aon:spec:powerup_peak``, ``suwldosizer:stretch:line_transient``).
+     - ``powerup`` runs 30 us and 100 us ramps with IBIAS first at both IBIAS ends. The ``step`` bench prints ``line_dev`` for the stretch row ``line_transient``, which is missed on the schematic (``suwldosizer:stretch:line_transient``, figures there); the tracker covers only the rising edge and the loop's own speed sets the rest.
    * - R3
      - high
      - After RC extraction PG is pieces joined by parasitic resistors. A probe that moves every other terminal on PG also moves those resistors, the pass gates and Cc float, and the phase-margin row fails on every extracted run.
      - The break is drawn into the design. The amplifiers, the hold and the pull-up meet on net PGA, which joins PG through one rsil resistor RBRK below 100 ohm that schematic, layout and extraction all keep. The bench swaps RBRK for the probe and checks the pass width and Cc on the PG side.
      - RBRK (rsil, 1 x 4 um, 37 ohm) joins PGA to PG in ``ldo_aon``, and the amplifiers drive PGA. The bench swaps RBRK for the probe and checks the pass width and Cc on the PG side, including pieces of ports inside an extracted cell. ``test_extracted_form_is_found`` and ``test_schematic_hierarchy_is_flattened`` run the search on both forms. RBRK is drawn with the top cell (``suwldosizer:cell:top``).
+   * - H1
+     - medium
+     - The hold's IBIAS sense compares a copy of IBIAS with the leakage of a wide PMOS held off, so once IBIAS is gone it sets only when the decaying copy falls below that leakage. In the short form's 100 us loss it set only at mos_ff and 125 degC (77 to 100 us after the loss); with IBIAS gone for good it set at 0.18 to 0.32 ms at 125 degC and not within 20 ms at 27 and -40 degC, while VOUT stayed between 1187 and 1239 mV. A leaker of a defined nanoampere from VIN alone needs a channel millimetres long, and a copy of IBIAS cannot stand in for itself.
+     - None yet: the mirrors decay as 1 / t after the loss and the regulator holds VOUT meanwhile, so the rating held in every run, but the hold does not set as the issue asks. A faster sense (a race of the PB node's decay against the IBIAS node's) is the next attempt.
+     - ``test_hold_sets_again_when_ibias_is_lost`` (expected to fail, mos_tt, 27 degC, 1 ms) and the pending row ``suwldosizer:hold:ibias_loss``.
+   * - H2
+     - medium
+     - At -40 degC the hold's nodes VG, Y and SI rest on femtoamperes. ngspice's operating point at 1 mA then failed at mos_tt, mos_ff and mos_fs, fell back on a pseudo-transient, and ended with the hold set and VOUT at -1.44 V under the ideal load.
+     - A shunt of 1 Tohm from every node to ground (``[spice] options = "rshunt=1e12"`` in ``signoff/aon.toml``, 3.6 pA a node at most); the operating point then converged at all 60 combinations probed (five corners, both temperatures and VIN ends, no load, 1 mA and 2 mA). The tests add the same line from the configuration.
+     - Every bench of ``signoff run``; the dc bench's ramps (F7) hold its operating point.
+   * - H3
+     - medium
+     - The first hold had a pull-up 2 um wide and a tracker of seven 1 um units on PGA. Their drains added to PG's capacitance and the tracker's leakage reached PGA, and against the regulator without the hold the margin at mos_ff and 125 degC moved by 1.2 deg and the PSRR by 1.5 dB.
+     - The pull-up is 0.5 um wide and the tracker two units of 0.3 um with CT = Cc / 2 (1.75 pF instead of 0.5 pF); the moves fell to 0.60 deg and 0.39 dB.
+     - A comparison of the loop and psrr benches with and without the hold at mos_tt 27 degC and mos_ff 125 degC, both VIN and IBIAS ends and both load capacitors, recorded in the issue's closing note; ``test_edge_tracker_gives_about_cc``.
    * - R4
      - medium
      - With every accurate-path current mirrored from its tail, quadrupling the tail adds 0.94 uA at 250 nA, so the quiescent current reaches about 8.2 uA (8.7 uA at res_bcs and 125 degC) and the planted fault cannot fail ``spec:iq``. The same patch moves the crossing from a quarter of the unity-gain frequency to about four times it.

@@ -35,8 +35,8 @@ Cells
      - ports
      - content
    * - bias
-     - VIN, VSS, IBIAS, VOUT, PB
-     - the IBIAS diode MN0, the PMOS bias PB (MN1 into the diode MP0), and the no-load bleed MN2 of 20 x IBIAS from VOUT
+     - VIN, VSS, IBIAS, VOUT, PB, PGA, VREF, VREFS
+     - the IBIAS diode MN0, the PMOS bias PB (MN1 into the diode MP0), the no-load bleed MN2 of 20 x IBIAS from VOUT, and the power-up hold (below), which gives both amplifiers their reference on VREFS
    * - fast_path
      - VIN, VSS, PB, VREF, FB, PG
      - tail MP1 (2 x IBIAS) and PMOS pair MP2 (VREF) and MP3 (FB); FB's side mirrors through MN2 and MN4 straight to a sink at PG, and VREF's side through MN1, MN3 and the PMOS mirror MP4, MP5 to a source at PG
@@ -71,7 +71,7 @@ For the reference specification the bleed of 16 x IBIAS left the margin with no 
 Output spread and the IBIAS window
 ----------------------------------
 
-The sizer predicts the spread of VOUT from the kit's mismatch (sigma of VT = 4.5 mV um / sqrt(W L) for the PMOS and 7 mV um for the NMOS): the accurate pair and its loads, weighed by gm/ID, give 3.0 mV at the input and 6.0 mV at VOUT, the fast path's offset is divided by 1 + K, and the divider adds 2.2 mV. That is 19.3 mV at 3 sigma. The mc bench (``signoff sim signoff/aon.toml mc --schematic``, 30 fixed-seed samples at mos_tt, both temperatures, VIN and IBIAS ends) gave a sigma of 5.36 to 5.88 mV and a band of 3 sigma about the mean from 16.0 mV below to 19.3 mV above 1.2 V, worst at 125 degC, 1.8 V and 100 nA. The row's statistic judges both edges of that band, so the bench prints the departure from 1.2 V and ``signoff/aon.toml`` adds a row for the lower edge.
+The sizer predicts the spread of VOUT from the kit's mismatch (sigma of VT = 4.5 mV um / sqrt(W L) for the PMOS and 7 mV um for the NMOS): the accurate pair and its loads, weighed by gm/ID, give 3.0 mV at the input and 6.0 mV at VOUT, the fast path's offset is divided by 1 + K, and the divider adds 2.2 mV. That is 19.3 mV at 3 sigma. The mc bench (``signoff sim signoff/aon.toml mc --schematic``, 30 fixed-seed samples at mos_tt, both temperatures, VIN and IBIAS ends) gave a sigma of 4.11 to 4.51 mV and a band of 3 sigma about the mean from 13.1 mV below to 14.2 mV above 1.2 V, worst at 125 degC and 1.8 V. Before the power-up hold joined the bias cell the same bench gave 5.36 to 5.88 mV and a band from 16.0 mV below to 19.3 mV above; the hold's devices take draws of their own, so the 30 samples of the regulator's devices are other samples now. That is our reading of the change and it was not run apart; the sizer's prediction did not move. The row's statistic judges both edges of that band, so the bench prints the departure from 1.2 V and ``signoff/aon.toml`` adds a row for the lower edge.
 
 The predictions hold every row for IBIAS from 84 to 310 nA. Below, the PSRR at mos_ss, 125 degC, 1.8 V and 2 mA falls under 40 dB; above, the quiescent current at 125 degC passes 10 uA.
 
@@ -107,6 +107,10 @@ The sizer prints every branch. At IBIAS 100 and 250 nA they are:
      - 0.5 + 1 + 0.02
      - 0.15
      - 0.38
+   * - hold, released: MNG and the leakage of the off devices
+     - 0.0097
+     - 0.001
+     - 0.004
    * - divider
      - 
      - 1.00
@@ -129,16 +133,16 @@ DC figures on the schematic
      - schematic, over 40 runs (line: 20)
    * - quiescent current
      - at most 10 uA
-     - 3.63 to 8.24 uA, worst at mos_ff, 125 degC, 3.6 V, 250 nA
+     - 3.63 to 8.25 uA, worst at mos_ff, 125 degC, 3.6 V, 250 nA
    * - output voltage at 1 mA
      - 1170 to 1230 mV
      - 1199.5 to 1199.8 mV
    * - line regulation
      - at most 10 mV
-     - 0.001 to 0.057 mV
+     - 0.001 to 0.062 mV
    * - load regulation
      - at most 15 mV
-     - 0.11 to 0.41 mV
+     - 0.10 to 0.41 mV
 
 The dc bench also reaches VOUT at 1 mA by a DC sweep of the load from 10 uA and of VIN from 1.8 V, and its post script fails the run where either lands more than 1 mV from the operating point (F7); every run agreed to the 10 uV that the deck prints. It prints PG at 10 uA and at 2 mA as well. PG reached about 2.87 V at mos_ss, -40 degC, 3.6 V and 10 uA, 3.20 V at mos_ff, 125 degC, 3.6 V and 10 uA, and 0.355 V at mos_ss, 125 degC, 1.8 V and 2 mA, with VOUT within 0.7 mV of 1.2 V in each (``test_pass_gate_reaches_its_level``). The sizer predicts PG between 0.356 and 3.217 V over the corners.
 
@@ -216,3 +220,54 @@ At FB (``loopfb``, ``loopfb_fast`` and ``loopfb_accurate`` at mos_tt, 27 degC, 1
      - 34.0 / 24.7 kHz
 
 The accurate path's gain is 0.58 times too low on paper and its unity-gain frequency 0.73 times, which is the narrow gm2 again, and the whole regulator's gain 0.62 times; all three stand in ``signoff/pending``. ``test_loop_at_fb_against_ngspice`` repeats the comparison on every test run and fails outright at a factor of 2.
+
+Power-up hold
+-------------
+
+While IBIAS or VREF is absent nothing drives PG, and the pass device lifts VOUT towards VIN (SR1); with the bias present, a fast VIN edge outruns the amplifiers (F6, R2) and a slow one leaves them in dropout until VIN passes the target (F8). The bias cell therefore holds a circuit that works from VIN alone (``sizing/hold.py``, sized by ``suwldosizer size`` and written into ``design.json`` with the bias cell's devices):
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - devices
+     - what it does
+   * - IBIAS and VREF sense
+     - MNS (IBIAS / 10, L = 10 um) and MNV (gate on VREF) in series pull SI low against the leaker MPL (10 / 0.45 um, held off); CSI (50 fF) from VIN
+     - SI stays high while IBIAS or VREF is absent; on a VIN ramp CSI and the leaker's junction lift it, and the leaker's leakage holds it on a slow ramp
+   * - headroom gate
+     - MPG (0.3 / 10 um, gate on VREF) against MNG, IBIAS / 104 in a stack of 7 pieces of 10 um; MNH (IBIAS / 30) adds to MNG while held
+     - G rises once VIN exceeds VREF by MPG's threshold at MNG's current, 1.04 to 1.41 V over the corners on paper, a little higher while held
+   * - logic
+     - two inverters and a NAND of 0.3 / 0.45 um devices
+     - HOLD = SI or not G, with no current at rest
+   * - pull-up
+     - MPU (0.5 / 0.45 um) from VIN onto PGA, gate on HOLDB
+     - holds PG at VIN while HOLD is set
+   * - soft start
+     - RSS (rhigh, 16 pieces of 0.5 x 96.4 um, 5.0 Mohm) and CSS (2.5 pF) from VREF to VREFS; MNRD empties CSS while held; MNB (1 / 1 um) bypasses RSS once VG has ramped on MPSS (IBIAS / 10 from PB) into CVG (1 pF); MNSD empties CVG while held
+     - both amplifiers take VREFS, which rises from 0 with 12.5 us after release; 72 to 180 us later the bypass closes, so that VREFS sees a few kilohms and not RSS
+   * - edge tracker
+     - CT (Cc / 2 = 1.75 pF) into the diode MPT1 (0.3 / 1 um), mirrored twice by MPT2 into PGA
+     - on a rising VIN edge PGA gets about Cc dVIN/dt, so PG keeps up with VIN in proportion to the slope (R2); at rest the diode carries only leakage
+   * - DC paths (F7)
+     - every net of the cell reaches a drain, a source or a resistor
+     - ``test_every_node_of_the_bias_cell_has_a_dc_path``
+
+Released, the hold draws MNG's copy (1.0 to 2.4 nA) and the leakage of its off devices. The sizer refuses a release threshold within 0.1 V of the least VIN. It predicts 3.4 nA at most; the blocks bench's sum of the hold's currents at mos_ff, 125 degC, 3.6 V gave the figure in ``test_hold_released_current_at_mos_ff_125``, which holds it against 10 nA at both IBIAS ends.
+
+The soft start here is shorter and far smaller than the feasibility study's 2.6 Mohm and 40 pF (F9). The study needed the large capacitor because VIN couples into a high-impedance VREFS through the input pairs; the bypass MNB takes RSS out of the path once the soft start is over, so the filter no longer sets the PSRR, and the headroom gate keeps the hold set until the amplifiers can follow. The soft start's parts take RSS (771 um2 of rhigh body) and CSS and CVG (2330 um2 of MIM, which may lie over the circuits), against the area row's 40000 um2.
+
+Power-up and transients on the schematic
+----------------------------------------
+
+``signoff sim signoff/aon.toml powerup --schematic`` ran the short form (19 transients) at every corner, temperature, VIN end and IBIAS end of ``powerup_peak``, 760 transients in all. VOUT peaked at 1220.9 to 1250.7 mV against 1320 mV. The worst case was IBIAS lost for 100 us at mos_ss, 125 degC, 1.8 V and 250 nA; of the arrivals in order, IBIAS, VREF and then VIN on a 30 us ramp gave the most, 1247.0 mV at mos_ff, 125 degC, 3.6 V and 100 nA. The same run on a copy whose netlist writer leaves the hold out (``tests/cases/hold_removed.patch``, a deliberate test bug) gave 1520.7 to 3261.1 mV, worst with VREF, VIN and then IBIAS on a 10 us ramp at mos_ff, 125 degC, 3.6 V and 100 nA.
+
+The long form (``make powerup-long``, 84 transients at each of the same 40 conditions) adds 10 uA of load, 10 pF, and VIN dipping to 1.0 V for 50 us with 1 us and 10 us edges. Its worst was 1286.1 mV, after the dip with 10 us edges at mos_fs, -40 degC, 1.8 V, 250 nA, no load and 100 pF; without the dip the worst stayed at 1250.7 mV.
+
+In the 100 us loss of IBIAS the hold set only at mos_ff and 125 degC, 77 to 100 us after the loss; elsewhere the mirrors' currents decay as 1 / t, the loop keeps regulating, and VOUT rose by 22 to 51 mV. With IBIAS gone for good the hold set at 0.18 to 0.32 ms at 125 degC, and not within 20 ms at 27 and -40 degC, where VOUT stayed between 1187 and 1239 mV. That is the miss H1 of the design review (``suwldosizer:hold:ibias_loss``).
+
+Released, the hold drew 0.46 to 4.28 nA over the five corners, three temperatures and both ends of VIN and IBIAS (blocks bench, sum of its devices' currents from VIN and of VREF's current), worst at mos_ff, 125 degC, 3.6 V and 250 nA, against 3.41 nA predicted. Against the same regulator without the hold (the patched copy), the phase margin moved by 0.60 deg and the PSRR at 1 kHz by 0.39 dB at most, at mos_tt 27 degC and mos_ff 125 degC over both VIN ends, both IBIAS ends and both load capacitors.
+
+The ``step`` bench runs at IBIAS 100 nA, since the stretch rows name none. Over the corners and temperatures VOUT moved 366 to 821 mV while VIN stepped from 1.8 to 3.6 V and back with 10 us edges at 1 mA, fell 409 to 591 mV on a step from 10 uA to 1 mA and rose 390 to 549 mV on the release, all into 100 pF. The three stretch rows are missed on the schematic; at 1 mA into 110 pF an error of one percent in the pass current moves VOUT by 90 mV/us, and at 100 nA the amplifiers follow only slowly. The edge tracker serves the rising VIN edge only.
+

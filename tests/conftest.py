@@ -54,6 +54,22 @@ def built(tmp_path_factory, tables):
 NETLIST_CELLS = design.CELLS
 
 
+def spice_options() -> str:
+    """The .option line that signoff puts into every deck's header, from the configuration."""
+    import tomllib
+    options = tomllib.loads((ROOT / "signoff" / "aon.toml").read_text()).get("spice", {}).get("options", "")
+    return f".option {options}" if options else "* no [spice] options"
+
+
+def bench_deck(name: str, built, corner: str, temp: float, vdd: float, ibias: str) -> str:
+    """A deck of benches/ with the models and the built netlists, as signoff would hand it to ngspice."""
+    from suwldosizer import ngspice
+    text = (ROOT / "benches" / f"{name}.sp").read_text().replace("{vdd}", f"{vdd:g}").replace("{ibias}", ibias)
+    title, body = text.split("\n", 1)
+    includes = [f".include {built.folder / (cell + '.spice')}" for cell in NETLIST_CELLS]
+    return "\n".join([title, *ngspice.model_lines(corner), spice_options(), f".temp {temp:g}", *includes, body])
+
+
 def command_bench(built, folder: Path, script: str, *arguments: str, corner: str = "mos_tt", temp: float = 27.0,
                   vdd: float = 1.8, ibias: str = "100n", cload: str = "100p"):
     """Run a command bench of benches/ as signoff runs it, on the built netlists; return its output."""
@@ -66,7 +82,8 @@ def command_bench(built, folder: Path, script: str, *arguments: str, corner: str
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join((built.folder / f"{cell}.spice").read_text() for cell in NETLIST_CELLS))
     header = folder / "header.spice"
-    header.write_text("\n".join([f"* {corner} {temp:g} degC", *ngspice.model_lines(corner), f".temp {temp:g}",
+    header.write_text("\n".join([f"* {corner} {temp:g} degC", *ngspice.model_lines(corner), spice_options(),
+                                 f".temp {temp:g}",
                                  f".param vdd={vdd:g}", f".param ibias={ibias}", f".param cload={cload}", ""]))
     env = {**os.environ, "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_HEADER": str(header), "SIGNOFF_DIR": str(folder)}
     return subprocess.run([sys.executable, str(ROOT / "benches" / script), *arguments], cwd=ROOT, env=env,

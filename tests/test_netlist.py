@@ -68,23 +68,39 @@ def length(text: str) -> float:
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
+def transistors_of(lines):
+    """Each transistor of a cell's netlist, its stack's pieces (X<name>_<k>) gathered under its name."""
+    found = {}
+    for line in lines:
+        words = line.split()
+        if words and words[0].startswith("X") and words[5].startswith("sg13_"):
+            params = dict(word.split("=") for word in words[6:])
+            name, _, piece = words[0][1:].partition("_")
+            found.setdefault(name, []).append({"piece": int(piece or 1), "nets": words[1:5], "model": words[5],
+                                               "w": length(params["w"]), "l": length(params["l"]),
+                                               "ng": int(params["ng"])})
+    return found
+
+
 @pytest.mark.parametrize("cell", ["bias", "fast_path", "accurate_path"])
 def test_transistor_cells_against_design(built, cell):
     devices = built.design[cell]["devices"]
-    found = {}
-    for line in read(built, cell):
-        words = line.split()
-        if words and words[0].startswith("X"):
-            params = dict(word.split("=") for word in words[6:])
-            found[words[0][1:]] = {"nets": words[1:5], "model": words[5], "w": length(params["w"]),
-                                   "l": length(params["l"]), "ng": int(params["ng"])}
+    found = transistors_of(read(built, cell))
     assert set(found) == set(devices)
     for name, device in devices.items():
-        assert found[name]["model"] == device["model"]
-        assert found[name]["w"] == pytest.approx(device["w"], abs=1e-12)
-        assert found[name]["l"] == pytest.approx(device["l"], abs=1e-12)
-        assert found[name]["ng"] == device["ng"]
-        assert tuple(found[name]["nets"]) == netlist.NETS[cell][name]
+        pieces = sorted(found[name], key=lambda piece: piece["piece"])
+        assert [piece["piece"] for piece in pieces] == list(range(1, device.get("stack", 1) + 1))
+        for piece in pieces:
+            assert piece["model"] == device["model"]
+            assert piece["w"] == pytest.approx(device["w"], abs=1e-12)
+            assert piece["l"] == pytest.approx(device["l"], abs=1e-12)
+            assert piece["ng"] == device["ng"]
+        # A stack runs from the device's drain to its source through its own inner nets, one gate and bulk.
+        drain, gate, source, bulk = netlist.NETS[cell][name]
+        assert pieces[0]["nets"][0] == drain and pieces[-1]["nets"][2] == source
+        for before, after in zip(pieces, pieces[1:]):
+            assert before["nets"][2] == after["nets"][0] and before["nets"][2].startswith(name)
+        assert all(piece["nets"][1] == gate and piece["nets"][3] == bulk for piece in pieces)
 
 
 def test_top_cell_places_every_cell_once(built):

@@ -229,8 +229,8 @@ def test_loopfb_splits_fb_between_divider_and_amplifiers(built):
     top = split[split.index(".subckt ldo_aon"):]
     assert ".subckt ldo_aon VIN VOUT VSS VREF IBIAS FB FB_AMP" in top
     assert "Xdiv VOUT FB VSS fb_divider" in top
-    assert "Xfast VIN VSS PB VREF FB_AMP PGA fast_path" in top
-    assert "Xacc VIN VSS IBIAS VREF FB_AMP PGA P accurate_path" in top
+    assert "Xfast VIN VSS PB VREFS FB_AMP PGA fast_path" in top
+    assert "Xacc VIN VSS IBIAS VREFS FB_AMP PGA P accurate_path" in top
 
 
 @pytest.mark.parametrize("values, key", [

@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 import pytest
-from conftest import ROOT, SPEC, command_bench
+from conftest import ROOT, SPEC, bench_deck, command_bench
 
 from suwldosizer import kit, ngspice, spec
 from suwldosizer.design import CELLS
@@ -11,11 +11,7 @@ from suwldosizer.sizing import SizingError, size_dual_ea
 
 
 def bench(name: str, folder: Path, built, corner: str, temp: float, vdd: float, ibias: str) -> str:
-    """A bench of benches/ with the models and the built netlists, as signoff would hand it to ngspice."""
-    text = (ROOT / "benches" / f"{name}.sp").read_text().replace("{vdd}", f"{vdd:g}").replace("{ibias}", ibias)
-    title, body = text.split("\n", 1)
-    includes = [f".include {built.folder / (cell + '.spice')}" for cell in CELLS]
-    return "\n".join([title, *ngspice.model_lines(corner), f".temp {temp:g}", *includes, body])
+    return bench_deck(name, built, corner, temp, vdd, ibias)
 
 
 def test_branches_add_up_to_the_quiescent_current(built):

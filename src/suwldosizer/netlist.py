@@ -14,7 +14,7 @@ PORTS = {
     "cap_cc": ("PLUS", "MINUS"),
     "cap_out": ("PLUS", "MINUS"),
     "cap_cp": ("PLUS", "MINUS"),
-    "bias": ("VIN", "VSS", "IBIAS", "VOUT", "PB"),
+    "bias": ("VIN", "VSS", "IBIAS", "VOUT", "PB", "PGA", "VREF", "VREFS"),
     "fast_path": ("VIN", "VSS", "PB", "VREF", "FB", "PG"),
     "accurate_path": ("VIN", "VSS", "IBIAS", "VREF", "FB", "PG", "P"),
     "ldo_aon": ("VIN", "VOUT", "VSS", "VREF", "IBIAS"),
@@ -27,6 +27,31 @@ NETS = {
         "MN1": ("PB", "IBIAS", "VSS", "VSS"),
         "MP0": ("PB", "PB", "VIN", "VIN"),
         "MN2": ("VOUT", "IBIAS", "VSS", "VSS"),
+        # Power-up hold (sizing/hold.py): SI senses IBIAS and VREF, G the headroom, HOLD = SI or not G
+        "MNS": ("SI", "IBIAS", "SX", "VSS"),
+        "MNV": ("SX", "VREF", "VSS", "VSS"),
+        "MPL": ("SI", "VIN", "VIN", "VIN"),
+        "MPG": ("G", "VREF", "VIN", "VIN"),
+        "MNG": ("G", "IBIAS", "VSS", "VSS"),
+        "MNH": ("G", "IBIAS", "GH", "VSS"),
+        "MNHS": ("GH", "HOLD", "VSS", "VSS"),
+        "MI1P": ("SIB", "SI", "VIN", "VIN"),
+        "MI1N": ("SIB", "SI", "VSS", "VSS"),
+        "MA1P": ("HOLD", "SIB", "VIN", "VIN"),
+        "MA2P": ("HOLD", "G", "VIN", "VIN"),
+        "MA1N": ("HOLD", "SIB", "NA", "VSS"),
+        "MA2N": ("NA", "G", "VSS", "VSS"),
+        "MI2P": ("HOLDB", "HOLD", "VIN", "VIN"),
+        "MI2N": ("HOLDB", "HOLD", "VSS", "VSS"),
+        "MPU": ("PGA", "HOLDB", "VIN", "VIN"),
+        # Soft start: RSS and CSS filter VREF into VREFS; MNB bypasses RSS once VG has ramped
+        "MNRD": ("VREFS", "HOLD", "VSS", "VSS"),
+        "MPSS": ("VG", "PB", "VIN", "VIN"),
+        "MNSD": ("VG", "HOLD", "VSS", "VSS"),
+        "MNB": ("VREF", "VG", "VREFS", "VSS"),
+        # Edge tracker: the charging current of CT from VIN, mirrored into PGA
+        "MPT1": ("Y", "Y", "VIN", "VIN"),
+        "MPT2": ("PGA", "Y", "VIN", "VIN"),
     },
     # Symmetrical OTA: FB's side mirrors straight to the sink at PG, VREF's side through MP4 to the source.
     "fast_path": {
@@ -60,9 +85,9 @@ TOP = [
     ("Xcc", ("PG", "VOUT"), "cap_cc"),
     ("Xcout", ("VOUT", "VSS"), "cap_out"),
     ("Xcp", ("P", "VSS"), "cap_cp"),
-    ("Xbias", ("VIN", "VSS", "IBIAS", "VOUT", "PB"), "bias"),
-    ("Xfast", ("VIN", "VSS", "PB", "VREF", "FB", "PGA"), "fast_path"),
-    ("Xacc", ("VIN", "VSS", "IBIAS", "VREF", "FB", "PGA", "P"), "accurate_path"),
+    ("Xbias", ("VIN", "VSS", "IBIAS", "VOUT", "PB", "PGA", "VREF", "VREFS"), "bias"),
+    ("Xfast", ("VIN", "VSS", "PB", "VREFS", "FB", "PGA"), "fast_path"),
+    ("Xacc", ("VIN", "VSS", "IBIAS", "VREFS", "FB", "PGA", "P"), "accurate_path"),
 ]
 
 
@@ -95,14 +120,42 @@ def capacitor(cell: dict) -> list[str]:
             for index in range(cell["units"])]
 
 
+def mos_lines(instance: str, nets: tuple[str, ...], device: dict) -> list[str]:
+    """One instance, or a stack of equal pieces in series (X<instance>_1 at the drain) for a long device."""
+    drain, gate, source, bulk = nets
+    pieces = device.get("stack", 1)
+    inner = [drain] + [f"{instance}_{index}" for index in range(1, pieces)] + [source]
+    name = [f"X{instance}"] if pieces == 1 else [f"X{instance}_{index + 1}" for index in range(pieces)]
+    return [f"{name[index]} {inner[index]} {gate} {inner[index + 1]} {bulk} {device['model']} "
+            f"w={um(device['w'])} l={um(device['l'])} ng={device['ng']}" for index in range(pieces)]
+
+
 def transistors(name: str):
     def write(cell: dict) -> list[str]:
         devices = cell["devices"]
         if set(devices) != set(NETS[name]):
             raise ValueError(f"{name}: design.json has devices {sorted(devices)}, the netlist {sorted(NETS[name])}")
-        return [f"X{instance} {' '.join(NETS[name][instance])} {device['model']} w={um(device['w'])} "
-                f"l={um(device['l'])} ng={device['ng']}" for instance, device in devices.items()]
+        return [line for instance, device in devices.items() for line in mos_lines(instance, NETS[name][instance], device)]
     return write
+
+
+# Passives of the hold: RSS from VREF to VREFS in segments, and the capacitors to VSS
+HOLD_CAPS = {"css": ("XCSS", "VREFS", "VSS"), "cvg": ("XCVG", "VG", "VSS"), "ct": ("XCT", "Y", "VSS"),
+             "csi": ("XCSI", "VIN", "SI")}
+
+
+def bias(cell: dict) -> list[str]:
+    lines = transistors("bias")(cell)
+    rss = cell["hold"]["rss"]
+    segments = rss["segments"]
+    nets = ["VREF"] + [f"RSS_{index}" for index in range(1, segments)] + ["VREFS"]
+    lines += [f"XRSS{index + 1} {nets[index]} {nets[index + 1]} VSS {rss['model']} w={um(rss['w'])} "
+              f"l={um(rss['l'])} b=0" for index in range(segments)]
+    for key, (name, plus, minus) in HOLD_CAPS.items():
+        cap = cell["hold"][key]
+        lines += [f"{name}{index + 1} {plus} {minus} {cap['model']} w={um(cap['w'])} l={um(cap['l'])}"
+                  for index in range(cap["units"])]
+    return lines
 
 
 def top(design: dict) -> list[str]:
@@ -113,7 +166,7 @@ def top(design: dict) -> list[str]:
 
 
 WRITERS = {"pass_pmos": pass_pmos, "fb_divider": fb_divider, "cap_cc": capacitor, "cap_out": capacitor,
-           "cap_cp": capacitor, "bias": transistors("bias"), "fast_path": transistors("fast_path"),
+           "cap_cp": capacitor, "bias": bias, "fast_path": transistors("fast_path"),
            "accurate_path": transistors("accurate_path")}
 
 

@@ -13,6 +13,7 @@ from .. import gmid, kit
 from ..design import Design
 from ..spec import LdoSpec
 from . import compensation
+from .hold import size_hold
 from .loop_model import fb_figures, loop_at_fb, stack
 from .power_stage import (COUT, SizingError, check_pass_area, size_capacitor, size_divider, size_pass, size_rbrk,
                           snap)
@@ -249,7 +250,17 @@ def size_dual_ea(spec: LdoSpec, tables: Path | dict = Path("build/gmid")) -> Des
             misses.append(f"fast tail {fast_tail} and bleed {bleed} x IBIAS: {found['miss']}")
             continue
         data.update(cap_cc=found["cap_cc"], cap_cp=found["cap_cp"])
+        # The power-up hold joins the bias cell; released, it draws its headroom copy and leakage.
+        hold = size_hold(spec, tables, cells["bias"]["devices"], found["cap_cc"])
+        data["bias"] = {"devices": {**cells["bias"]["devices"], **hold["devices"]}, "hold": hold["passives"]}
+        leak = hold["predicted"]["hold_released_max"] - hold["devices"]["MNG"]["ratio"] * spec.ibias[1]
+        rows = rows + [{"cell": "bias", "branch": "hold, released: MNG and the off devices' leakage",
+                        "ratio": hold["devices"]["MNG"]["ratio"],
+                        "i_min": hold["devices"]["MNG"]["ratio"] * spec.ibias[0],
+                        "i_max": hold["devices"]["MNG"]["ratio"] * spec.ibias[1] + leak}]
+        iq = quiescent(spec, rows)
         predicted = {"ibias_design": ibias_design(spec), **iq, **pg, **headroom, **found["predicted"],
+                     **hold["predicted"],
                      **predict_fb(spec, tables, data, plan, bleed), "fast_tail": fast_tail, "bleed": bleed,
                      **predict_spread(spec, data), **ibias_window(spec, tables, data, plan, bleed, rows),
                      "iq_max_hot": iq["iq_max"] + spec.vout / (divider["r_total"] * (1 + kit.RHIGH_TC1 * 98.0))

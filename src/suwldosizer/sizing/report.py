@@ -59,4 +59,14 @@ def report(design: dict) -> str:
               f"below, {predicted['ibias_window_low_set_by']}; above, {predicted['ibias_window_high_set_by']}",
               f"  PG range over the corners {predicted['pg_low']:.3f} to {predicted['pg_high']:.3f} V; the input pairs "
               f"need VIN of {predicted['vin_needed']:.3f} V at {predicted['corner']} {predicted['temp']:g} degC"]
+    if "hold_soft_start_tau" in predicted:
+        low, high = predicted["hold_release_vin"]
+        fast, slow = predicted["hold_bypass_ramp"]
+        lines += ["", "power-up hold:",
+                  f"  releases at VIN {low:.3f} to {high:.3f} V over the corners (VREF + VSG of MPG at MNG's copy)",
+                  f"  soft start RSS x CSS {predicted['hold_soft_start_tau'] * 1e6:.1f} us; bypass closes "
+                  f"{fast * 1e6:.0f} to {slow * 1e6:.0f} us after release",
+                  f"  edge tracker {predicted['hold_tracker_c'] * 1e12:.2f} pF x dVIN/dt into PGA",
+                  f"  released current {predicted['hold_released_max'] * 1e9:.2f} nA at most; IBIAS sense "
+                  f"{predicted['hold_sense_min'] * 1e9:.1f} nA at the least IBIAS"]
     return "\n".join(lines)

@@ -2,7 +2,7 @@
 
 suwldosizer sizes a capless low-dropout regulator for always-on domains on IHP SG13G2, writes its SPICE netlist, GDS and LEF from one sized design, and signs it off. The regulator follows the dual error-amplifier idea of *A Design of Wide-Bandwidth LDO Regulator with High Robustness ESD Protection Circuit* (Cho and Koo): a fast path with low gain and a wide band, and an accurate path with high gain and a narrow band, both driving the pass gate. It regulates 1.2 V from 1.8 to 3.6 V at up to 2 mA.
 
-Today the gm/ID tables of the kit's hv devices, the specification file, the dual-amplifier sizer and the regulator's schematic netlist are built, with the DC benches. The power stage (pass array, feedback divider, Cc and the output capacitor) is drawn. The amplifiers, bias and top cell are not drawn yet, so the DC rows are met on the schematic only. Everything else stands in `signoff/pending`.
+Today the gm/ID tables of the kit's hv devices, the specification file, the dual-amplifier sizer and the regulator's schematic netlist are built, with the DC, loop, power-up and step benches. The bias cell holds a power-up hold that keeps VOUT within its 1.32 V rating while VIN, IBIAS and VREF arrive in any order. The power stage (pass array, feedback divider, Cc and the output capacitor) is drawn. The amplifiers, bias and top cell are not drawn yet, so the DC rows are met on the schematic only. Everything else stands in `signoff/pending`.
 
 ## Running it
 
@@ -23,6 +23,8 @@ On a fresh machine, from the repository's root:
     signoff run signoff/aon.toml
     signoff sim signoff/aon.toml dc --schematic
     signoff sim signoff/aon.toml loop --schematic
+    signoff sim signoff/aon.toml powerup --schematic
+    make powerup-long                # the power-up bench's long form, outside CI (about 20 min on 8 cores)
 
 The same flow runs from Python:
 
@@ -49,8 +51,8 @@ Values, in the file and on the command line, are SPICE numbers with at most one 
 | cap_cc | PLUS, MINUS | Cc, one cap_cmim of 48.25 um square (3.5 pF) | 49.45 x 52.59 |
 | cap_out | PLUS, MINUS | output capacitor, two cap_cmim units of 57.68 um square (10.0 pF) | 118.56 x 62.02 |
 | cap_cp | PLUS, MINUS | Cp of the accurate path, one cap_cmim of 19.40 um square (0.57 pF) | not drawn |
-| bias | VIN, VSS, IBIAS, VOUT, PB | IBIAS diode, PMOS bias and the no-load bleed of 20 x IBIAS | not drawn |
-| fast_path | VIN, VSS, PB, VREF, FB, PG | symmetrical OTA with a PMOS pair, mirrored outputs onto PG | not drawn |
+| bias | VIN, VSS, IBIAS, VOUT, PB, PGA, VREF, VREFS | IBIAS diode, PMOS bias, the no-load bleed of 20 x IBIAS, and the power-up hold with the soft start of VREFS and the edge tracker | not drawn |
+| fast_path | VIN, VSS, PB, VREF, FB, PG | symmetrical OTA with a PMOS pair, mirrored outputs onto PG; ldo_aon feeds its VREF from VREFS | not drawn |
 | accurate_path | VIN, VSS, IBIAS, VREF, FB, PG, P | five-transistor preamplifier and gm2 onto PG, mirrored from its tail leg | not drawn |
 | ldo_aon | VIN, VOUT, VSS, VREF, IBIAS | the regulator; the amplifiers drive PGA, which reaches PG through the rsil RBRK, the loop's break | not drawn |
 
@@ -68,7 +70,7 @@ Source, drain and VOUT straps follow the SG13G2 Process Specification, section 2
 | signoff | `aon.toml`, the locked limits, `pending` and the planted faults |
 | designs | committed netlists and LEFs |
 | specs | `aon_1v2.toml`, the specification of the always-on regulator |
-| benches | the benches that signoff runs: decks `dc` (with its post script `oppoint.py`), `line`, `load`, `psrr` and `mc`, the command benches `loop.py` and `loopfb.py`, and `blocks` for the sizer's comparison |
+| benches | the benches that signoff runs: decks `dc` (with its post script `oppoint.py`), `line`, `load`, `psrr`, `mc`, `powerup` (with its post script `powerup.py`, which also runs the long form) and `step`, the command benches `loop.py` and `loopfb.py`, and `blocks` for the sizer's comparison |
 | doc | `design_review.rst`, the project's review table, `regulator.rst`, `gmid_tables.rst` and `budget.rst` |
 | bench | the tables' benchmark (`make bench-tables`) and grid study (`make grid-study`) |
 | tests | the tests, with inputs written here in `tests/cases/` |
