@@ -83,4 +83,4 @@ The times are wall-clock seconds of one run on one thread, at mos_tt, -40 degC, 
 
 The power-up bench's short form runs 19 transients in one deck: a 10 us VIN ramp took 0.93 s and a 1 ms ramp 1.87 s on one thread (mos_tt, -40 degC, 1.8 V, 100 nA), and the whole run 24.8 s. Its long form (``make powerup-long``) ran 3360 transients, 84 at each of the 40 conditions, in 13 min 44 s on 7 workers (71 min of CPU). The step bench's one transient covers the VIN steps and both load steps.
 
-The planted faults ``cc_removed`` and ``tail_quadrupled_pm`` run the loop bench again on their own copies, 80 runs each, and ``tail_quadrupled_iq`` would run the dc bench once the row it guards passes. A whole ``signoff run signoff/aon.toml`` of the tree that added the Monte Carlo bench took 174 s on 8 cores, 38 s of it in spec on the schematic and 135 s in the five faults.
+The planted faults ``cc_removed`` and ``tail_quadrupled_pm`` run the loop bench again on their own copies, 80 runs each, and ``tail_quadrupled_iq`` would run the dc bench once the row it guards passes. A whole ``signoff run signoff/aon.toml`` of the tree that added the Monte Carlo bench took 174 s on 8 cores, 38 s of it in spec on the schematic and 135 s in the five faults. With the power-up and step benches, the CI run of the tree that added the hold (a clean clone, 8 cores) spent 232 s in spec and 324 s in the faults, and the whole of ``.ci/run`` took 756 s, the tests 134 s of it.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the plan stands here with the case that fails, its severity, what we did about it, and the test or run that covers it. Where the part is not built yet, the row names the pending row that holds it open. Findings DR1 to DR10 come from the review of the architecture of 2026-12-24. SR1 and SR2 come from a second reading of the plan and the specification, in which nothing was simulated, and each was then run here at the shortest bench that shows it. F1 to F7 come from a feasibility study of the loop on the schematic with ideal capacitors and the kit's transistors, F8 and F9 from a feasibility study of the power-up hold, R1 to R4 from a third reading of the revised plan with hand calculations only, and H1 to H3 from the simulation of the hold built here. The figures of F1 to F9 are those studies' figures, and none of them was run again in this repository.
+Each finding against the plan stands here with the case that fails, its severity, what we did about it, and the test or run that covers it. Where the part is not built yet, the row names the pending row that holds it open. Findings DR1 to DR10 come from the review of the architecture of 2026-12-24. SR1 and SR2 come from a second reading of the plan and the specification, in which nothing was simulated, and each was then run here at the shortest bench that shows it. F1 to F7 come from a feasibility study of the loop on the schematic with ideal capacitors and the kit's transistors, F8 and F9 from a feasibility study of the power-up hold, R1 to R4 from a third reading of the revised plan with hand calculations only, H1 to H3 from the simulation of the hold built here, and L1 from drawing the amplifiers. The figures of F1 to F9 are those studies' figures, and none of them was run again in this repository.
 
 .. list-table::
    :header-rows: 1
@@ -66,11 +66,11 @@ Each finding against the plan stands here with the case that fails, its severity
      - high
      - VIN rises before IBIAS and VREF arrive. Nothing drives PG, the pass device lifts VOUT, and VOUT lifts PG through Cc until the pass device is almost off. A run of ``tests/cases/powerup_unbiased.sp`` (the committed power-stage views, PG driven only through Cc, VIN 0 to 3.6 V in 100 us, 100 pF load) showed VOUT at 2.92 V (mos_ss, -40 degC) to 3.27 V (mos_ff, 125 degC). The case holds for the plan.
      - The bias cell holds a power-up hold that works from VIN alone: SI senses IBIAS and VREF against a leaker, a headroom gate waits for VIN, and while either is missing MPU holds PGA at VIN and the soft start of VREF stays empty (the regulator's page, "Power-up hold").
-     - The ``powerup`` bench (``benches/powerup.sp`` with its post script ``benches/powerup.py``), 19 transients a run at every corner and ``at`` combination of ``powerup_peak``: 1220.9 to 1250.7 mV on the schematic, worst at mos_ss, 125 degC, 1.8 V, 250 nA with IBIAS lost for 100 us (``signoff sim signoff/aon.toml powerup --schematic``). The same run on a copy whose netlist writer leaves the hold out (``tests/cases/hold_removed.patch``) gave 1520.7 to 3261.1 mV. ``tests/test_powerup.py`` holds the post script against typed runs. The row waits for the extracted top cell (``aon:spec:powerup_peak``).
+     - The ``powerup`` bench (``benches/powerup.sp`` with its post script ``benches/powerup.py``), 19 transients a run at every corner and ``at`` combination of ``powerup_peak``: 1220.9 to 1250.7 mV on the schematic, worst at mos_ss, 125 degC, 1.8 V, 250 nA with IBIAS lost for 100 us (``signoff sim signoff/aon.toml powerup --schematic``), and 1220.7 to 1250.5 mV once the amplifiers' fingers were split for the layout (``signoff run``). The same run on a copy whose netlist writer leaves the hold out (``tests/cases/hold_removed.patch``) gave 1520.7 to 3261.1 mV. ``tests/test_powerup.py`` holds the post script against typed runs. The row waits for the extracted top cell (``aon:spec:powerup_peak``).
    * - SR2
      - high
      - The pin table allows IBIAS from 100 to 250 nA, and the bleed, bias mirrors and amplifiers (5 to 6 uA of the budget) scale with it. Met at 100 nA, the quiescent current is 13.5 to 16 uA at 250 nA. Met at 250 nA, the unity-gain frequency falls to 40 to 60 kHz at 100 nA and the PSRR at 1 kHz to 32 to 36 dB. The benches use one IBIAS, so one convenient value passes every row.
-     - Not fixed yet, because the bias is not built. The rule for it is that every row runs at IBIAS 100 nA and 250 nA, and the branch currents must hold over that range (for example by a bias cell that regulates its own current from IBIAS rather than copying it).
+     - Every row runs at IBIAS 100 nA and 250 nA, and every branch is a copy of IBIAS whose ratio the sizer holds over that range; the sizer prints the window of IBIAS in which its predictions hold every row.
      - Every branch, the bleed too, is a multiple of IBIAS, and every bench feeds the pin from ``{ibias}`` at 100 and 250 nA as the lock asks. The sizer prints the IBIAS window in which its predictions hold every row (83 to 316 nA: PSRR at mos_ss, 125 degC sets the low end, the quiescent current at 125 degC the high end); ``test_quiescent_current_and_window_by_hand`` holds it against the mirror ratios. The rows at both ends on the schematic: ``signoff sim`` of dc, line, load, loop, psrr, mc and powerup. The step bench's stretch rows name no IBIAS, and it runs at 100 nA.
    * - F1
      - high
@@ -148,6 +148,11 @@ Each finding against the plan stands here with the case that fails, its severity
      - The first hold had a pull-up 2 um wide and a tracker of seven 1 um units on PGA. Their drains added to PG's capacitance and the tracker's leakage reached PGA, and against the regulator without the hold the margin at mos_ff and 125 degC moved by 1.2 deg and the PSRR by 1.5 dB.
      - The pull-up is 0.5 um wide and the tracker two units of 0.3 um with CT = Cc / 2 (1.75 pF instead of 0.5 pF); the moves fell to 0.60 deg and 0.39 dB.
      - A comparison of the loop and psrr benches with and without the hold at mos_tt 27 degC and mos_ff 125 degC, both VIN and IBIAS ends and both load capacitors, recorded in the issue's closing note; ``test_edge_tracker_gives_about_cc``.
+   * - L1
+     - low
+     - Drawing the pairs, the loads and the mirrors of both amplifiers in two interleaved fingers halves each finger's width, and the kit's model gives narrower fingers less gain: at FB the accurate path's gain fell from 98.2 to 92.5 dB, the fast path's from 73.5 to 71.8 dB and the regulator's from 98.7 to 96.8 dB (mos_tt, 27 degC, 1.8 V, 158.1 nA). The sizer's table of 5 um wide devices does not see it.
+     - The split stays, because the input pairs must be common-centroid; every binding row still holds on the schematic with it (``signoff run``: margin 63.1 deg, PSRR 45.3 dB at worst). The fast path's and the regulator's gains at FB stand as misses of the sizer's prediction.
+     - ``test_loop_at_fb_against_ngspice``, ``test_input_pair_shares_its_centre``, and the rows ``suwldosizer:compare:fast_path`` and ``suwldosizer:compare:regulator``.
    * - R4
      - medium
      - With every accurate-path current mirrored from its tail, quadrupling the tail adds 0.94 uA at 250 nA, so the quiescent current reaches about 8.2 uA (8.7 uA at res_bcs and 125 degC) and the planted fault cannot fail ``spec:iq``. The same patch moves the crossing from a quarter of the unity-gain frequency to about four times it.

@@ -71,7 +71,7 @@ For the reference specification the bleed of 16 x IBIAS left the margin with no 
 Output spread and the IBIAS window
 ----------------------------------
 
-The sizer predicts the spread of VOUT from the kit's mismatch (sigma of VT = 4.5 mV um / sqrt(W L) for the PMOS and 7 mV um for the NMOS): the accurate pair and its loads, weighed by gm/ID, give 3.0 mV at the input and 6.0 mV at VOUT, the fast path's offset is divided by 1 + K, and the divider adds 2.2 mV. That is 19.3 mV at 3 sigma. The mc bench (``signoff sim signoff/aon.toml mc --schematic``, 30 fixed-seed samples at mos_tt, both temperatures, VIN and IBIAS ends) gave a sigma of 4.11 to 4.51 mV and a band of 3 sigma about the mean from 13.1 mV below to 14.2 mV above 1.2 V, worst at 125 degC and 1.8 V. Before the power-up hold joined the bias cell the same bench gave 5.36 to 5.88 mV and a band from 16.0 mV below to 19.3 mV above; the hold's devices take draws of their own, so the 30 samples of the regulator's devices are other samples now. That is our reading of the change and it was not run apart; the sizer's prediction did not move. The row's statistic judges both edges of that band, so the bench prints the departure from 1.2 V and ``signoff/aon.toml`` adds a row for the lower edge.
+The sizer predicts the spread of VOUT from the kit's mismatch (sigma of VT = 4.5 mV um / sqrt(W L) for the PMOS and 7 mV um for the NMOS): the accurate pair and its loads, weighed by gm/ID, give 3.0 mV at the input and 6.0 mV at VOUT, the fast path's offset is divided by 1 + K, and the divider adds 2.2 mV. That is 19.3 mV at 3 sigma. The mc bench (``signoff sim signoff/aon.toml mc --schematic``, 30 fixed-seed samples at mos_tt, both temperatures, VIN and IBIAS ends) gave a sigma of 4.55 to 4.91 mV and a band of 3 sigma about the mean from 12.9 mV below to 16.6 mV above 1.2 V, worst at 125 degC and 100 nA (``signoff run`` of the design with its fingers split for the layout). Before the power-up hold joined the bias cell the same bench gave 5.36 to 5.88 mV and a band from 16.0 mV below to 19.3 mV above, and with the hold but before the split 4.11 to 4.51 mV. The hold's devices and the dummies take draws of their own, and a device split in two fingers takes two, so the 30 samples are other samples each time. That is our reading of the change and it was not run apart; the sizer's prediction did not move. The row's statistic judges both edges of that band, so the bench prints the departure from 1.2 V and ``signoff/aon.toml`` adds a row for the lower edge.
 
 The predictions hold every row for IBIAS from 84 to 310 nA. Below, the PSRR at mos_ss, 125 degC, 1.8 V and 2 mA falls under 40 dB; above, the quiescent current at 125 degC passes 10 uA.
 
@@ -123,7 +123,7 @@ The sizer prints every branch. At IBIAS 100 and 250 nA they are:
 DC figures on the schematic
 ---------------------------
 
-``signoff sim signoff/aon.toml dc --schematic`` (and ``line``, ``load``) ran every corner, temperature, VIN and IBIAS end of the lock on the schematic netlist of the design that this page describes.
+``signoff run signoff/aon.toml`` ran dc, line and load at every corner, temperature, VIN and IBIAS end of the lock on the schematic netlist of the design that this page describes, with the fingers split for the layout.
 
 .. list-table::
    :header-rows: 1
@@ -136,13 +136,13 @@ DC figures on the schematic
      - 3.63 to 8.25 uA, worst at mos_ff, 125 degC, 3.6 V, 250 nA
    * - output voltage at 1 mA
      - 1170 to 1230 mV
-     - 1199.5 to 1199.8 mV
+     - 1199.5 to 1199.7 mV
    * - line regulation
      - at most 10 mV
-     - 0.001 to 0.062 mV
+     - 0.004 to 0.079 mV
    * - load regulation
      - at most 15 mV
-     - 0.10 to 0.41 mV
+     - 0.13 to 0.50 mV
 
 The dc bench also reaches VOUT at 1 mA by a DC sweep of the load from 10 uA and of VIN from 1.8 V, and its post script fails the run where either lands more than 1 mV from the operating point (F7); every run agreed to the 10 uV that the deck prints. It prints PG at 10 uA and at 2 mA as well. PG reached about 2.87 V at mos_ss, -40 degC, 3.6 V and 10 uA, 3.20 V at mos_ff, 125 degC, 3.6 V and 10 uA, and 0.355 V at mos_ss, 125 degC, 1.8 V and 2 mA, with VOUT within 0.7 mV of 1.2 V in each (``test_pass_gate_reaches_its_level``). The sizer predicts PG between 0.356 and 3.217 V over the corners.
 
@@ -201,25 +201,58 @@ Loop on the schematic
      - mos_ff, 125 degC, 3.6 V, 100 nA, 100 pF, 10 uA
      - 42.6 dB (mos_ss, 125 degC, 1.8 V, 2 mA)
 
-At FB (``loopfb``, ``loopfb_fast`` and ``loopfb_accurate`` at mos_tt, 27 degC, 1.8 V, 158.1 nA, 100 pF and 1 mA) the schematic and the sizer gave:
+At FB (``loopfb``, ``loopfb_fast`` and ``loopfb_accurate`` at mos_tt, 27 degC, 1.8 V, 158.1 nA, 100 pF and 1 mA) the schematic and the sizer gave, before and after the pairs, the loads and the mirrors were split in two fingers for the layout (``test_loop_at_fb_against_ngspice``, which runs the three benches):
 
 .. list-table::
    :header-rows: 1
 
    * - loop
-     - DC loop gain, simulated / predicted
-     - unity-gain frequency, simulated / predicted
+     - DC loop gain, simulated before / after the split / predicted
+     - unity-gain frequency, simulated before / after / predicted
    * - whole regulator
-     - 98.7 / 94.5 dB
-     - 71.1 / 69.7 kHz
+     - 98.7 / 96.8 / 94.5 dB
+     - 71.1 / 71.6 / 69.7 kHz
    * - fast path alone (P held)
-     - 73.5 / 74.9 dB
-     - 69.1 / 69.0 kHz
+     - 73.5 / 71.8 / 74.9 dB
+     - 69.1 / 69.3 / 69.0 kHz
    * - accurate path alone (the fast path's input held)
-     - 98.2 / 93.5 dB
-     - 34.0 / 24.7 kHz
+     - 98.2 / 92.5 / 93.5 dB
+     - 34.0 / 28.1 / 24.7 kHz
 
-The accurate path's gain is 0.58 times too low on paper and its unity-gain frequency 0.73 times, which is the narrow gm2 again, and the whole regulator's gain 0.62 times; all three stand in ``signoff/pending``. ``test_loop_at_fb_against_ngspice`` repeats the comparison on every test run and fails outright at a factor of 2.
+Split in two, each finger of the loads and pairs is half as wide, and the kit's model gives the narrower fingers less gain; the sizer reads one table of 5 um wide devices and does not see it. After the split the accurate path's gain and unity-gain frequency lie within 20 % of the paper, the fast path's gain is 1.42 times too high on paper and the whole regulator's 0.76 times too low; those two stand in ``signoff/pending``. ``test_loop_at_fb_against_ngspice`` repeats the comparison on every test run and fails outright at a factor of 2.
+
+Layout of the amplifiers and the bias cell
+------------------------------------------
+
+``layout/rows.py`` draws ``fast_path``, ``accurate_path`` and the transistors of ``bias`` from ``design.json`` and a plan in ``layout/build.py`` that lists each row's fingers from west to east. Every finger is an SG13_dev PCell with one gate, all in one orientation (source strip on the west), so that the plan can interleave the fingers of a pair or a mirror; a device of ng fingers in the netlist is ng fingers in the plan, and a stack (MNG, MNH) is its pieces in series through their own nets, as the netlist writes them. The NMOS row stands on a ptap1 strip 1 um wide, the PMOS fingers in one N-well for each bulk net with an ntap1 strip 1 um wide, and ThickGateOx covers each row. Between the rows a channel holds one Metal3 track for each net; each terminal drops to its track on Metal2, the drops of the NMOS row from below and those of the wells from above, and the wells' row shifts in steps of 0.25 um until no two drops collide. Nets of the NMOS row lie low in the channel and those of the wells high. The ports leave on their tracks at the west edge, on Metal3, where the top cell meets them on its track grid (Metal2 vertical, Metal3 horizontal).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - NMOS row
+     - wells
+     - size (um), area (um2)
+   * - fast_path
+     - dummy, MN1 MN3 MN3 MN1, MN2 MN4 MN4 MN2, dummy: both mirrors interleaved about their centres
+     - VIN: dummy, MP1, MP4 MP5 MP5 MP4, MP1, dummy; CS: dummy, MP2 MP3 MP3 MP2, dummy (the input pair, common-centroid)
+     - 111.29 x 20.42, 2272
+   * - accurate_path
+     - dummy, MN1, MN2 MN3 MN3 MN2 (the loads, common-centroid), MN4, dummy
+     - VIN: dummy, MP2 MP1 MP2, MP5, dummy (the tail about its leg); CS: dummy, MP3 MP4 MP4 MP3, dummy (the input pair, common-centroid)
+     - 121.53 x 25.32, 3077
+   * - bias
+     - dummy, ten fingers of MN2, MN0 MN1, ten fingers of MN2, dummy (the IBIAS mirror amid the bleed), then the hold's NMOS in a line
+     - VIN: dummy, MPSS MP0, dummy, the hold's PMOS, MPT2 MPT1 MPT2
+     - 460.07 x 78.91, 36304
+   * - cap_cp
+     - 
+     - 
+     - 20.6 x 23.74, 489
+
+The sizer draws the pairs, the loads and the mirrors of both amplifiers in two fingers each for this (``sizing/dual_ea.py``), and every row of a mirror or a pair ends in dummies of its neighbours' finger, held off on VSS, VIN or CS; the dummies are devices of the netlist too (MDN, MDP, MDC), so that LVS and the Monte Carlo see what is drawn. Two copies are drawn side by side rather than about a centre, with their reasons: MPSS, a single finger of a tenth of MP0's width, sets only the rate of the bypass's ramp, and the fast path's MP1 has one finger on each side of the PMOS mirror rather than interleaved with it, since its two fingers carry the same net. The hold's logic, switches and stacks carry no matched current and stand in a line.
+
+East of the wells and above the channel, ``bias`` holds RSS as 32 rhigh segments of 0.5 x 48.2 um in a serpentine between two ptap1 ties, and CSS, CT, CVG and CSI as one cap_cmim each; the bottom plates reach the channel through a Metal5 tab and a stack of vias, the top plates on TopMetal1 through TopVia1 onto a Metal5 island. The long NMOS row of the bleed (20 fingers at L = 10 um) sets the cell's width. In ``signoff run signoff/aon.toml`` every drawn cell passes drc, lvs and lef.
 
 Power-up hold
 -------------
@@ -245,7 +278,7 @@ While IBIAS or VREF is absent nothing drives PG, and the pass device lifts VOUT 
      - MPU (0.5 / 0.45 um) from VIN onto PGA, gate on HOLDB
      - holds PG at VIN while HOLD is set
    * - soft start
-     - RSS (rhigh, 16 pieces of 0.5 x 96.4 um, 5.0 Mohm) and CSS (2.5 pF) from VREF to VREFS; MNRD empties CSS while held; MNB (1 / 1 um) bypasses RSS once VG has ramped on MPSS (IBIAS / 10 from PB) into CVG (1 pF); MNSD empties CVG while held
+     - RSS (rhigh, 32 pieces of 0.5 x 48.2 um, 5.0 Mohm) and CSS (2.5 pF) from VREF to VREFS; MNRD empties CSS while held; MNB (1 / 1 um) bypasses RSS once VG has ramped on MPSS (IBIAS / 10 from PB) into CVG (1 pF); MNSD empties CVG while held
      - both amplifiers take VREFS, which rises from 0 with 12.5 us after release; 72 to 180 us later the bypass closes, so that VREFS sees a few kilohms and not RSS
    * - edge tracker
      - CT (Cc / 2 = 1.75 pF) into the diode MPT1 (0.3 / 1 um), mirrored twice by MPT2 into PGA
@@ -261,7 +294,7 @@ The soft start here is shorter and far smaller than the feasibility study's 2.6 
 Power-up and transients on the schematic
 ----------------------------------------
 
-``signoff sim signoff/aon.toml powerup --schematic`` ran the short form (19 transients) at every corner, temperature, VIN end and IBIAS end of ``powerup_peak``, 760 transients in all. VOUT peaked at 1220.9 to 1250.7 mV against 1320 mV. The worst case was IBIAS lost for 100 us at mos_ss, 125 degC, 1.8 V and 250 nA; of the arrivals in order, IBIAS, VREF and then VIN on a 30 us ramp gave the most, 1247.0 mV at mos_ff, 125 degC, 3.6 V and 100 nA. The same run on a copy whose netlist writer leaves the hold out (``tests/cases/hold_removed.patch``, a deliberate test bug) gave 1520.7 to 3261.1 mV, worst with VREF, VIN and then IBIAS on a 10 us ramp at mos_ff, 125 degC, 3.6 V and 100 nA.
+``signoff sim signoff/aon.toml powerup --schematic`` ran the short form (19 transients) at every corner, temperature, VIN end and IBIAS end of ``powerup_peak``, 760 transients in all, on the tree that added the hold. VOUT peaked at 1220.9 to 1250.7 mV against 1320 mV; with the fingers split for the layout, ``signoff run`` gave 1220.7 to 1250.5 mV, worst in the same case. The figures below, up to the step bench, are those of the tree that added the hold. The worst case was IBIAS lost for 100 us at mos_ss, 125 degC, 1.8 V and 250 nA; of the arrivals in order, IBIAS, VREF and then VIN on a 30 us ramp gave the most, 1247.0 mV at mos_ff, 125 degC, 3.6 V and 100 nA. The same run on a copy whose netlist writer leaves the hold out (``tests/cases/hold_removed.patch``, a deliberate test bug) gave 1520.7 to 3261.1 mV, worst with VREF, VIN and then IBIAS on a 10 us ramp at mos_ff, 125 degC, 3.6 V and 100 nA.
 
 The long form (``make powerup-long``, 84 transients at each of the same 40 conditions) adds 10 uA of load, 10 pF, and VIN dipping to 1.0 V for 50 us with 1 us and 10 us edges. Its worst was 1286.1 mV, after the dip with 10 us edges at mos_fs, -40 degC, 1.8 V, 250 nA, no load and 100 pF; without the dip the worst stayed at 1250.7 mV.
 
@@ -269,5 +302,5 @@ In the 100 us loss of IBIAS the hold set only at mos_ff and 125 degC, 77 to 100 
 
 Released, the hold drew 0.46 to 4.28 nA over the five corners, three temperatures and both ends of VIN and IBIAS (blocks bench, sum of its devices' currents from VIN and of VREF's current), worst at mos_ff, 125 degC, 3.6 V and 250 nA, against 3.41 nA predicted. Against the same regulator without the hold (the patched copy), the phase margin moved by 0.60 deg and the PSRR at 1 kHz by 0.39 dB at most, at mos_tt 27 degC and mos_ff 125 degC over both VIN ends, both IBIAS ends and both load capacitors.
 
-The ``step`` bench runs at IBIAS 100 nA, since the stretch rows name none. Over the corners and temperatures VOUT moved 366 to 821 mV while VIN stepped from 1.8 to 3.6 V and back with 10 us edges at 1 mA, fell 409 to 591 mV on a step from 10 uA to 1 mA and rose 390 to 549 mV on the release, all into 100 pF. The three stretch rows are missed on the schematic; at 1 mA into 110 pF an error of one percent in the pass current moves VOUT by 90 mV/us, and at 100 nA the amplifiers follow only slowly. The edge tracker serves the rising VIN edge only.
+The ``step`` bench runs at IBIAS 100 nA, since the stretch rows name none. Over the corners and temperatures (``signoff run`` of the design with its fingers split for the layout) VOUT moved 362 to 817 mV while VIN stepped from 1.8 to 3.6 V and back with 10 us edges at 1 mA, fell 408 to 590 mV on a step from 10 uA to 1 mA and rose 389 to 548 mV on the release, all into 100 pF. The three stretch rows are missed on the schematic; at 1 mA into 110 pF an error of one percent in the pass current moves VOUT by 90 mV/us, and at 100 nA the amplifiers follow only slowly. The edge tracker serves the rising VIN edge only.
 

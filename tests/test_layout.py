@@ -129,3 +129,79 @@ def test_parallel_layout_runs(built, tmp_path):
     with ThreadPoolExecutor(max_workers=6) as pool:
         results = list(pool.map(lambda folder: write_gds(folder / "design.json", folder), folders))
     assert all(len(paths) == len(DRAWN) for paths in results)
+
+
+def gate_nets(layout, cell):
+    """Each transistor finger of a rows cell, its gate's net and the centre of its active, read from the GDS.
+
+    A finger's gate contact drops on Metal2 from 0.6 um left of its origin to its net's Metal3 track,
+    and a port's track carries the port's label at the west edge."""
+    from suwldosizer.layout import rows
+    dbu = layout.dbu
+    m2 = [shape.box for shape in cell.shapes(layout.find_layer(*kit.LAYER["Metal2"])).each() if shape.is_box()]
+    m3 = [shape.box for shape in cell.shapes(layout.find_layer(*kit.LAYER["Metal3"])).each() if shape.is_box()]
+    labels = {point.y: net for net, _, point in metal_labels(layout, cell)}
+    west = cell.bbox().left
+    found = []
+    for instance in cell.each_inst():
+        name = instance.cell.name
+        if not (name.startswith("nmosHV") or name.startswith("pmosHV")):
+            continue
+        x = instance.trans.disp.x
+        activ = instance.cell.bbox_per_layer(layout.find_layer(*kit.LAYER["Activ"]))
+        gate_x = x + round(rows.GATE_X / dbu)
+        drops = [box for box in m2 if box.center().x == gate_x and box.width() == round(rows.M2 / dbu)]
+        ends = [box.top if box.top > instance.trans.disp.y + activ.top else box.bottom for box in drops]
+        tracks = [box for box in m3 for end in ends if box.bottom < end < box.top]
+        nets = {labels[y] for box in tracks for y in labels if box.bottom < y < box.top and box.left <= west}
+        found.append((nets.pop() if len(nets) == 1 else None, (x + activ.center().x) * dbu))
+    return found
+
+
+def centroid_offsets(a: list[float], b: list[float]) -> tuple[float, float]:
+    """How far each side's centroid lies from the pair's centre."""
+    centre = (sum(a) + sum(b)) / (len(a) + len(b))
+    return abs(sum(a) / len(a) - centre), abs(sum(b) / len(b) - centre)
+
+
+@pytest.mark.parametrize("name", ["fast_path", "accurate_path"])
+def test_input_pair_shares_its_centre(built, name):
+    # The pair's fingers (gates on VREF and on FB) are interleaved about one centre: each side's centroid
+    # lies within half a finger pitch of it, where fingers side by side (A A B B) lie a whole pitch off.
+    layout, cell = read_gds(built, name)
+    fingers = gate_nets(layout, cell)
+    vref = [x for net, x in fingers if net == "VREF"]
+    fb = [x for net, x in fingers if net == "FB"]
+    pair = built.design[name]["devices"]["MP3"]
+    assert len(vref) == len(fb) == pair["ng"] >= 2
+    pitch = pair["l"] * 1e6 + rows_pitch()
+    assert all(offset < pitch / 2 for offset in centroid_offsets(vref, fb))
+
+
+def rows_pitch() -> float:
+    from suwldosizer.layout import rows
+    return rows.GAP + 0.53
+
+
+@pytest.mark.parametrize("a, b", [([0.0, 1.0], [2.0, 3.0]), ([2.0, 3.0], [0.0, 1.0])])
+def test_pair_centroid_check_catches_a_pair_side_by_side(a, b):
+    # Fingers A A B B at a pitch of 1 (in either order): each side lies a whole pitch from the centre.
+    assert all(offset >= 0.5 for offset in centroid_offsets(a, b))
+    assert centroid_offsets([0.0, 3.0], [1.0, 2.0]) == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_openroad_reads_the_lef(built, tmp_path, name):
+    import shutil
+    import subprocess
+    openroad = shutil.which("openroad")
+    assert openroad, "openroad is not on PATH"
+    tech = kit.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_lef {tech}\nread_lef {built.folder / (name + '.lef')}\nexit\n")
+    result = subprocess.run([openroad, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
+                            text=True, cwd=tmp_path, stdin=subprocess.DEVNULL, timeout=120)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    assert "ERROR" not in log and "[ERROR" not in log, log
+    assert f"{name}" in log or "cells" in log.lower(), log

@@ -36,7 +36,7 @@ def test_fb_divider_devices(built):
     assert all(len(terminals) == 3 for terminals in found)
 
 
-@pytest.mark.parametrize("name", ["cap_cc", "cap_out"])
+@pytest.mark.parametrize("name", ["cap_cc", "cap_out", "cap_cp"])
 def test_capacitor_devices(built, name):
     found = devices(read(built, name), "cap_cmim")
     assert len(found) == built.design[name]["units"]
@@ -128,3 +128,10 @@ def test_mirror_ratios_are_exact(built):
     ratio = accurate["MN4"]["ratio"] / accurate["MP1"]["ratio"]
     assert accurate["MP5"]["w"] == pytest.approx(accurate["MP1"]["w"] * ratio, abs=0.01e-6)
     assert accurate["MP5"]["l"] == accurate["MP1"]["l"]
+
+
+@pytest.mark.parametrize("cell", ["bias", "fast_path", "accurate_path"])
+def test_fingers_on_the_grid(built, cell):
+    # Each finger that the layout draws is W / ng wide, and it must lie on the 10 nm grid too.
+    for name, device in built.design[cell]["devices"].items():
+        assert on_grid(device["w"] / device["ng"]), f"{cell}.{name}: a finger of {device['w'] / device['ng']} m"

@@ -27,6 +27,8 @@ NETS = {
         "MN1": ("PB", "IBIAS", "VSS", "VSS"),
         "MP0": ("PB", "PB", "VIN", "VIN"),
         "MN2": ("VOUT", "IBIAS", "VSS", "VSS"),
+        "MDN": ("VSS", "VSS", "VSS", "VSS"),
+        "MDP": ("VIN", "VIN", "VIN", "VIN"),
         # Power-up hold (sizing/hold.py): SI senses IBIAS and VREF, G the headroom, HOLD = SI or not G
         "MNS": ("SI", "IBIAS", "SX", "VSS"),
         "MNV": ("SX", "VREF", "VSS", "VSS"),
@@ -64,6 +66,10 @@ NETS = {
         "MP4": ("DC", "DC", "VIN", "VIN"),
         "MP5": ("PG", "DC", "VIN", "VIN"),
         "MN4": ("PG", "DB", "VSS", "VSS"),
+        # Dummies at the ends of each row, held off
+        "MDN": ("VSS", "VSS", "VSS", "VSS"),
+        "MDP": ("VIN", "VIN", "VIN", "VIN"),
+        "MDC": ("CS", "CS", "CS", "CS"),
     },
     # Five-transistor preamplifier with its output P on FB's side, then gm2 from P onto PG.
     "accurate_path": {
@@ -76,6 +82,9 @@ NETS = {
         "MN3": ("P", "DA", "VSS", "VSS"),
         "MN4": ("PG", "P", "VSS", "VSS"),
         "MP5": ("PG", "PA", "VIN", "VIN"),
+        "MDN": ("VSS", "VSS", "VSS", "VSS"),
+        "MDP": ("VIN", "VIN", "VIN", "VIN"),
+        "MDC": ("CS", "CS", "CS", "CS"),
     },
 }
 

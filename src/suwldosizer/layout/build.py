@@ -241,6 +241,153 @@ def draw_divider(layout, design):
     return cell
 
 
+# Transistor cells, from a plan of fingers in rows
+
+# Each name takes the next finger of its device; the N-wells are given with their bulk nets.
+PLANS = {
+    "fast_path": {
+        "nmos": ["MDN", "MN1", "MN3", "MN3", "MN1", "MN2", "MN4", "MN4", "MN2", "MDN"],
+        "wells": [("VIN", ["MDP", "MP1", "MP4", "MP5", "MP5", "MP4", "MP1", "MDP"]),
+                  ("CS", ["MDC", "MP2", "MP3", "MP3", "MP2", "MDC"])],
+        "ports": ["VIN", "VSS", "PB", "VREF", "FB", "PG"],
+    },
+    "accurate_path": {
+        "nmos": ["MDN", "MN1", "MN2", "MN3", "MN3", "MN2", "MN4", "MDN"],
+        "wells": [("VIN", ["MDP", "MP2", "MP1", "MP2", "MP5", "MDP"]),
+                  ("CS", ["MDC", "MP3", "MP4", "MP4", "MP3", "MDC"])],
+        "ports": ["VIN", "VSS", "IBIAS", "VREF", "FB", "PG", "P"],
+    },
+    "bias": {
+        "nmos": ["MDN"] + ["MN2"] * 10 + ["MN0", "MN1"] + ["MN2"] * 10 + ["MDN"]
+                + ["MNS", "MNV"] + ["MNG"] * 7 + ["MNH"] * 2
+                + ["MNHS", "MI1N", "MA1N", "MA2N", "MI2N", "MNRD", "MNSD", "MNB"],
+        "wells": [("VIN", ["MDP", "MPSS", "MP0", "MDP", "MPG", "MPL", "MI1P", "MA1P", "MA2P", "MI2P", "MPU",
+                           "MPT2", "MPT1", "MPT2"])],
+        "ports": ["VIN", "VSS", "IBIAS", "VOUT", "PB", "PGA", "VREF", "VREFS"],
+    },
+}
+
+
+def draw_transistors(layout, design, name, extra=None):
+    from suwldosizer.layout.rows import Finger, Rows
+    from suwldosizer.netlist import NETS
+    devices = design[name]["devices"]
+    plan = PLANS[name]
+    used = {}
+
+    def fingers(order):
+        # A stack's pieces run from its drain to its source through nets <device>_<k>, as the netlist has them
+        found = []
+        for device in order:
+            spec = devices[device]
+            index = used.get(device, 0)
+            used[device] = index + 1
+            d, g, s, b = NETS[name][device]
+            pieces = spec.get("stack", 1)
+            if pieces > 1:
+                inner = [d] + [f"{device}_{k}" for k in range(1, pieces)] + [s]
+                d, s = inner[index % pieces], inner[index % pieces + 1]
+            found.append(Finger(device, spec["model"], spec["w"] / spec["ng"] * 1e6, spec["l"] * 1e6, d, g, s, b))
+        return found
+
+    nmos = fingers(plan["nmos"])
+    wells = [(bulk, fingers(order)) for bulk, order in plan["wells"]]
+    wrong = {device: (used.get(device, 0), spec["ng"] * spec.get("stack", 1)) for device, spec in devices.items()
+             if used.get(device, 0) != spec["ng"] * spec.get("stack", 1)}
+    if wrong:
+        raise RuntimeError(f"{name}: the plan draws fingers that design.json does not give: {wrong}")
+    cell = Cell(layout, name)
+    Rows(cell, nmos, wells, plan["ports"]).draw(extra)
+    return cell
+
+
+# The bias cell: the mirrors with the bleed about MN0 and MN1, the hold's devices, and east of the rows
+# the soft start's resistor RSS and the hold's capacitors, each landed on the channel by a via stack.
+
+BIAS_CAPS = (("css", "VREFS", "VSS"), ("ct", "Y", "VSS"), ("cvg", "VG", "VSS"), ("csi", "VIN", "SI"))
+
+
+def bias_passives(cell, design):
+    """The passives' drawing above the channel east of the wells; with draw False only their drops."""
+    hold = design["bias"]["hold"]
+
+    def place(rows, draw):
+        drops = []
+        base = max(rows.track.values()) + 2.5
+        x0 = rows.wells_end() + 5.0
+        rss = hold["rss"]
+        params = {"w": um_text(rss["w"]), "l": um_text(rss["l"]), "b": "0"}
+        pitch = rss["w"] * 1e6 + 1.0
+        length = rss["l"] * 1e6
+        pads = []
+        for index in range(rss["segments"]):
+            x = x0 + index * pitch
+            if draw:
+                pcell = cell.place(kit.RHIGH, params, x, base)
+                metal = [(x1 + x, y1 + base, x2 + x, y2 + base) for x1, y1, x2, y2 in cell.shapes_of(pcell, "Metal1")]
+                pads.append((metal[0], metal[-1]))
+            else:
+                pads.append(((x, base - 1.0, x + rss["w"] * 1e6, base), (x, base + length, x + rss["w"] * 1e6,
+                                                                          base + length + 1.0)))
+        if rss["segments"] % 2:
+            raise RuntimeError("RSS has an odd count of segments, so VREFS would end on a top pad")
+        # Serpentine: tops of 0 and 1, bottoms of 1 and 2, and so on; VREF on 0's bottom, VREFS on the last's
+        for index in range(rss["segments"] - 1):
+            end = 1 if index % 2 == 0 else 0
+            a, b = pads[index][end], pads[index + 1][end]
+            if draw:
+                cell.box("Metal1", a[0], max(a[1], b[1]), b[2], min(a[3], b[3]))
+        for pad, net in ((pads[0][0], "VREF"), (pads[-1][0], "VREFS")):
+            x, y = (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2
+            if draw:
+                via1(cell, x, y)
+                cell.box("Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+            drops.append((x, y, net))
+        # Substrate ties beside the resistors
+        low, high = min(p[0][1] for p in pads) - 0.6, max(p[1][3] for p in pads) + 0.6
+        tie = x0 - pitch - 0.5
+        if draw:
+            for tx in (x0 - pitch - 1.0, x0 + rss["segments"] * pitch + (pitch - rss["w"] * 1e6)):
+                cell.place(kit.PTAP, {"w": um_text(1e-6), "l": um_text((high - low) * 1e-6)}, tx, low)
+                cell.box("Metal1", tx + 0.14, low + 0.16, tx + 1.0 - 0.14, high - 0.16)
+            rows.stack(tie, low + 0.8, "Metal2")
+            via1(cell, tie, low + 0.8)
+        drops.append((tie, low + 0.8, "VSS"))
+
+        # Capacitors: bottom plate down a Metal5 tab, top plate east on TopMetal1 to a Metal5 island
+        x = x0 + rss["segments"] * pitch + 6.0
+        for key, plus, minus in BIAS_CAPS:
+            spec = hold[key]
+            side = spec["w"] * 1e6
+            if spec["units"] != 1:
+                raise RuntimeError(f"bias: {key} has {spec['units']} units; the cell draws one")
+            y = base + 3.0
+            enclosure = kit.RULE["MIM.c"]
+            tx = x + min(side / 2, 2.0)
+            height = max(kit.RULE["TM1.a"] + 0.2, min(side, 4.0))
+            ty = y + side / 2
+            ix = x + side + enclosure + 2.2
+            if draw:
+                cell.place(kit.CMIM, {"w": um_text(spec["w"]), "l": um_text(spec["l"])}, x, y)
+                cell.box("Metal5", x - enclosure, y - enclosure, x + side + enclosure, y + side + enclosure)
+                cell.box("Metal5", tx - 0.6, y - enclosure - 2.4, tx + 0.6, y - enclosure)
+                rows.stack(tx, y - enclosure - 1.8, "Metal5")
+                cell.box("TopMetal1", x + side - min(side, 2.0), ty - height / 2, ix + 1.0, ty + height / 2)
+                size = kit.RULE["TV1.a"]
+                cell.box("TopVia1", ix - size / 2, ty - size / 2, ix + size / 2, ty + size / 2)
+                cell.box("Metal5", ix - 0.7, ty - 0.7, ix + 0.7, ty + 0.7)
+                rows.stack(ix, ty, "Metal5")
+            drops.append((tx, y - enclosure - 1.8, minus))
+            drops.append((ix, ty, plus))
+            x = ix + 6.0
+        return drops
+    return place
+
+
+def draw_bias(layout, design):
+    return draw_transistors(layout, design, "bias", lambda rows, draw: bias_passives(rows.cell, design)(rows, draw))
+
+
 # MIM capacitors
 
 
@@ -283,6 +430,10 @@ def main():
         "fb_divider": draw_divider,
         "cap_cc": lambda layout, design: draw_capacitor(layout, design, "cap_cc"),
         "cap_out": lambda layout, design: draw_capacitor(layout, design, "cap_out"),
+        "cap_cp": lambda layout, design: draw_capacitor(layout, design, "cap_cp"),
+        "fast_path": lambda layout, design: draw_transistors(layout, design, "fast_path"),
+        "accurate_path": lambda layout, design: draw_transistors(layout, design, "accurate_path"),
+        "bias": draw_bias,
     }
     for name, draw in drawers.items():
         layout = pya.Layout()

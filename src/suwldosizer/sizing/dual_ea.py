@@ -114,16 +114,25 @@ def size_amplifiers(spec: LdoSpec, tables, fast_tail: int, bleed: int) -> dict:
         "MN1": device(kit.NMOS_HV, n_unit, NMOS_UNIT.l, **role(NMOS_UNIT, 1)),
         "MP0": device(kit.PMOS_HV, p_unit, PMOS_UNIT.l, **role(PMOS_UNIT, 1)),
         "MN2": device(kit.NMOS_HV, n_unit, NMOS_UNIT.l, bleed, **role(NMOS_UNIT, bleed, "no-load bleed from VOUT")),
+        "MDN": device(kit.NMOS_HV, n_unit, NMOS_UNIT.l, 2, ratio=0, role="dummies at the ends of the NMOS mirror"),
+        "MDP": device(kit.PMOS_HV, p_unit, PMOS_UNIT.l, 2, ratio=0, role="dummies at the ends of the PMOS mirror"),
     }
+    # The pair and the mirrors are drawn in two fingers each, interleaved about a common centre, and every
+    # row ends in dummies of its neighbours' finger (the layout's plan, layout/build.py).
     fast = {
         "MP1": device(kit.PMOS_HV, p_unit, PMOS_UNIT.l, fast_tail, **role(PMOS_UNIT, fast_tail, "fast-path tail")),
-        "MP2": device(kit.PMOS_HV, pair, FAST_PAIR.l, **role(FAST_PAIR, fast_tail / 2)),
-        "MP3": device(kit.PMOS_HV, pair, FAST_PAIR.l, **role(FAST_PAIR, fast_tail / 2)),
-        **{name: device(kit.NMOS_HV, nload, FAST_NLOAD.l, **role(FAST_NLOAD, fast_tail / 2))
+        "MP2": device(kit.PMOS_HV, snap(pair / 2), FAST_PAIR.l, 2, **role(FAST_PAIR, fast_tail / 2)),
+        "MP3": device(kit.PMOS_HV, snap(pair / 2), FAST_PAIR.l, 2, **role(FAST_PAIR, fast_tail / 2)),
+        **{name: device(kit.NMOS_HV, snap(nload / 2), FAST_NLOAD.l, 2, **role(FAST_NLOAD, fast_tail / 2))
            for name in ("MN1", "MN2", "MN3", "MN4")},
-        **{name: device(kit.PMOS_HV, pload, FAST_PLOAD.l, **role(FAST_PLOAD, fast_tail / 2))
+        **{name: device(kit.PMOS_HV, snap(pload / 2), FAST_PLOAD.l, 2, **role(FAST_PLOAD, fast_tail / 2))
            for name in ("MP4", "MP5")},
     }
+    fast.update({
+        "MDN": device(kit.NMOS_HV, snap(nload / 2), FAST_NLOAD.l, 2, ratio=0, role="dummies at the NMOS row's ends"),
+        "MDP": device(kit.PMOS_HV, p_unit, PMOS_UNIT.l, 2, ratio=0, role="dummies at the ends of VIN's well"),
+        "MDC": device(kit.PMOS_HV, snap(pair / 2), FAST_PAIR.l, 2, ratio=0, role="dummies at the ends of the pair's well"),
+    })
     # The leg is the NMOS unit scaled to half its width; every other current of the path mirrors the leg.
     accurate = {
         "MN1": device(kit.NMOS_HV, snap(n_unit * ACCURATE_LEG), NMOS_UNIT.l,
@@ -131,14 +140,19 @@ def size_amplifiers(spec: LdoSpec, tables, fast_tail: int, bleed: int) -> dict:
         "MP1": device(kit.PMOS_HV, p_leg, ACC_PUNIT.l, **role(ACC_PUNIT, ACCURATE_LEG)),
         "MP2": device(kit.PMOS_HV, p_leg, ACC_PUNIT.l, round(ACCURATE_TAIL / ACCURATE_LEG),
                       **role(ACC_PUNIT, ACCURATE_TAIL, "accurate-path tail, from the tail leg")),
-        "MP3": device(kit.PMOS_HV, acc_pair, ACC_PAIR.l, **role(ACC_PAIR, ACC_PAIR.ratio)),
-        "MP4": device(kit.PMOS_HV, acc_pair, ACC_PAIR.l, **role(ACC_PAIR, ACC_PAIR.ratio)),
-        "MN2": device(kit.NMOS_HV, acc_load, ACC_LOAD.l, **role(ACC_LOAD, ACC_LOAD.ratio)),
-        "MN3": device(kit.NMOS_HV, acc_load, ACC_LOAD.l, **role(ACC_LOAD, ACC_LOAD.ratio)),
+        "MP3": device(kit.PMOS_HV, snap(acc_pair / 2), ACC_PAIR.l, 2, **role(ACC_PAIR, ACC_PAIR.ratio)),
+        "MP4": device(kit.PMOS_HV, snap(acc_pair / 2), ACC_PAIR.l, 2, **role(ACC_PAIR, ACC_PAIR.ratio)),
+        "MN2": device(kit.NMOS_HV, snap(acc_load / 2), ACC_LOAD.l, 2, **role(ACC_LOAD, ACC_LOAD.ratio)),
+        "MN3": device(kit.NMOS_HV, snap(acc_load / 2), ACC_LOAD.l, 2, **role(ACC_LOAD, ACC_LOAD.ratio)),
         "MN4": device(kit.NMOS_HV, gm2, GM2_L, **role(ACC_LOAD, gm2_ratio, "gm2, at the loads' VGS")),
         "MP5": device(kit.PMOS_HV, snap(p_leg * gm2_ratio / ACCURATE_LEG), ACC_PUNIT.l,
                       **role(ACC_PUNIT, gm2_ratio, "source against gm2, from the tail leg")),
     }
+    accurate.update({
+        "MDN": device(kit.NMOS_HV, snap(acc_load / 2), ACC_LOAD.l, 2, ratio=0, role="dummies at the NMOS row's ends"),
+        "MDP": device(kit.PMOS_HV, p_leg, ACC_PUNIT.l, 2, ratio=0, role="dummies at the ends of VIN's well"),
+        "MDC": device(kit.PMOS_HV, snap(acc_pair / 2), ACC_PAIR.l, 2, ratio=0, role="dummies at the ends of the pair's well"),
+    })
     return {"bias": {"devices": bias}, "fast_path": {"devices": fast}, "accurate_path": {"devices": accurate}}
 
 

@@ -33,7 +33,7 @@ SOFT_START_R = 5e6          # ohm, RSS
 SOFT_START_C = 2.5e-12      # F, CSS
 RAMP_C = 1.0e-12            # F, CVG
 SENSE_C = 50e-15            # F, CSI from VIN to SI
-RSS_SEGMENT = 100e-6        # m, longest piece of RSS
+RSS_SEGMENT = 50e-6         # m, longest piece of RSS; an even count, so that both ends lie at the bottom
 LEAKER_W = 10e-6
 SWITCH_L = 0.45e-6          # logic and switches, at the NMOS's least length for both polarities
 MARGIN = 0.1                # V, the release threshold's distance below the least VIN
@@ -55,7 +55,8 @@ def size_rss(target: float) -> dict:
     w = kit.RHIGH_WMIN
     head = 2 * kit.RHIGH_RZ / w
     body = target * (w - kit.RHIGH_DW) / kit.RHIGH_SHEET
-    segments = max(1, math.ceil(body / RSS_SEGMENT - 1e-9))
+    segments = max(2, math.ceil(body / RSS_SEGMENT - 1e-9))
+    segments += segments % 2
     l = snap((target / segments - head) * (w - kit.RHIGH_DW) / kit.RHIGH_SHEET)
     if l < kit.RHIGH_LMIN:
         raise SizingError(f"RSS: a segment of {l * 1e6:.2f} um is below the kit's {kit.RHIGH_LMIN * 1e6:g} um")

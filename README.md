@@ -2,7 +2,7 @@
 
 suwldosizer sizes a capless low-dropout regulator for always-on domains on IHP SG13G2, writes its SPICE netlist, GDS and LEF from one sized design, and signs it off. The regulator follows the dual error-amplifier idea of *A Design of Wide-Bandwidth LDO Regulator with High Robustness ESD Protection Circuit* (Cho and Koo): a fast path with low gain and a wide band, and an accurate path with high gain and a narrow band, both driving the pass gate. It regulates 1.2 V from 1.8 to 3.6 V at up to 2 mA.
 
-Today the gm/ID tables of the kit's hv devices, the specification file, the dual-amplifier sizer and the regulator's schematic netlist are built, with the DC, loop, power-up and step benches. The bias cell holds a power-up hold that keeps VOUT within its 1.32 V rating while VIN, IBIAS and VREF arrive in any order. The power stage (pass array, feedback divider, Cc and the output capacitor) is drawn. The amplifiers, bias and top cell are not drawn yet, so the DC rows are met on the schematic only. Everything else stands in `signoff/pending`.
+Today the gm/ID tables of the kit's hv devices, the specification file, the dual-amplifier sizer and the regulator's schematic netlist are built, with the DC, loop, power-up and step benches. The bias cell holds a power-up hold that keeps VOUT within its 1.32 V rating while VIN, IBIAS and VREF arrive in any order. Every cell is drawn (the power stage, Cp, the two amplifiers and the bias cell with its hold), each clean in DRC and LVS on its own; the top cell is not drawn yet, so the rows are met on the schematic only. Everything else stands in `signoff/pending`.
 
 ## Running it
 
@@ -50,13 +50,13 @@ Values, in the file and on the command line, are SPICE numbers with at most one 
 | fb_divider | TOP, FB, VSS | two interleaved strings of 12 rhigh units (1 x 33.72 um), a dummy at each end, ptap1 ties | 56.06 x 41.31 |
 | cap_cc | PLUS, MINUS | Cc, one cap_cmim of 48.25 um square (3.5 pF) | 49.45 x 52.59 |
 | cap_out | PLUS, MINUS | output capacitor, two cap_cmim units of 57.68 um square (10.0 pF) | 118.56 x 62.02 |
-| cap_cp | PLUS, MINUS | Cp of the accurate path, one cap_cmim of 19.40 um square (0.57 pF) | not drawn |
-| bias | VIN, VSS, IBIAS, VOUT, PB, PGA, VREF, VREFS | IBIAS diode, PMOS bias, the no-load bleed of 20 x IBIAS, and the power-up hold with the soft start of VREFS and the edge tracker | not drawn |
-| fast_path | VIN, VSS, PB, VREF, FB, PG | symmetrical OTA with a PMOS pair, mirrored outputs onto PG; ldo_aon feeds its VREF from VREFS | not drawn |
-| accurate_path | VIN, VSS, IBIAS, VREF, FB, PG, P | five-transistor preamplifier and gm2 onto PG, mirrored from its tail leg | not drawn |
+| cap_cp | PLUS, MINUS | Cp of the accurate path, one cap_cmim of 19.40 um square (0.57 pF) | 20.6 x 23.74 |
+| bias | VIN, VSS, IBIAS, VOUT, PB, PGA, VREF, VREFS | IBIAS diode, PMOS bias, the no-load bleed of 20 x IBIAS, and the power-up hold with the soft start of VREFS and the edge tracker; two rows of fingers, RSS and four cap_cmim | 460.07 x 78.91 |
+| fast_path | VIN, VSS, PB, VREF, FB, PG | symmetrical OTA with a PMOS pair, mirrored outputs onto PG; ldo_aon feeds its VREF from VREFS | 111.29 x 20.42 |
+| accurate_path | VIN, VSS, IBIAS, VREF, FB, PG, P | five-transistor preamplifier and gm2 onto PG, mirrored from its tail leg | 121.53 x 25.32 |
 | ldo_aon | VIN, VOUT, VSS, VREF, IBIAS | the regulator; the amplifiers drive PGA, which reaches PG through the rsil RBRK, the loop's break | not drawn |
 
-Sizes are the LEF figures of `signoff run signoff/aon.toml` on this tree. PLUS is the MIM top plate on TopMetal1, and MINUS the bottom plate on Metal5. The other ports are on Metal2, except B on Metal1.
+Sizes are the LEF figures of `signoff run signoff/aon.toml` on this tree. PLUS is the MIM top plate on TopMetal1, and MINUS the bottom plate on Metal5. The ports of the power stage are on Metal2, except B on Metal1; those of the amplifiers and the bias cell are on Metal3 at the west edge (doc/regulator.rst, "Layout of the amplifiers and the bias cell").
 
 The pass width comes from the PMOS table. One finger of 5 um carries 117.9 uA at mos_ss, 125 degC, VIN 1.8 V, VOUT 1.2 V and the gate at 0.2 V. So 2.4 mA (2 mA with 20 % to spare) needs 21 fingers, rounded up to an even 22, and the whole array carries 2.59 mA there. Cc and Cp are sized by the compensation (doc/regulator.rst), and the on-chip output capacitor is a fixed 10 pF.
 
