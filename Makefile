@@ -4,8 +4,8 @@ PYTHON ?= python3
 # The tool runs from this tree's src/, so a copy of the tree (as signoff's faults make) uses its own code.
 SUWLDOSIZER = PYTHONPATH=src $(PYTHON) -m suwldosizer
 DESIGN = build/aon
-CELLS = pass_pmos fb_divider cap_cc cap_out cap_cp fast_path accurate_path bias
-NETLISTS = $(CELLS) ldo_aon
+CELLS = pass_pmos fb_divider cap_cc cap_out cap_cp fast_path accurate_path bias ldo_aon
+NETLISTS = $(CELLS)
 GMID = build/gmid
 DEVICES = sg13_hv_nmos,sg13_hv_pmos
 

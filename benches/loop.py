@@ -2,13 +2,23 @@
 
 signoff runs it once for each corner and sample (command bench, cell ldo_aon) with SIGNOFF_NETLIST,
 SIGNOFF_HEADER and SIGNOFF_DIR set, and {vdd}, {ibias} and {cload} as parameters of the header.
-It prints pm at every 0 dB crossing for each load, pm_no_load, and phase_dip."""
+It prints pm at every 0 dB crossing for each load, pm_no_load, and phase_dip.
+
+The closed loop is swept from no load to 2 mA in steps of 100 uA: only its first point is solved from
+scratch, the rest by continuation, which holds the regulating state. Each load's broken loop then runs in
+its own deck with nodesets at the closed loop's node voltages for that load, so its operating points (one
+before each AC sweep) start there and converge without gmin stepping; its VOUT must sit within 1 mV of
+the closed loop's. Whether the regulator has a second operating point at 1 mA is the dc bench's check
+(F7), not this one's. On a faulted top cell an operating point at 1 mA solved from scratch was found
+latched, with VOUT at -0.985 V under the ideal 1 mA sink; the sweep does not go there."""
 
 from __future__ import annotations
 
 import argparse
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 from suwldosizer import design, ngspice, probe  # noqa: E402
@@ -18,6 +28,11 @@ LOADS = {"10u": 10e-6, "100u": 100e-6, "1m": 1e-3, "2m": 2e-3, "no_load": 0.0}
 POINTS_PER_DECADE = 20
 F_START, F_STOP = 1.0, 10e9
 DC_TOLERANCE = 1e-3
+# The closed loop's load sweep, from no load to the largest load of LOADS
+SWEEP_STEP = 100e-6
+SEED = "seed.raw"
+# The nodes that the bench's own sources hold
+FORCED = {"vin", "vref", "ibias"}
 
 
 def testbench(netlist: Path, header: Path, ports: str, extra: list[str], control: list[str]) -> str:
@@ -31,8 +46,6 @@ def testbench(netlist: Path, header: Path, ports: str, extra: list[str], control
         "ibias VIN IBIAS {ibias}",
         "iload VOUT 0 0",
         "cload VOUT 0 {cload}",
-        # From scratch the operating point can stall in the nodes of 100 nA; this starts it at the target.
-        ".nodeset v(VOUT)=1.2",
         *extra,
         ".control",
         *control,
@@ -42,18 +55,43 @@ def testbench(netlist: Path, header: Path, ports: str, extra: list[str], control
     ])
 
 
-def operating_points() -> list[str]:
-    lines = []
-    for name, current in LOADS.items():
-        lines += [f"alter iload dc = {current:g}", "op", "let vout_uv = v(VOUT) * 1e6", f'echo "vout_{name} = $&vout_uv"']
-    return lines
+def closed_sweep() -> list[str]:
+    """The closed loop from no load up to the largest load, solved from scratch only with no load and then
+    by continuation, every node voltage written at every step."""
+    top = max(LOADS.values())
+    return [f"dc iload 0 {top:g} {SWEEP_STEP:g}", "set filetype=ascii", f"write {SEED}"]
 
 
-def sweeps() -> list[str]:
-    lines = []
-    for name, current in LOADS.items():
-        lines += [f"alter iload dc = {current:g}", *probe.sweep_lines(name, POINTS_PER_DECADE, F_START, F_STOP)]
-    return lines
+def node_voltages(names: list[str], points: list[list[float]]) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+    """The swept load and each node's voltage along it; branch currents and a model's inner nodes (#) are
+    left out."""
+    table = np.array(points)
+    if not names or names[0] != "i(i-sweep)":
+        raise probe.ProbeError(f"{SEED}: the first vector is {names[0] if names else 'missing'}, not the swept load")
+    nodes = {name[2:-1]: table[:, k] for k, name in enumerate(names)
+             if name.startswith("v(") and name.endswith(")") and "#" not in name}
+    if "vout" not in nodes:
+        raise probe.ProbeError(f"{SEED}: no voltage of VOUT among {len(nodes)} nodes")
+    load = table[:, 0]
+    if load[0] != 0 or np.any(np.diff(load) <= 0) or load[-1] < max(LOADS.values()) * (1 - 1e-9):
+        raise probe.ProbeError(f"{SEED}: the load runs from {load[0]:g} to {load[-1]:g} A, not from 0 to "
+                               f"{max(LOADS.values()):g} A in rising steps")
+    return load, nodes
+
+
+def nodesets(load: np.ndarray, nodes: dict[str, np.ndarray], current: float,
+             rename: dict[str, str]) -> list[str]:
+    """.nodeset lines that start an operating point of the broken loop at the closed loop's solution at
+    the same load, interpolated along the sweep. A nodeset is only a start: the point still converges on
+    its own."""
+    return [f".nodeset v({rename.get(name, name)})={np.interp(current, load, volts):.9g}"
+            for name, volts in sorted(nodes.items()) if name not in FORCED]
+
+
+def broken_load(name: str, current: float) -> list[str]:
+    """The broken loop's operating point at one load, and its two injections."""
+    return [f"alter iload dc = {current:g}", "op", "let vout_uv = v(VOUT) * 1e6", f'echo "vout_{name} = $&vout_uv"',
+            *probe.sweep_lines(name, POINTS_PER_DECADE, F_START, F_STOP)]
 
 
 def measure(work: Path, netlist_path: Path, header: Path, pass_width: float) -> list[str]:
@@ -68,21 +106,24 @@ def measure(work: Path, netlist_path: Path, header: Path, pass_width: float) -> 
           f"{found['pass_width'] * 1e6:.2f} um and {cc} on the PG side")
 
     (work / "broken.spice").write_text(broken)
-    closed = ngspice.run(testbench(netlist_path, header, "", [], operating_points()), work / "closed",
-                         expect=tuple(f"vout_{name}" for name in LOADS))
-    opened = ngspice.run(testbench(work / "broken.spice", header, "brk_pga brk_pg", probe.PROBE,
-                                   operating_points() + sweeps()), work / "broken",
-                         expect=tuple(f"vout_{name}" for name in LOADS))
-    for name in LOADS:
-        difference = abs(opened[f"vout_{name}"] - closed[f"vout_{name}"]) * 1e-6
-        if difference > DC_TOLERANCE:
-            raise probe.ProbeError(f"at {name} the broken loop sits at VOUT {opened[f'vout_{name}'] * 1e-6:.4f} V, "
-                                   f"the closed loop at {closed[f'vout_{name}'] * 1e-6:.4f} V")
-
+    # From scratch the operating point can stall in the nodes of 100 nA; this starts it at the target.
+    ngspice.run(testbench(netlist_path, header, "", [".nodeset v(VOUT)=1.2"], closed_sweep()), work / "closed")
+    load, nodes = node_voltages(*ngspice.read_ascii_raw(work / "closed" / SEED))
+    # The broken top brings PGA and PG out as ports, so their nodes take the names of the probe's nets.
+    ports = {f"xdut.{pga}".lower(): "brk_pga", f"xdut.{pg}".lower(): "brk_pg"}
     margins: dict[str, list[float]] = {}
     dips = []
-    for name in LOADS:
-        freq, loop = probe.read_loop(work / "broken", name)
+    for name, current in LOADS.items():
+        folder = work / f"broken_{name}"
+        opened = ngspice.run(testbench(work / "broken.spice", header, "brk_pga brk_pg",
+                                       probe.PROBE + nodesets(load, nodes, current, ports),
+                                       broken_load(name, current)), folder, expect=(f"vout_{name}",))
+        # Vbrk and Ibrk are zero at DC, so the break must leave the operating point where the closed loop has it
+        closed = float(np.interp(current, load, nodes["vout"]))
+        if abs(opened[f"vout_{name}"] * 1e-6 - closed) > DC_TOLERANCE:
+            raise probe.ProbeError(f"at {name} the broken loop sits at VOUT {opened[f'vout_{name}'] * 1e-6:.4f} V, "
+                                   f"the closed loop at {closed:.4f} V")
+        freq, loop = probe.read_loop(folder, name)
         found = probe.crossings(freq, loop)
         margins[name] = [margin for _, margin in found]
         dips.append(probe.phase_dip(freq, loop))

@@ -11,6 +11,10 @@ ibias 0 IBIAS pwl(0 0 {tib} 0 {tib+1u} {ibias} {tloss} {ibias} {tloss+1u} 0 {tlo
 cload VOUT 0 {cl}
 iload VOUT 0 {il}
 
+* Every case starts from zero (uic), so no operating point is solved. KLU, ngspice's sparse solver, halved
+* a run on the extracted top cell with the same peaks; on operating points it failed to converge there.
+.option klu
+
 .control
 * The cases of the short form, a column each, as python3 benches/powerup.py --deck short writes them.
 * order: the digits give the arrival of VIN (1), IBIAS (2) and VREF (3), first to last.
@@ -51,6 +55,8 @@ while k < cases
   alterparam il = $&p
   reset
   let tstop = c_tstop[k]
+  * A largest step of 0.5 us. At 1 us the highest VOUT of one case read 17 mV high on the schematic (1256.5
+  * against 1239.0 mV at 0.5 us and 1237.4 mV at 0.2 us; mos_fs, 125 degC, 3.6 V, 100 nA, order 231).
   tran 0.5u $&tstop uic
   let peak_mv = maximum(v(VOUT)) * 1e3
   let end = time[length(time) - 1]

@@ -15,7 +15,10 @@ cload VOUT 0 {cload}
 .nodeset v(VOUT)=1.2
 
 .control
-tran 0.1u 1200u
+* A largest step of 0.5 us, half the load's edge: on the extracted top cell at mos_ss, -40 degC, 1.8 V
+* and 100 pF it moved the three figures by 2.2 mV at most against 0.1 us (453.5, 433.0 and 449.3 mV
+* against 451.3, 431.7 and 449.8 mV), in 8 s of ngspice against 44 s.
+tran 0.5u 1200u
 meas tran settled find v(VOUT) at=0
 meas tran line_high max v(VOUT) from=0 to=450u
 meas tran line_low min v(VOUT) from=0 to=450u

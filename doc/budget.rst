@@ -1,7 +1,7 @@
 Budget of the sign-off runs
 ===========================
 
-The lock runs every binding row at the five mos corners and at every combination of its ``at``, so the count of runs follows from it. This table holds the counts and the measured time of one run of each bench. Later benches add their rows, and the first extracted top cell replaces the schematic times with measured ones. Where the total grows past the CI budget of 60 minutes, runs are made cheaper (fewer AC points, a coarser step where the figure does not move), and no row, corner, ``at`` value or sample is dropped.
+The lock runs every binding row at the five mos corners and at every combination of its ``at``, so the count of runs follows from it. This table holds the counts and the measured time of one run of each bench on the netlist extracted from the top cell. Where the total grows past the CI budget of 60 minutes, runs are made cheaper (fewer analyses, a coarser step where the figure does not move), and no row, corner, ``at`` value or sample is dropped.
 
 .. list-table::
    :header-rows: 1
@@ -10,77 +10,84 @@ The lock runs every binding row at the five mos corners and at every combination
      - runs
      - analyses a run
      - schematic (s)
-     - pass array and PG extracted (s)
-     - core-seconds
-   * - dc
-     - 40
-     - 4 operating points
-     - 0.53
-     - 
-     - 21
-   * - line
-     - 20
-     - 2 operating points
-     - 0.38
-     - 
-     - 8
-   * - load
-     - 40
-     - 2 operating points
-     - 0.39
-     - 
-     - 16
-   * - loop
-     - 80
-     - 10 operating points, 10 AC sweeps of 201 points
-     - 3.0
-     - 3.4
-     - 272
-   * - psrr
-     - 80
-     - 3 AC points
-     - 0.45
-     - 0.55
-     - 44
-   * - mc
-     - 240
-     - 1 operating point
-     - 0.4
-     - 
-     - 96
+     - extracted top cell (s)
+     - core-seconds, extracted
    * - dc (with the ramps of F7)
      - 40
      - 4 operating points, 2 DC sweeps
      - 0.6
-     - 
-     - 24
+     - 8.2
+     - 328
+   * - line
+     - 20
+     - 2 operating points
+     - 0.38
+     - 1.9
+     - 37
+   * - load
+     - 40
+     - 2 operating points
+     - 0.39
+     - 2.3
+     - 92
+   * - loop
+     - 80
+     - 1 DC sweep of 21 points, then for each of 5 loads a deck of 3 operating points and 2 AC sweeps of 201 points
+     - 3.0
+     - 17.3
+     - 1384
+   * - psrr
+     - 80
+     - 3 AC points
+     - 0.45
+     - 3.6
+     - 284
+   * - mc
+     - 240
+     - 1 DC sweep of 11 points
+     - 0.4
+     - 2.2
+     - 516
    * - powerup (short form, in CI)
      - 40
-     - 19 transients, 0.73 to 1.72 ms each
-     - 24.8 (1.30 a transient)
-     - 
-     - 992
+     - 19 transients, 0.73 to 1.72 ms each, largest step 0.5 us, KLU
+     - 24.8
+     - 102.5
+     - 4099
    * - powerup (long form, outside CI)
      - 40
      - 84 transients
-     - 107 (1.27 a transient)
+     - 107
      - 
-     - 4268
+     - 
    * - step
-     - 20
-     - 1 transient of 1.2 ms
-     - 6.3
-     - 
-     - 126
+     - 30
+     - 1 transient of 1.2 ms, largest step 0.5 us
+     - 6.3 (at 0.1 us)
+     - 10.1
+     - 302
    * - faults cc_removed and tail_quadrupled_pm (loop)
      - 160
      - as loop
-     - 3.0
-     - 3.4
-     - 544
+     - 
+     - 15.3 and 15.8; 1222 and 1261 s for the fault's 80 runs in sequence
+     - 2483
+   * - faults tail_quadrupled_iq and divider_tap_short_vout (dc)
+     - 80
+     - as dc
+     - 
+     - 681 and 394 s for the fault's 40 runs in sequence; a run of the faulted tail at -40 degC and 1.8 V up to 113 s, its operating point at 1 mA falling back on a pseudo-transient
+     - 1075
 
-The times are wall-clock seconds of one run on one thread, at mos_tt, -40 degC, 1.8 V, 100 nA and 100 pF. The extracted column swaps the pass array for its RC extraction (``signoff extract signoff/aon.toml pass_pmos``) and splits PG into a ladder of 20 pieces of 0.1 ohm and 4 fF, about 200 um of Metal2, the length that the top cell's PG is expected to have. The core-seconds take the larger time. The loop bench sweeps 1 Hz to 10 GHz at 20 points a decade, which puts a point every 12 % in frequency, and the margin is read between points, so we keep that count.
+The extracted column is the mean of the runs of ``signoff run signoff/aon.toml`` on this tree (8 cores, eight runs at a time, each on one thread, from the first to the last file that the run wrote), and the core-seconds are their sum; a run alone is faster (a power-up run took 70 s alone against 102.5 s here). The schematic column is the earlier measurement of one run at mos_tt, -40 degC, 1.8 V, 100 nA and 100 pF, some of it at the earlier steps named there.
 
-The power-up bench's short form runs 19 transients in one deck: a 10 us VIN ramp took 0.93 s and a 1 ms ramp 1.87 s on one thread (mos_tt, -40 degC, 1.8 V, 100 nA), and the whole run 24.8 s. Its long form (``make powerup-long``) ran 3360 transients, 84 at each of the 40 conditions, in 13 min 44 s on 7 workers (71 min of CPU). The step bench's one transient covers the VIN steps and both load steps.
+Three benches were made cheaper for the extracted top cell, whose netlist holds 744 nodes, 1257 resistors and 1191 capacitors besides its 190 devices. Most of a run's time is the loading of the kit's OSDI models (34 ms an iteration), so the count of Newton iterations sets it.
 
-The planted faults ``cc_removed`` and ``tail_quadrupled_pm`` run the loop bench again on their own copies, 80 runs each, and ``tail_quadrupled_iq`` would run the dc bench once the row it guards passes. A whole ``signoff run signoff/aon.toml`` of the tree that added the Monte Carlo bench took 174 s on 8 cores, 38 s of it in spec on the schematic and 135 s in the five faults. With the power-up and step benches, the CI run of the tree that added the hold (a clean clone, 8 cores) spent 232 s in spec and 324 s in the faults, and the whole of ``.ci/run`` took 756 s, the tests 134 s of it.
+- loop: the first form solved each operating point from scratch, 20 a run (5 for the closed loop, and for the broken loop one before each load and one within each of its 10 AC sweeps); each took gmin stepping, 1.3 s on the extracted netlist, and a run 22 to 48 s. Now one DC sweep of the closed loop from no load to 2 mA in steps of 100 uA is solved from scratch only at its first point, and each load's deck starts its three operating points at the sweep's node voltages as nodesets (0.6 s each, without gmin stepping). At mos_ss, -40 degC, 1.8 V, 100 nA and 10 pF the margins and the dip came out as before to 0.01 deg (68.35, 71.59 and 19.05 deg), and a run took 15 s of ngspice against 43 s.
+- powerup: KLU, ngspice's other sparse solver, halved a run on the extracted top cell in the first trial, and a run took 70 s alone with it (mos_ff, 125 degC, 3.6 V, 250 nA); each case starts from zero (uic), so no operating point is solved, where KLU failed on the extracted netlist. A largest step of 2 us and of 1 us was tried and dropped: at 1 us one case's peak read 17 mV high on the schematic (1256.5 against 1239.0 mV at 0.5 us and 1237.4 mV at 0.2 us; mos_fs, 125 degC, 3.6 V, 100 nA), and with KLU both stopped on a time step too small at one condition of the schematic each. The bench stays at 0.5 us, the largest share of the sign-off's time.
+- step: the largest step went from 0.1 to 0.5 us; the three figures moved by 2.2 mV at most (at mos_ss, -40 degC, 1.8 V, 100 pF), and a run took 8 s against 44 s.
+- mc reaches 1 mA by a DC sweep of the load in 100 uA steps rather than straight (one sample's operating point fell back on a pseudo-transient there); the trial of 50 uA steps took 3 s a run.
+
+A first trial of the extracted top cell with the earlier benches took 61 min 25 s for ``signoff run`` on 8 cores (spec 1036 s, faults 2648 s), because signoff runs the runs of each fault on one thread (``-j 1``), the faults side by side, so the two faults of the loop set the faults' time at 80 loop runs each. The power-up bench's long form (``make powerup-long``) ran 3360 transients, 84 at each of the 40 conditions, in 13 min 44 s on 7 workers (71 min of CPU) on the schematic at 0.5 us; it runs outside CI.
+
+``signoff run signoff/aon.toml`` of this tree took 36 min 9 s on 8 cores: drc, lvs, pex and lef 18 s, spec 898 s, and the faults 1269 s, the seven side by side, each with its runs on one thread, so the loop's two faults set the time. The power-up bench holds 58 % of the spec's core-seconds. CI adds the installation, the tables, the views and the tests to that; its time on this machine stands in the closing note of the issue.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the plan stands here with the case that fails, its severity, what we did about it, and the test or run that covers it. Where the part is not built yet, the row names the pending row that holds it open. Findings DR1 to DR10 come from the review of the architecture of 2026-12-24. SR1 and SR2 come from a second reading of the plan and the specification, in which nothing was simulated, and each was then run here at the shortest bench that shows it. F1 to F7 come from a feasibility study of the loop on the schematic with ideal capacitors and the kit's transistors, F8 and F9 from a feasibility study of the power-up hold, R1 to R4 from a third reading of the revised plan with hand calculations only, H1 to H3 from the simulation of the hold built here, and L1 from drawing the amplifiers. The figures of F1 to F9 are those studies' figures, and none of them was run again in this repository.
+Each finding against the plan stands here with the case that fails, its severity, what we did about it, and the test or run that covers it. Where the part is not built yet, the row names the pending row that holds it open. Findings DR1 to DR10 come from the review of the architecture of 2026-12-24. SR1 and SR2 come from a second reading of the plan and the specification, in which nothing was simulated, and each was then run here at the shortest bench that shows it. F1 to F7 come from a feasibility study of the loop on the schematic with ideal capacitors and the kit's transistors, F8 and F9 from a feasibility study of the power-up hold, R1 to R4 from a third reading of the revised plan with hand calculations only, H1 to H3 from the simulation of the hold built here, L1 from drawing the amplifiers, and T1 to T4 from the sign-off of the extracted top cell. The figures of F1 to F9 are those studies' figures, and none of them was run again in this repository.
 
 .. list-table::
    :header-rows: 1
@@ -16,32 +16,32 @@ Each finding against the plan stands here with the case that fails, its severity
      - high
      - At VIN 3.6 V and 10 uA the pass gate must sit at 2.90 to 3.24 V, and at VIN 1.8 V, mos_ff and 125 degC at 1.44 V. A PMOS-input stage that drives PG directly stops near its tail voltage (1.19 to 1.47 V), and VOUT runs away.
      - Both amplifiers drive PG from mirrored output branches, so PG spans 0.2 V to VIN - 0.2 V. The pass device is sized for PG no lower than 0.2 V, and the sizer refuses a design whose PG range leaves its sinks or sources out of saturation.
-     - The dc bench prints PG and VOUT at 10 uA and 2 mA. On the schematic PG reached 2866 mV (mos_ss, -40 degC, 3.6 V, 10 uA), 3201 mV (mos_ff, 125 degC, 3.6 V, 10 uA) and 355 mV (mos_ss, 125 degC, 1.8 V, 2 mA) with VOUT within 0.6 mV of 1.2 V (``signoff sim signoff/aon.toml dc --schematic``). ``test_pass_gate_reaches_its_level`` runs the four corner cases on every test run. The extracted netlist waits for the top cell (``aon:spec:vout``).
+     - The load bench prints PG at 10 uA and 2 mA, the dc bench VOUT there. On the schematic PG reached 2866 mV (mos_ss, -40 degC, 3.6 V, 10 uA), 3201 mV (mos_ff, 125 degC, 3.6 V, 10 uA) and 355 mV (mos_ss, 125 degC, 1.8 V, 2 mA) with VOUT within 0.6 mV of 1.2 V (``signoff sim signoff/aon.toml dc --schematic``). ``test_pass_gate_reaches_its_level`` runs the four corner cases on every test run. On the netlist extracted from the top cell the dc bench gave VOUT 1199.5 to 1199.8 mV at 1 mA at every corner and IBIAS end (``signoff run``).
    * - DR2
      - high
      - At no load the pass device carries only the divider current (0.69 uA at res_wcs and -40 degC). Macro-models give 14.5 to 29 degrees of phase margin there, and that is exactly where the quiescent current is measured.
      - Compensation planned at the divider's worst-corner current, a bleed from the IBIAS mirror rather than a resistor, and adaptive bias of the fast path as the alternative. The locked stretch row ``phase_margin_no_load``.
-     - The sizer's loop model predicts the margin with no load at every condition and chooses the bleed (20 x IBIAS from the IBIAS mirror) and Cc to hold it. The loop bench measured 49.8 deg at worst on the schematic (mos_fs, -40 degC, 3.6 V, 250 nA, 100 pF), 53.9 deg predicted. ``test_output_pole_with_no_load_by_hand`` holds the predicted output pole against gmp/Cout from the table. The extracted netlist waits for the top cell.
+     - The sizer's loop model predicts the margin with no load at every condition and chooses the bleed (20 x IBIAS from the IBIAS mirror) and Cc to hold it. The loop bench measured 49.8 deg at worst on the schematic (mos_fs, -40 degC, 3.6 V, 250 nA, 100 pF), 53.9 deg predicted. ``test_output_pole_with_no_load_by_hand`` holds the predicted output pole against gmp/Cout from the table. The extracted top cell gave 49.5 deg at worst (mos_fs, -40 degC, 3.6 V, 250 nA, 100 pF; ``signoff run``).
    * - DR3
      - high
      - Sizing from a coarser table in CI than on the designer's machine moves an interpolated width by 2.7 % (25 mV grid) to 10.2 % (50 mV), so the committed views differ from the rebuilt ones.
      - One grid for CI and designers. ``emit`` writes to ``build/``, ``make designs`` copies into ``designs/``, and ``[[rebuilt]]`` compares the two.
-     - ``test_sizing_repeats_byte_for_byte`` and the ``rebuilt`` check of every sign-off run. The tables have one grid, the defaults of ``suwldosizer.gmid.sweep.Grid``, which ``make tables`` builds in CI and on the designer's machine alike (``doc/gmid_tables.rst``). ``test_same_command_twice_gives_equal_arrays`` holds two sweeps equal, and ``test_twenty_millivolt_grid_against_five`` holds the grid's VGS step within 1 % of a 5 mV sweep.
+     - ``test_sizing_repeats_byte_for_byte`` and the ``rebuilt`` check of every sign-off run. The tables have one grid, the defaults of ``suwldosizer.gmid.sweep.Grid``, which ``make tables`` builds in CI and on the designer's machine alike (the page "gm/ID tables"). ``test_same_command_twice_gives_equal_arrays`` holds two sweeps equal, and ``test_twenty_millivolt_grid_against_five`` holds the grid's VGS step within 1 % of a 5 mV sweep.
    * - DR4
      - high
      - A break at the pass gate keeps Cc inside the loop, so the crossing moves to about 300 kHz at 10 uA and 60 to 117 MHz at 2 mA into 10 pF. A prediction at FB misses by 3.5 to 1000 times, and a 10 MHz sweep finds no crossing.
      - The sizer predicts the return ratio at the pass gate for the phase-margin row and the FB-broken loop for the report. The loop bench breaks at both points and sweeps 1 Hz to 10 GHz.
-     - The loop bench breaks at RBRK and sweeps 1 Hz to 10 GHz (``benches/loop.py``), and ``loopfb`` breaks at FB for the report. ``test_ideal_loop_margin`` holds the probe within 1 degree of a nodal solve of an ideal Miller loop of 60 degrees. At FB the schematic gave 100.1 dB and 64.8 kHz against the sizer's 86.1 dB and 50.3 kHz (``suwldosizer:compare:regulator``). The 2 mA, 10 pF case on the extracted netlist waits for the top cell (``aon:spec:phase_margin``).
+     - The loop bench breaks at RBRK and sweeps 1 Hz to 10 GHz (``benches/loop.py``), and ``loopfb`` breaks at FB for the report. ``test_ideal_loop_margin`` holds the probe within 1 degree of a nodal solve of an ideal Miller loop of 60 degrees. At FB the schematic gave 100.1 dB and 64.8 kHz against the sizer's 86.1 dB and 50.3 kHz (``suwldosizer:compare:regulator``). On the netlist extracted from the top cell, 2 mA and 10 pF included, the margin was 62.7 deg at worst (``signoff run``).
    * - DR5
      - high
      - No row bounded VOUT itself. With the divider tap shorted to VOUT, VOUT regulates to 0.6 V and every difference row still passes.
      - The locked row ``vout`` (1170 to 1230 mV at 1 mA). The tap-short fault gets two entries, one for LVS and one for ``spec:vout``.
-     - The LVS entry stands: fault ``divider_tap_short`` in ``signoff/aon.toml``, caught by ``lvs:fb_divider``. The ``spec:vout`` entry waits for the dc bench and the top cell (``suwldosizer:fault:tap_short_vout``).
+     - The LVS entry stands: fault ``divider_tap_short`` in ``signoff/aon.toml``, caught by ``lvs:fb_divider``. A second entry of the same patch, ``divider_tap_short_vout``, runs the dc bench on the top cell extracted with the short and fails ``spec:vout`` at every run, VOUT 599.8 to 600.0 mV (``signoff run``).
    * - DR6
      - high
      - Magic lists each finger's right-hand diffusion as drain, so a probe that moves only devices with source on VIN and drain on VOUT breaks half of the pass array, and reads 0 dB and 131.5 degrees at 10 uA.
      - Pass devices are matched by model and the unordered pair of VIN and VOUT pieces, and the bench fails unless the moved width adds up to the pass width within 1 % and the broken loop's DC output equals the closed loop's within 1 mV.
-     - ``probe.check_pg_side`` matches pass devices by model and the unordered pair of VIN and VOUT pieces, and the bench fails unless their widths add up to design.json's within 1 % and the broken loop's VOUT equals the closed loop's within 1 mV. ``test_extracted_form_is_found`` runs it on ``tests/cases/loop_extracted.spice`` (swapped fingers, NET__* pieces), and ``test_broken_copies_fail_with_the_part_named`` on copies with a finger left behind, Cc on the PGA side and no RBRK. The extracted pass array of the sign-off run was probed with an RC ladder on PG (``doc/budget.rst``).
+     - ``probe.check_pg_side`` matches pass devices by model and the unordered pair of VIN and VOUT pieces, and the bench fails unless their widths add up to design.json's within 1 % and the broken loop's VOUT equals the closed loop's within 1 mV. ``test_extracted_form_is_found`` runs it on ``tests/cases/loop_extracted.spice`` (swapped fingers, NET__* pieces), and ``test_broken_copies_fail_with_the_part_named`` on copies with a finger left behind, Cc on the PGA side and no RBRK. The extracted pass array of the sign-off run was probed with an RC ladder on PG ("Budget of the sign-off runs").
    * - DR7
      - high
      - A body-bias generator set to 0.4 V reaches 0.54 to 0.8 V over corners and VIN, and at 125 degC the pass leakage at 0.4 V (2.4 to 2.7 uA) exceeds the divider current, so no gate voltage holds VOUT at no load.
@@ -66,7 +66,7 @@ Each finding against the plan stands here with the case that fails, its severity
      - high
      - VIN rises before IBIAS and VREF arrive. Nothing drives PG, the pass device lifts VOUT, and VOUT lifts PG through Cc until the pass device is almost off. A run of ``tests/cases/powerup_unbiased.sp`` (the committed power-stage views, PG driven only through Cc, VIN 0 to 3.6 V in 100 us, 100 pF load) showed VOUT at 2.92 V (mos_ss, -40 degC) to 3.27 V (mos_ff, 125 degC). The case holds for the plan.
      - The bias cell holds a power-up hold that works from VIN alone: SI senses IBIAS and VREF against a leaker, a headroom gate waits for VIN, and while either is missing MPU holds PGA at VIN and the soft start of VREF stays empty (the regulator's page, "Power-up hold").
-     - The ``powerup`` bench (``benches/powerup.sp`` with its post script ``benches/powerup.py``), 19 transients a run at every corner and ``at`` combination of ``powerup_peak``: 1220.9 to 1250.7 mV on the schematic, worst at mos_ss, 125 degC, 1.8 V, 250 nA with IBIAS lost for 100 us (``signoff sim signoff/aon.toml powerup --schematic``), and 1220.7 to 1250.5 mV once the amplifiers' fingers were split for the layout (``signoff run``). The same run on a copy whose netlist writer leaves the hold out (``tests/cases/hold_removed.patch``) gave 1520.7 to 3261.1 mV. ``tests/test_powerup.py`` holds the post script against typed runs. The row waits for the extracted top cell (``aon:spec:powerup_peak``).
+     - The ``powerup`` bench (``benches/powerup.sp`` with its post script ``benches/powerup.py``), 19 transients a run at every corner and ``at`` combination of ``powerup_peak``: 1220.9 to 1250.7 mV on the schematic, worst at mos_ss, 125 degC, 1.8 V, 250 nA with IBIAS lost for 100 us (``signoff sim signoff/aon.toml powerup --schematic``), and 1220.7 to 1250.5 mV once the amplifiers' fingers were split for the layout (``signoff run``). The same run on a copy whose netlist writer leaves the hold out (``tests/cases/hold_removed.patch``) gave 1520.7 to 3261.1 mV. ``tests/test_powerup.py`` holds the post script against typed runs. On the netlist extracted from the top cell the row is met, 1219.6 to 1247.8 mV (``signoff run``).
    * - SR2
      - high
      - The pin table allows IBIAS from 100 to 250 nA, and the bleed, bias mirrors and amplifiers (5 to 6 uA of the budget) scale with it. Met at 100 nA, the quiescent current is 13.5 to 16 uA at 250 nA. Met at 250 nA, the unity-gain frequency falls to 40 to 60 kHz at 100 nA and the PSRR at 1 kHz to 32 to 36 dB. The benches use one IBIAS, so one convenient value passes every row.
@@ -86,7 +86,7 @@ Each finding against the plan stands here with the case that fails, its severity
      - high
      - With long-channel preamplifier loads the phase came within 8 to 14 degrees of -180 at 1 to 5 kHz while the loop gain was near 40 dB. The loop is conditionally stable, and no row of the specification sees it.
      - Short preamplifier loads (L = 1 um) keep the phase 20 degrees or more from -180 at a cost of 1 to 2 mV of systematic output error. The loop bench is to print ``phase_dip``, and a goal of ``signoff/aon.toml`` is to hold it at 20 degrees or more.
-     - The loop bench prints ``phase_dip``, recorded by a stretch row of ``signoff/aon.toml`` and held at 20 degrees or more by its goal. The schematic gives 21.6 degrees at worst (mos_ss, -40 degC, 1.8 V, 100 nA, 100 pF) with K = A1 gm2 / gm1 kept small. ``test_phase_dip_of_a_typed_curve`` holds the measurement against a typed phase curve.
+     - The loop bench prints ``phase_dip``, recorded by a stretch row of ``signoff/aon.toml`` and held at 20 degrees or more by its goal. The schematic gives 21.6 degrees at worst (mos_ss, -40 degC, 1.8 V, 100 nA, 100 pF) with K = A1 gm2 / gm1 kept small; the netlist extracted from the top cell gives 19.93 degrees there, so the goal is missed and stands in ``signoff/pending``. ``test_phase_dip_of_a_typed_curve`` holds the measurement against a typed phase curve.
    * - F4
      - medium
      - DR8's crossing at a tenth of the unity-gain frequency gained 8 to 10 degrees of margin but dropped the PSRR at 1 kHz to 36.8 dB at 100 nA and 125 degC, because the accurate path supplies the loop gain there.
@@ -121,8 +121,8 @@ Each finding against the plan stands here with the case that fails, its severity
    * - R1
      - high
      - The plan gave sign-off 20 minutes, while the lock implies about 14000 core-seconds of benches on the extracted top cell, nearly two hours on 2 cores.
-     - CI uses every core and signoff spreads its runs over them. The FB probe runs for the report at mos_tt only. ``doc/budget.rst`` keeps the runs and measured times of each bench, measured again on the first extracted top cell. Runs are made cheaper, never dropped.
-     - ``doc/budget.rst`` holds the runs and the measured time of one run of each bench on the schematic and with an extracted pass array and PG. The FB probe is the separate bench ``loopfb``, which no row runs. The duration of every ``.ci/run``.
+     - CI uses every core and signoff spreads its runs over them. The FB probe runs for the report at mos_tt only. The page "Budget of the sign-off runs" keeps the runs and measured times of each bench, measured again on the first extracted top cell. Runs are made cheaper, never dropped.
+     - The page "Budget of the sign-off runs" holds the runs and the measured time of one run of each bench on the schematic and with an extracted pass array and PG. The FB probe is the separate bench ``loopfb``, which no row runs. The duration of every ``.ci/run``.
    * - R2
      - high
      - The amplifiers pull PG up at 2.25 x IBIAS into Cc, about 45 mV/us at 100 nA. A pull-up that fires only on a 10 us ramp passes a bench of 10 us and 1 ms ramps while a 40 us ramp to 3.6 V peaks near 2.35 V. A pull-up that fires on a fast VIN step in normal operation turns the pass device off and empties 110 pF at 9 mV/ns under 1 mA.
@@ -132,7 +132,7 @@ Each finding against the plan stands here with the case that fails, its severity
      - high
      - After RC extraction PG is pieces joined by parasitic resistors. A probe that moves every other terminal on PG also moves those resistors, the pass gates and Cc float, and the phase-margin row fails on every extracted run.
      - The break is drawn into the design. The amplifiers, the hold and the pull-up meet on net PGA, which joins PG through one rsil resistor RBRK below 100 ohm that schematic, layout and extraction all keep. The bench swaps RBRK for the probe and checks the pass width and Cc on the PG side.
-     - RBRK (rsil, 1 x 4 um, 37 ohm) joins PGA to PG in ``ldo_aon``, and the amplifiers drive PGA. The bench swaps RBRK for the probe and checks the pass width and Cc on the PG side, including pieces of ports inside an extracted cell. ``test_extracted_form_is_found`` and ``test_schematic_hierarchy_is_flattened`` run the search on both forms. RBRK is drawn with the top cell (``suwldosizer:cell:top``).
+     - RBRK (rsil, 1 x 4 um, 37 ohm) joins PGA to PG in ``ldo_aon``, and the amplifiers drive PGA. The bench swaps RBRK for the probe and checks the pass width and Cc on the PG side, including pieces of ports inside an extracted cell. ``test_extracted_form_is_found`` and ``test_schematic_hierarchy_is_flattened`` run the search on both forms. RBRK is drawn across the buses of PGA and PG in the top cell, and ``test_loop_bench_finds_every_pass_finger_in_the_extracted_top`` reads signoff's extraction as the bench does: RBRK, all 22 fingers on the PG side with the array's width within 1 %, and Cc.
    * - H1
      - medium
      - The hold's IBIAS sense compares a copy of IBIAS with the leakage of a wide PMOS held off, so once IBIAS is gone it sets only when the decaying copy falls below that leakage. In the short form's 100 us loss it set only at mos_ff and 125 degC (77 to 100 us after the loss); with IBIAS gone for good it set at 0.18 to 0.32 ms at 125 degC and not within 20 ms at 27 and -40 degC, while VOUT stayed between 1187 and 1239 mV. A leaker of a defined nanoampere from VIN alone needs a channel millimetres long, and a copy of IBIAS cannot stand in for itself.
@@ -158,3 +158,23 @@ Each finding against the plan stands here with the case that fails, its severity
      - With every accurate-path current mirrored from its tail, quadrupling the tail adds 0.94 uA at 250 nA, so the quiescent current reaches about 8.2 uA (8.7 uA at res_bcs and 125 degC) and the planted fault cannot fail ``spec:iq``. The same patch moves the crossing from a quarter of the unity-gain frequency to about four times it.
      - The ``spec:iq`` entry stays and is listed as a miss, and the design is not made larger. A second entry of the same patch must fail ``spec:phase_margin``.
      - Two ``[[fault]]`` entries of one patch, ``tail_quadrupled_iq`` (``spec:iq``) and ``tail_quadrupled_pm`` (``spec:phase_margin``).
+   * - T1
+     - medium
+     - On the extracted top cell an operating point solved from scratch took gmin stepping, 1.3 s each, and a loop run 22 to 48 s. On faulted copies it found other states: with Cc left out the broken loop at 2 mA sat at VOUT -0.67 V, and with the accurate path's tail quadrupled the operating point at 1 and 2 mA sat latched at VOUT -0.99 V under the ideal 1 mA sink (mos_tt, -40 degC). 6 and 14 of the two faults' 80 loop runs gave no value in the first trial.
+     - The loop bench sweeps the closed loop from no load to 2 mA by continuation and starts each load's broken-loop deck at the sweep's node voltages as nodesets; the broken loop's VOUT must lie within 1 mV of the closed loop's at every load. The margins at mos_ss, -40 degC, 1.8 V, 100 nA and 10 pF came out as before to 0.01 deg. Whether the regulator has a second operating point stays the dc bench's check (F7).
+     - ``cc_removed`` (-105.1 deg) and ``tail_quadrupled_pm`` (29.7 deg) caught with a value at every run (``signoff run``); ``test_loop_nodesets_interpolated_along_the_sweep`` (a hand interpolation at 10 uA), ``test_loop_sweep_that_cannot_seed_fails``, ``test_ascii_raw_of_a_divider_sweep`` (a hand calculation) and ``test_garbled_ascii_raw_fails``.
+   * - T2
+     - medium
+     - The dc bench's VIN ramp at 1 mA started from the operating point that it checks. On the faulted top cell that point was latched, and each of the ramp's 181 points failed to converge and fell back on a pseudo-transient: 7 minutes for the run at mos_ss, -40 degC, 1.8 V and 100 nA of the fault ``tail_quadrupled_iq``, against at most 18 s for a dc run of the design.
+     - The VIN ramp runs only where the load ramp held the operating point within 1 mV; where it did not, the run fails on the load ramp already. The post script accepts a missing VIN ramp only then.
+     - ``test_vin_ramp_left_out_after_a_failed_load_ramp_still_fails``, ``test_vin_ramp_left_out_after_a_held_load_ramp_fails``; the faulted run at mos_ss, -40 degC, 1.8 V, 100 nA took 31 s (``signoff sim``) and still failed on its second operating point.
+   * - T3
+     - medium
+     - signoff runs the runs of each fault on one thread, the faults side by side, so the two loop faults cost 80 loop runs each in sequence; the first trial of the extracted top cell took 61 min 25 s for ``signoff run`` on 8 cores, past CI's 60 minutes before the tests.
+     - The loop bench as in T1; the step bench's largest step of 0.5 us (figures within 2.2 mV of 0.1 us); the power-up bench with KLU. A step of 1 us for the power-up bench was tried and dropped: one case read 17 mV high against 0.5 and 0.2 us.
+     - The page "Budget of the sign-off runs", and the duration of every ``.ci/run``.
+   * - T4
+     - medium
+     - Under a layout fault signoff probes only the nets labelled in the top cell, and the dc bench probed PG, so the tap-short fault's ``spec:vout`` entry gave no value at any run.
+     - The dc bench probes no inner net; PG's levels at 10 uA and 2 mA (DR1) moved to the load bench, which no fault runs.
+     - ``divider_tap_short_vout`` caught at every run (``signoff run``).

@@ -144,7 +144,7 @@ DC figures on the schematic
      - at most 15 mV
      - 0.13 to 0.50 mV
 
-The dc bench also reaches VOUT at 1 mA by a DC sweep of the load from 10 uA and of VIN from 1.8 V, and its post script fails the run where either lands more than 1 mV from the operating point (F7); every run agreed to the 10 uV that the deck prints. It prints PG at 10 uA and at 2 mA as well. PG reached about 2.87 V at mos_ss, -40 degC, 3.6 V and 10 uA, 3.20 V at mos_ff, 125 degC, 3.6 V and 10 uA, and 0.355 V at mos_ss, 125 degC, 1.8 V and 2 mA, with VOUT within 0.7 mV of 1.2 V in each (``test_pass_gate_reaches_its_level``). The sizer predicts PG between 0.356 and 3.217 V over the corners.
+The dc bench also reaches VOUT at 1 mA by a DC sweep of the load from 10 uA and of VIN from 1.8 V, and its post script fails the run where either lands more than 1 mV from the operating point (F7); every run agreed to the 10 uV that the deck prints. The load bench prints PG at 10 uA and at 2 mA (the dc bench did before the top cell: signoff probes only the top cell's labelled nets on a layout fault, and the dc bench runs on the divider's). PG reached about 2.87 V at mos_ss, -40 degC, 3.6 V and 10 uA, 3.20 V at mos_ff, 125 degC, 3.6 V and 10 uA, and 0.355 V at mos_ss, 125 degC, 1.8 V and 2 mA, with VOUT within 0.7 mV of 1.2 V in each (``test_pass_gate_reaches_its_level``). The sizer predicts PG between 0.356 and 3.217 V over the corners.
 
 The sizer's quiescent current of each block was held against the ``blocks`` bench (``signoff sim signoff/aon.toml blocks --schematic --corner mos_tt --at temp=27 --at vdd=1.8 --at ibias=100n,250n``), and ``test_block_currents_against_ngspice`` repeats it on every test run.
 
@@ -253,6 +253,90 @@ Layout of the amplifiers and the bias cell
 The sizer draws the pairs, the loads and the mirrors of both amplifiers in two fingers each for this (``sizing/dual_ea.py``), and every row of a mirror or a pair ends in dummies of its neighbours' finger, held off on VSS, VIN or CS; the dummies are devices of the netlist too (MDN, MDP, MDC), so that LVS and the Monte Carlo see what is drawn. Two copies are drawn side by side rather than about a centre, with their reasons: MPSS, a single finger of a tenth of MP0's width, sets only the rate of the bypass's ramp, and the fast path's MP1 has one finger on each side of the PMOS mirror rather than interleaved with it, since its two fingers carry the same net. The hold's logic, switches and stacks carry no matched current and stand in a line.
 
 East of the wells and above the channel, ``bias`` holds RSS as 32 rhigh segments of 0.5 x 48.2 um in a serpentine between two ptap1 ties, and CSS, CT, CVG and CSI as one cap_cmim each; the bottom plates reach the channel through a Metal5 tab and a stack of vias, the top plates on TopMetal1 through TopVia1 onto a Metal5 island. The long NMOS row of the bleed (20 fingers at L = 10 um) sets the cell's width. In ``signoff run signoff/aon.toml`` every drawn cell passes drc, lvs and lef.
+
+The top cell
+------------
+
+``ldo_aon`` stands its circuits in one column east of a bus of Metal2 verticals, one for each net (``draw_top`` in ``layout/build.py``): from the bottom, bias, fast_path, accurate_path, pass_pmos and fb_divider, with gaps of 8 um. The rows cells' Metal3 ports run west to their buses and land on them by Via2. The pass array's source and drain leave up and down into the gaps on Metal2 and run west on Metal3 straps 2 um wide, landed by two rows of Via2 along their width, to the VIN and VOUT buses (2 um wide, like VSS's); its well tie joins the source strap, and its gate runs west to PG's bus. The divider's ports drop into the gap under it and run west. RBRK, turned across the bus, lands its two pads on the buses of PGA and PG in the gap under the pass array. VIN and VOUT are labelled on their straps beside the pass array, VSS, VREF and IBIAS at the lower ends of their buses, all on metal in the top cell.
+
+Cc, Cp and the output capacitor lie over the bias cell, whose rows, RSS and hold use no metal above Metal3; MIM needs only Metal5 and TopMetal1 clear, and the kit's deck has no rule against devices under it. Cc sits over the west end of the rows and the PMOS row, Cp and the output capacitor over the east end of the rows and the empty corner above them, clear of the bias cell's own four capacitors (x 154 to 291 um of the cell). Each bottom plate (VOUT for Cc, VSS for the others) runs west on Metal5 over the rows to a stack of vias onto its bus; each top plate rises on TopMetal1 to a lane of its own and runs west to TopVia1 and a Metal5 island over its bus, and steps down the same stack. The lanes of Cp and of the output capacitor pass above the bias cell's capacitors, 2.2 um and more from their TopMetal1 (TM1.b asks 1.64 um). The bottom plates face the circuits, so the high-impedance top plates (PG for Cc, P for Cp) see the rows only through them. The generator refuses a stack onto a bus where another net's Metal3 stub crosses it or where its own stub's via lies within 0.8 um.
+
+The divider's top meets the VOUT bus a few micrometres from the VOUT strap and pin, and the load current runs from the pass array's drain along the strap to the pin without passing the bus where the divider senses. The top cell is 482.6 x 215.6 um, 104041 um2 against the area row's 40000 um2 (stretch); the column of the first layout, with the capacitors beside the circuits, was 482.6 x 390.0 um (188180 um2). The bias cell's width (460 um, set by the bleed's row of 20 fingers at L = 10 um) and the column of narrow cells above it set the rest; setting the amplifiers, the pass array and the divider side by side over a channel is the next step for the area.
+
+Every N+ area outside a well lies within 20 um of a substrate tie in every drawn cell and in the top cell (``test_every_nplus_within_20um_of_a_substrate_tie``, ``layout/ties.py``); the kit's deck bounds only the way from P+ in a well to its well tie (LU.a), so this check of ours stands in for the other, with cases 0.1 um inside and past the reach.
+
+Figures on the extracted top cell
+---------------------------------
+
+``signoff run signoff/aon.toml`` extracts ``ldo_aon`` with wire resistance (``parasitics = "rc"``) and runs every bench on that netlist at every corner and ``at`` combination of the lock, the Monte Carlo at 30 samples. Against the schematic of the same design (``signoff run`` of the tree before the top cell; the step bench's schematic column from ``signoff sim signoff/aon.toml step --schematic`` at its step of 0.5 us):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - schematic, worst
+     - extracted, worst (where)
+   * - quiescent current
+     - at most 10 uA
+     - 8.25 uA
+     - 8.25 uA (mos_ff, 125 degC, 3.6 V, 250 nA)
+   * - output voltage at 1 mA
+     - 1170 to 1230 mV
+     - 1199.5 to 1199.7 mV
+     - 1199.5 to 1199.8 mV
+   * - line regulation
+     - at most 10 mV
+     - 0.079 mV
+     - 0.083 mV (mos_ss, -40 degC, 250 nA)
+   * - load regulation
+     - at most 15 mV
+     - 0.50 mV
+     - 0.51 mV (mos_fs, 125 degC, 1.8 V, 250 nA)
+   * - phase margin
+     - at least 45 deg
+     - 63.1 deg
+     - 62.7 deg (mos_fs, -40 degC, 3.6 V, 250 nA, 100 pF)
+   * - PSRR at 1 kHz
+     - at least 40 dB
+     - 45.3 dB
+     - 44.2 dB (mos_ff, 125 degC, 3.6 V, 100 nA, 100 pF)
+   * - peak output at power-up
+     - at most 1320 mV
+     - 1250.5 mV
+     - 1247.8 mV (mos_ss, 125 degC, 1.8 V, 250 nA)
+   * - output spread, 3 sigma band about the mean
+     - within 30 mV of 1.2 V
+     - +16.6 / -12.9 mV
+     - +19.1 / -15.8 mV (mos_tt, 125 degC, 100 nA; 3.6 V above, 1.8 V below)
+   * - phase margin with no load (stretch)
+     - at least 45 deg
+     - 49.8 deg
+     - 49.5 deg (mos_fs, -40 degC, 3.6 V, 250 nA, 100 pF)
+   * - phase dip (goal)
+     - at least 20 deg
+     - 21.6 deg
+     - 19.9 deg (mos_ss, -40 degC, 1.8 V, 100 nA, 100 pF), missed
+   * - undershoot (stretch)
+     - at most 200 mV
+     - 590.0 mV
+     - 599.5 mV (mos_ss, 125 degC, 1.8 V), missed
+   * - overshoot (stretch)
+     - at most 120 mV
+     - 549.6 mV
+     - 562.1 mV (mos_ss, 125 degC, 3.6 V), missed
+   * - line transient (stretch)
+     - at most 120 mV
+     - 818.7 mV
+     - 940.8 mV (mos_sf, 125 degC), missed
+   * - area (stretch)
+     - at most 40000 um2
+     - 
+     - 104041 um2, missed
+
+The parasitics cost 0.4 degree of margin, 1.1 dB of PSRR and 1.7 degrees of the phase dip, which falls below the goal of 20 degrees (F3) by 0.07 degree; it stands in ``signoff/pending``. The Monte Carlo's band widened by 2.5 to 2.9 mV; the extracted netlist numbers its devices otherwise, so its 30 samples need not be the schematic's draws, and the runs did not separate that from the wiring's part. The step responses grew by 9.5 to 122 mV; they miss their stretch rows on the schematic already.
+
+The four planted faults of the top cell are run on it (``[[fault]]`` in ``signoff/aon.toml``, each patch changing the netlist writer and the layout alike): with Cc left out the margin fell to -105.1 deg (``cc_removed``); with the accurate path's tail quadrupled it fell to 29.7 deg (``tail_quadrupled_pm``) while the quiescent current stayed within its limit at 9.48 uA (``tail_quadrupled_iq``, a listed miss, R4); the divider tap shorted to VOUT in the layout brought VOUT to 599.8 mV (``divider_tap_short_vout``) and fails LVS of the divider (``divider_tap_short``); and the cut spacing of the output capacitor's MIM fails MIM.b in the cell and in the top cell (``cap_out_spacing`` and ``cap_out_spacing_top``).
 
 Power-up hold
 -------------

@@ -19,14 +19,16 @@ def read_gds(built, name):
     return layout, layout.cell(name)
 
 
-def metal_labels(layout, cell):
-    # Every text on a metal layer number, in the cell and below it
+def metal_labels(layout, cell, own=False):
+    # Every text on a metal layer number, in the cell and below it, or in the cell alone
     labels = []
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         if info.layer not in METAL_LAYERS:
             continue
         shapes = cell.begin_shapes_rec(index)
+        if own:
+            shapes.max_depth = 0
         while not shapes.at_end():
             shape = shapes.shape()
             if shape.is_text():
@@ -38,7 +40,7 @@ def metal_labels(layout, cell):
 
 def labelled_pins(layout, cell):
     pins = {}
-    for net, layer, point in metal_labels(layout, cell):
+    for net, layer, point in metal_labels(layout, cell, own=True):
         metal = next(name for name in kit.METALS if kit.LAYER[name + ".text"] == layer)
         index = layout.find_layer(*kit.LAYER[metal + ".pin"])
         boxes = [] if index is None else [shape.box for shape in cell.shapes(index).each() if shape.is_box()]
@@ -73,7 +75,8 @@ def parse_lef(text):
 @pytest.mark.parametrize("name", DRAWN)
 def test_ports_labelled_once_on_pins(built, name):
     layout, cell = read_gds(built, name)
-    labels = metal_labels(layout, cell)
+    # The top cell's ports are labelled in the top cell itself; its cells keep their own labels below it
+    labels = metal_labels(layout, cell, own=name == "ldo_aon")
     texts = {kit.LAYER[metal + ".text"] for metal in kit.METALS}
 
     assert sorted(net for net, _, _ in labels) == sorted(netlist.PORTS[name])
@@ -205,3 +208,55 @@ def test_openroad_reads_the_lef(built, tmp_path, name):
     assert result.returncode == 0, log
     assert "ERROR" not in log and "[ERROR" not in log, log
     assert f"{name}" in log or "cells" in log.lower(), log
+
+
+def tie_case(tmp_path, gap_um, tie=True, nwell=False):
+    """An N+ strip of 1 x 5 um, and west of it a substrate tie of 1 x 5 um whose east edge lies gap_um from
+    the strip's east edge, the point of the strip farthest from it."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("case")
+    units = lambda value: round(value * 1000)  # noqa: E731
+    cell.shapes(layout.layer(*kit.LAYER["Activ"])).insert(db.Box(0, 0, units(1), units(5)))
+    if tie:
+        west = 1 - gap_um - 1
+        cell.shapes(layout.layer(*kit.LAYER["Activ"])).insert(db.Box(units(west), 0, units(west + 1), units(5)))
+        cell.shapes(layout.layer(*kit.LAYER["pSD"])).insert(db.Box(units(west - 0.2), -200, units(west + 1.2), 5200))
+    if nwell:
+        cell.shapes(layout.layer(*kit.LAYER["NWell"])).insert(db.Box(-500, -500, 1500, 5500))
+    path = tmp_path / "case.gds"
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("gap, far", [(19.9, False), (20.1, True)])
+def test_nplus_just_within_and_past_the_reach_of_a_tie(tmp_path, gap, far):
+    from suwldosizer.layout import ties
+    found = ties.untied(tie_case(tmp_path, gap), "case")
+    assert bool(found) == far
+    if far:
+        # Only the strip's east edge lies past 20 um, by 0.1 um
+        (x1, _, x2, _), = found
+        assert (x1, x2) == pytest.approx((0.9, 1.0), abs=0.005)
+
+
+def test_nplus_in_a_well_needs_no_substrate_tie(tmp_path):
+    from suwldosizer.layout import ties
+    assert ties.untied(tie_case(tmp_path, 50.0, nwell=True), "case") == []
+
+
+@pytest.mark.parametrize("case", ["no tie", "no file", "no cell"])
+def test_tie_check_of_a_broken_input_fails(tmp_path, case):
+    from suwldosizer.layout import ties
+    path = tie_case(tmp_path, 1.0, tie=case != "no tie")
+    if case == "no file":
+        path = tmp_path / "none.gds"
+    with pytest.raises(ties.TieError):
+        ties.untied(path, "other" if case == "no cell" else "case")
+
+
+# The capacitor cells hold no Activ, so the check has nothing to read there
+@pytest.mark.parametrize("name", [name for name in DRAWN if not name.startswith("cap_")])
+def test_every_nplus_within_20um_of_a_substrate_tie(built, name):
+    from suwldosizer.layout import ties
+    assert ties.untied(built.folder / f"{name}.gds", name) == []

@@ -37,6 +37,17 @@ def test_missing_result_fails(missing):
         oppoint.check(figures)
 
 
+@pytest.mark.parametrize("ramp", [1201.1, 1198.9])
+def test_vin_ramp_left_out_after_a_failed_load_ramp_still_fails(ramp):
+    with pytest.raises(oppoint.OppointError, match="ramp of the load"):
+        oppoint.check({"op_1m": 1200.0, "ramp_load": ramp})
+
+
+def test_vin_ramp_left_out_after_a_held_load_ramp_fails():
+    with pytest.raises(oppoint.OppointError, match="no ramp_vin"):
+        oppoint.check({"op_1m": 1200.0, "ramp_load": 1200.9})
+
+
 @pytest.mark.parametrize("log, code", [("op_1m = 1200.1\nramp_load = 1200.2\nramp_vin = 1200.0\n", 0),
                                        ("op_1m = 1200.1\nramp_load = 1202.2\nramp_vin = 1200.0\n", 1),
                                        ("op_1m = 1200.1\nramp_vin = 1200.0\n", 1), (None, 1)])

@@ -195,7 +195,7 @@ def test_psrr_against_the_loop_gain_at_1khz(loop_run):
     # PG follows VIN through the amplifiers' PMOS mirrors, so VIN reaches VOUT with a gain near one
     # and the loop divides it by |1 + T|: PSRR at 1 kHz is 20 log |1 + T(1 kHz)| within 3 dB.
     work, header, netlist, _, _ = loop_run
-    freq, loop = probe.read_loop(work / "broken", "10u")
+    freq, loop = probe.read_loop(work / "broken_10u", "10u")
     at_1k = loop[np.argmin(np.abs(freq - 1e3))]
     bench = (ROOT / "benches" / "psrr.sp").read_text().split("\n", 1)[1]
     deck = f"psrr at one point\n.include {header}\n.include {netlist}\n{bench}"
@@ -263,3 +263,52 @@ def test_no_cc_at_all_is_measured():
     _, flat = extracted()
     flat = [device for device in flat if device.name != "X11"]
     assert probe.check_pg_side(flat, PASS_W)["cc"] == []
+
+
+def test_loop_bench_finds_every_pass_finger_in_the_extracted_top(built):
+    # signoff's extraction of the drawn top cell, read as the loop bench reads it: RBRK is found, and every
+    # pass finger sits on the PG side with the array's whole width (within 1 %).
+    import shutil
+    signoff = shutil.which("signoff")
+    assert signoff, "signoff is not on PATH"
+    result = subprocess.run([signoff, "extract", "signoff/aon.toml", "ldo_aon"], cwd=ROOT, capture_output=True,
+                            text=True, stdin=subprocess.DEVNULL)
+    assert result.returncode == 0, result.stdout + result.stderr
+    text = (ROOT / "build" / "extracted" / "ldo_aon.spice").read_text()
+    flat = probe.flatten(probe.parse(text), "ldo_aon")
+    probe.find_break(flat)
+    cell = built.design["pass_pmos"]
+    found = probe.check_pg_side(flat, cell["w"])
+    assert found["pass_devices"] == cell["ng"]
+    assert found["pass_width"] == pytest.approx(cell["w"], rel=0.01)
+    assert len(found["cc"]) == built.design["cap_cc"]["units"]
+
+
+SWEEP_NAMES = ["i(i-sweep)", "v(vout)", "v(xdut.pg)", "v(n.xdut.x1.nr1#i1)", "i(vin)", "v(vin)"]
+
+
+def sweep_points(loads):
+    # VOUT falls 0.1 mV a 100 uA and PG falls 0.2 V a mA; the inner node and the branch are left out
+    return [[load, 1.2 - load, 1.5 - 200 * load, 0.3, -load, 1.8] for load in loads]
+
+
+def test_loop_nodesets_interpolated_along_the_sweep():
+    loop = load_bench("loop")
+    load, nodes = loop.node_voltages(SWEEP_NAMES, sweep_points([0, 1e-4, 2e-4, 1e-3, 2e-3]))
+    assert sorted(nodes) == ["vin", "vout", "xdut.pg"]
+    # Hand calculation at 10 uA, a tenth of the way from no load to 100 uA: PG 1.5 - 0.002 V
+    lines = loop.nodesets(load, nodes, 10e-6, {"xdut.pg": "brk_pg"})
+    assert lines == [".nodeset v(vout)=1.19999", ".nodeset v(brk_pg)=1.498"]
+
+
+@pytest.mark.parametrize("names, loads, words", [
+    (["v(vout)"] + SWEEP_NAMES[1:], [0, 1e-3, 2e-3], "not the swept load"),
+    (SWEEP_NAMES[:1] + ["v(out)"] + SWEEP_NAMES[2:], [0, 1e-3, 2e-3], "no voltage of VOUT"),
+    (SWEEP_NAMES, [1e-5, 1e-3, 2e-3], "not from 0"),
+    (SWEEP_NAMES, [0, 1e-3, 1.9e-3], "not from 0"),
+    (SWEEP_NAMES, [0, 2e-3, 1e-3, 2e-3], "rising steps"),
+])
+def test_loop_sweep_that_cannot_seed_fails(names, loads, words):
+    loop = load_bench("loop")
+    with pytest.raises(probe.ProbeError, match=words):
+        loop.node_voltages(names, sweep_points(loads))

@@ -55,10 +55,13 @@ def test_block_currents_against_ngspice(built, tmp_path, ibias, end):
 @pytest.mark.parametrize("corner, temp, vdd, load", [
     ("mos_ss", -40.0, 3.6, "10u"), ("mos_ff", 125.0, 3.6, "10u"), ("mos_ss", -40.0, 1.8, "2m"), ("mos_ff", 125.0, 1.8, "2m")])
 def test_pass_gate_reaches_its_level(built, tmp_path, corner, temp, vdd, load):
-    # DR1: PG goes where the pass device needs it at the ends of the load and VIN ranges, and VOUT holds.
-    figures = ngspice.run(bench("dc", tmp_path, built, corner, temp, vdd, "100n"), tmp_path,
-                          expect=(f"vout_{load}", f"pg_{load}"))
+    # DR1: PG goes where the pass device needs it at the ends of the load and VIN ranges (the load bench),
+    # and VOUT holds there (the dc bench).
+    figures = ngspice.run(bench("dc", tmp_path / "dc", built, corner, temp, vdd, "100n"), tmp_path / "dc",
+                          expect=(f"vout_{load}",))
     assert 1170 <= figures[f"vout_{load}"] <= 1230
+    figures = ngspice.run(bench("load", tmp_path / "load", built, corner, temp, vdd, "100n"), tmp_path / "load",
+                          expect=(f"pg_{load}",))
     low, high = built.design["predicted"]["pg_low"], built.design["predicted"]["pg_high"]
     assert low * 1e3 - 50 <= figures[f"pg_{load}"] <= high * 1e3 + 50
 

@@ -50,7 +50,7 @@ SCHEMA: dict[str, Any] = {
 }
 
 # Cells drawn today, and every cell of the regulator's netlist
-DRAWN = ("pass_pmos", "fb_divider", "cap_cc", "cap_out", "cap_cp", "fast_path", "accurate_path", "bias")
+DRAWN = ("pass_pmos", "fb_divider", "cap_cc", "cap_out", "cap_cp", "fast_path", "accurate_path", "bias", "ldo_aon")
 CELLS = ("pass_pmos", "fb_divider", "cap_cc", "cap_out", "cap_cp", "bias", "fast_path", "accurate_path", "ldo_aon")
 
 

@@ -58,3 +58,41 @@ def run(deck: str, folder: Path, expect: tuple[str, ...] = ()) -> dict[str, floa
     if missing:
         raise NgspiceError(f"ngspice in {folder} printed no {', '.join(missing)}")
     return figures
+
+
+def read_ascii_raw(path: Path) -> tuple[list[str], list[list[float]]]:
+    """The vector names and the points of a real analysis that ngspice wrote with filetype=ascii.
+
+    Every point must hold one number for each vector; a missing header, a short point or a text in place of
+    a number fails."""
+    if not path.is_file():
+        raise NgspiceError(f"{path.name} does not exist")
+    lines = path.read_text().splitlines()
+    try:
+        start = lines.index("Variables:")
+        values = next(k for k, line in enumerate(lines) if line.startswith("Values:"))
+        count = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+    except (ValueError, StopIteration):
+        raise NgspiceError(f"{path.name}: no Variables, Values or No. Points line") from None
+    if any(line.startswith("Flags:") and "complex" in line for line in lines[:start]):
+        raise NgspiceError(f"{path.name}: complex vectors; only a real analysis is read")
+    names = []
+    for line in lines[start + 1:values]:
+        fields = line.split()
+        if len(fields) < 3 or fields[0] != str(len(names)):
+            raise NgspiceError(f"{path.name}: unparsed variable line {line.strip()!r}")
+        names.append(fields[1])
+    tokens = " ".join(lines[values + 1:]).split()
+    width = len(names) + 1
+    if not names or len(tokens) != count * width:
+        raise NgspiceError(f"{path.name}: {len(tokens)} numbers for {count} points of {len(names)} vectors")
+    points = []
+    for k in range(count):
+        row = tokens[k * width:(k + 1) * width]
+        if row[0] != str(k):
+            raise NgspiceError(f"{path.name}: point {k} is numbered {row[0]}")
+        try:
+            points.append([float(value) for value in row[1:]])
+        except ValueError:
+            raise NgspiceError(f"{path.name}: point {k} holds a value that is no number") from None
+    return names, points

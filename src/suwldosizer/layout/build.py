@@ -35,6 +35,7 @@ class Cell:
         return box
 
     def pin(self, metal, net, x1, y1, x2, y2):
+        self.pins = getattr(self, "pins", []) + [(metal, net, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))]
         self.box(metal, x1, y1, x2, y2)
         self.box(metal + ".pin", x1, y1, x2, y2)
         text = pya.Text(net, pya.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2)))
@@ -421,6 +422,182 @@ def draw_capacitor(layout, design, name):
 CAP_GAP = 2.0
 
 
+# The top cell: the circuits in one column east of a bus of Metal2 verticals, one for each net, and the
+# capacitors over the bias cell. The rows cells' Metal3 ports run west to their buses; the power stage's
+# ports leave up, down or west into the gaps of the column and run west on Metal3; the capacitors' plates
+# run west on Metal5 or TopMetal1 and step down to the bus through a stack of vias. RBRK lies across the
+# buses of PGA and PG.
+
+# Centre and width of each net's bus; VIN, VOUT and VSS carry the load current
+BUS = {"VSS": (2.0, 2.0), "VIN": (5.0, 2.0), "VOUT": (8.0, 2.0), "IBIAS": (10.4, 0.6), "VREF": (11.8, 0.6),
+       "PB": (13.2, 0.6), "PGA": (14.6, 0.6), "VREFS": (16.0, 0.6), "FB": (17.4, 0.6), "PG": (19.0, 0.6),
+       "P": (20.6, 0.6)}
+COLUMN_X = 23.5
+COLUMN_GAP = 8.0
+# Width of the VIN and VOUT straps of the pass array (Metal3), as wide as their buses
+STRAP = 2.0
+# Lower left corner of each capacitor over the bias cell, in the bias cell's frame (um), and the lower
+# edge of its top plate's TopMetal1 lane. The bias cell's own TopMetal1 ends at 73.3 um; the lane of
+# cap_out lies above the cell, in the gap under the fast path.
+CAP_SPOTS = {"cap_cc": (4.0, 14.0), "cap_cp": (300.0, 11.0), "cap_out": (336.0, 6.0)}
+CAP_LANES = {"cap_cc": 68.6, "cap_cp": 75.5, "cap_out": 79.3}
+VIAS = {"Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4"}
+METAL_ORDER = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+
+
+def normalized(cell):
+    corner = cell.cell.bbox().p1
+    cell.cell.transform(pya.Trans(-corner.x, -corner.y))
+    dx, dy = -corner.x * DBU, -corner.y * DBU
+    cell.pins = [(metal, net, x1 + dx, y1 + dy, x2 + dx, y2 + dy)
+                 for metal, net, x1, y1, x2, y2 in getattr(cell, "pins", [])]
+    return cell
+
+
+def draw_top(layout, design, cells):
+    from suwldosizer.netlist import PORTS, TOP
+    top = Cell(layout, "ldo_aon")
+    reach = {net: [] for net in BUS}
+
+    def stack(x, y, low, high, half=0.3):
+        """Vias and pads from metal low up to metal high at (x, y)."""
+        vias = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4"}
+        size = kit.RULE["V1.a"]
+        for metal in METAL_ORDER[METAL_ORDER.index(low) + 1:METAL_ORDER.index(high) + 1]:
+            top.box(vias[metal], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        for metal in METAL_ORDER[METAL_ORDER.index(low):METAL_ORDER.index(high) + 1]:
+            top.box(metal, x - half, y - half, x + half, y + half)
+
+    def west(net, x, y, width=0.4):
+        """Metal3 from (x, y), where Metal3 lies already, west to the net's bus, landed on it by Via2."""
+        bx = BUS[net][0]
+        top.box("Metal3", bx - 0.3, y - width / 2, x, y + width / 2)
+        stack(bx, y, "Metal2", "Metal3")
+        reach[net].append(y)
+        stubs.append((net, y, width / 2))
+
+    stubs = []
+
+    def landing(net, y):
+        """Record a stack onto net's bus at y, clear of the Metal3 stubs of the nets whose buses lie west
+        and of the vias of the net's own stubs."""
+        for other, sy, half in stubs:
+            if (other == net or BUS[other][0] < BUS[net][0]) and abs(sy - y) < half + 0.8:
+                raise RuntimeError(f"a stack onto {net}'s bus at y {y:.2f} um meets {other}'s stub at {sy:.2f} um")
+        reach[net].append(y)
+
+    def place(name, x, y):
+        cell = cells[name]
+        top.cell.insert(pya.CellInstArray(cell.cell.cell_index(), pya.Trans(nm(x), nm(y))))
+        return {net: (metal, x1 + x, y1 + y, x2 + x, y2 + y) for metal, net, x1, y1, x2, y2 in cell.pins}
+
+    nets = {name: dict(zip(PORTS[name], connections)) for _, connections, name in TOP}
+    height = {name: cell.cell.bbox().height() * DBU for name, cell in cells.items()}
+    y = 0.0
+    for name in ("bias", "fast_path", "accurate_path"):
+        for port, (metal, x1, y1, x2, y2) in place(name, COLUMN_X, y).items():
+            if metal != "Metal3":
+                raise RuntimeError(f"{name}: port {port} is on {metal}, not on the west edge's Metal3")
+            west(nets[name][port], x2, (y1 + y2) / 2, y2 - y1)
+        y += height[name] + COLUMN_GAP
+
+    # RBRK turned across the buses, its pads landed on PGA's and PG's, in the gap under the pass array
+    rbrk = design["rbrk"]
+    rsil = layout.create_cell(kit.PCELL[kit.RSIL], kit.PCELL_LIBRARY,
+                              {"w": um_text(rbrk["w"]), "l": um_text(rbrk["l"]), "b": "0"})
+    pads = sorted(box for box in (poly.bbox() for poly in pya.Region(
+        rsil.begin_shapes_rec(layout.layer(*kit.LAYER["Metal1"]))).each()))
+    # R90 takes (x, y) to (-y, x): the pad at the PCell's top lands west
+    length = (pads[-1].center().y - pads[0].center().y) * DBU
+    ry = y - COLUMN_GAP / 2
+    x_west = BUS["PGA"][0]
+    if abs(BUS["PG"][0] - (x_west + length)) > 0.01:
+        raise RuntimeError(f"RBRK's pads lie {length:.3f} um apart; the buses of PGA and PG must too")
+    px = x_west + pads[-1].center().y * DBU
+    py = ry - (pads[0].center().x * DBU)
+    top.cell.insert(pya.CellInstArray(rsil.cell_index(), pya.Trans(pya.Trans.R90, nm(px), nm(py))))
+    for net in ("PGA", "PG"):
+        stack(BUS[net][0], ry, "Metal1", "Metal2")
+        reach[net].append(ry)
+
+    # Pass array: G west to PG, D down to VOUT, S and B up to VIN, each on a strap of the load's width
+    base = y
+    pins = place("pass_pmos", COLUMN_X + 6.0, base)
+    _, gx1, gy1, gx2, gy2 = pins["G"]
+    stack(gx1 + 0.25, (gy1 + gy2) / 2, "Metal2", "Metal3", half=0.15)
+    west("PG", gx1 + 0.25, (gy1 + gy2) / 2, 0.3)
+    def strap(net, x1, x2, y):
+        """A Metal3 strap of the load's width from the net's bus east to x2 at y, landed on the Metal2 below
+        it from x1 to x2 and on the bus by two rows of Via2."""
+        top.box("Metal3", BUS[net][0] - 1.0, y, x2, y + STRAP)
+        columns = [x1 + 0.5 + 0.6 * k for k in range(int((x2 - x1 - 1.0) / 0.6) + 1)] + [BUS[net][0]]
+        for x in columns:
+            for row in (0.5, 1.5):
+                top.box("Via2", x - 0.095, y + row - 0.095, x + 0.095, y + row + 0.095)
+        reach[net] += [y, y + STRAP]
+
+    _, dx1, dy1, dx2, dy2 = pins["D"]
+    low = base - 1.0 - STRAP
+    top.box("Metal2", dx1, low, dx2, dy2)
+    strap("VOUT", dx1, dx2, low)
+    top.pin("Metal3", "VOUT", BUS["VOUT"][0] + 2.0, low, BUS["VOUT"][0] + 4.0, low + STRAP)
+    _, sx1, sy1, sx2, sy2 = pins["S"]
+    _, bx1, by1, bx2, by2 = pins["B"]
+    high = sy2 + 1.0
+    top.box("Metal2", sx1, sy1, sx2, high + STRAP)
+    via1(top, (bx1 + bx2) / 2, (by1 + by2) / 2)
+    top.box("Metal2", (bx1 + bx2) / 2 - 0.3, (by1 + by2) / 2 - 0.3, (bx1 + bx2) / 2 + 0.3, high + STRAP)
+    top.box("Metal2", sx2, high, (bx1 + bx2) / 2 + 0.3, high + STRAP)
+    strap("VIN", sx1, sx2, high)
+    top.pin("Metal3", "VIN", BUS["VIN"][0] + 2.0 + 4.0, high, BUS["VIN"][0] + 2.0 + 6.0, high + STRAP)
+    y = high + STRAP + COLUMN_GAP
+
+    # Divider: its ports on its lower edge drop into the gap and run west
+    pins = place("fb_divider", COLUMN_X, y)
+    for index, port in enumerate(("TOP", "VSS", "FB")):
+        _, x1, y1, x2, y2 = pins[port]
+        ly = y - 1.5 - 1.2 * index
+        top.box("Metal2", x1, ly - 0.2, x2, y2)
+        stack((x1 + x2) / 2, ly, "Metal2", "Metal3", half=0.2)
+        west(nets["fb_divider"][port], (x1 + x2) / 2, ly)
+    y += height["fb_divider"] + COLUMN_GAP
+
+    # Capacitors over the bias cell, whose rows and resistor use no metal above Metal3 and whose own
+    # capacitors (Metal4 to TopMetal1) lie between x 154 and 291 um of the cell. Each bottom plate runs
+    # west on Metal5 from its pin to a stack onto its bus; each top plate rises on TopMetal1 to its lane,
+    # runs west to TopVia1 and a Metal5 island over its bus, and steps down the same stack. The lanes of
+    # cap_cp and cap_out pass above the bias cell's capacitors, by TM1.b at least.
+    for name, (cx, cy) in CAP_SPOTS.items():
+        pins = place(name, COLUMN_X + cx, cy)
+        _, mx1, my1, mx2, my2 = pins["MINUS"]
+        minus = nets[name]["MINUS"]
+        bx = BUS[minus][0]
+        top.box("Metal5", bx - 0.6, my1, mx2, my2 + 0.1)
+        landing(minus, (my1 + my2) / 2)
+        stack(bx, (my1 + my2) / 2, "Metal2", "Metal5", half=0.3)
+        _, px1, py1, px2, py2 = pins["PLUS"]
+        plus = nets[name]["PLUS"]
+        bx = BUS[plus][0]
+        ty = CAP_LANES[name]
+        top.box("TopMetal1", px1, py1, px2, ty + 2.0)
+        top.box("TopMetal1", bx - 1.0, ty, px2, ty + 2.0)
+        size = kit.RULE["TV1.a"]
+        top.box("TopVia1", bx - size / 2, ty + 1.0 - size / 2, bx + size / 2, ty + 1.0 + size / 2)
+        landing(plus, ty + 1.0)
+        stack(bx, ty + 1.0, "Metal2", "Metal5", half=0.4)
+
+    # The buses, and the ports that only they carry, labelled at their lower ends
+    for net, ys in reach.items():
+        if not ys:
+            continue
+        x, width = BUS[net]
+        low, high = min(ys) - 0.5, max(ys) + 0.5
+        if net in ("VSS", "VREF", "IBIAS"):
+            low = -4.0
+            top.pin("Metal2", net, x - width / 2, low, x + width / 2, low + 1.0)
+        top.box("Metal2", x - width / 2, low, x + width / 2, high)
+    return top
+
 def main():
     design = json.loads(Path(DESIGN).read_text())
     out = Path(OUT)
@@ -435,17 +612,29 @@ def main():
         "accurate_path": lambda layout, design: draw_transistors(layout, design, "accurate_path"),
         "bias": draw_bias,
     }
-    for name, draw in drawers.items():
+
+    def fresh():
         layout = pya.Layout()
         layout.dbu = DBU
         layout.technology_name = kit.TECHNOLOGY
-        cell = draw(layout, design).cell
-        corner = cell.bbox().p1
-        cell.transform(pya.Trans(-corner.x, -corner.y))
+        return layout
+
+    def write(layout, name):
         options = pya.SaveLayoutOptions()
         options.write_context_info = False
+        options.add_cell(layout.cell(name).cell_index())
         layout.write(str(out / f"{name}.gds"), options)
         print(f"wrote {out / (name + '.gds')}")
+
+    for name, draw in drawers.items():
+        layout = fresh()
+        normalized(draw(layout, design))
+        write(layout, name)
+    # The top cell draws every cell again into one layout, so that their PCells' variants share it
+    layout = fresh()
+    cells = {name: normalized(draw(layout, design)) for name, draw in drawers.items()}
+    normalized(draw_top(layout, design, cells))
+    write(layout, "ldo_aon")
 
 
 DESIGN = globals().get("design")

@@ -2,7 +2,7 @@
 
 suwldosizer sizes a capless low-dropout regulator for always-on domains on IHP SG13G2, writes its SPICE netlist, GDS and LEF from one sized design, and signs it off. The regulator follows the dual error-amplifier idea of *A Design of Wide-Bandwidth LDO Regulator with High Robustness ESD Protection Circuit* (Cho and Koo): a fast path with low gain and a wide band, and an accurate path with high gain and a narrow band, both driving the pass gate. It regulates 1.2 V from 1.8 to 3.6 V at up to 2 mA.
 
-Today the gm/ID tables of the kit's hv devices, the specification file, the dual-amplifier sizer and the regulator's schematic netlist are built, with the DC, loop, power-up and step benches. The bias cell holds a power-up hold that keeps VOUT within its 1.32 V rating while VIN, IBIAS and VREF arrive in any order. Every cell is drawn (the power stage, Cp, the two amplifiers and the bias cell with its hold), each clean in DRC and LVS on its own; the top cell is not drawn yet, so the rows are met on the schematic only. Everything else stands in `signoff/pending`.
+Today the gm/ID tables of the kit's hv devices, the specification file, the dual-amplifier sizer and the regulator's schematic netlist are built, with the DC, loop, power-up and step benches. The bias cell holds a power-up hold that keeps VOUT within its 1.32 V rating while VIN, IBIAS and VREF arrive in any order. Every cell is drawn (the power stage, Cp, the two amplifiers, the bias cell with its hold, and the top cell), each clean in DRC and LVS, and the rows are signed off on the netlist extracted from the top cell. Everything else stands in `signoff/pending`.
 
 ## Running it
 
@@ -32,9 +32,9 @@ The same flow runs from Python:
     d = size_dual_ea(LdoSpec(vin=(1.8, 3.6), vout=1.2, iload=(10e-6, 2e-3), cload=(10e-12, 100e-12)))
     d.write_spice()
 
-`tables` sweeps both hv devices over VGS, VDS, VSB and L at the five mos corners and three temperatures, and writes `build/gmid/DEVICE.npz` and, with `--plot`, a sheet of gm/ID curves `build/gmid/DEVICE.png`. `make tables` takes about 40 s on 8 cores. `doc/gmid_tables.rst` gives the grid, the reason for it and the lookup.
+`tables` sweeps both hv devices over VGS, VDS, VSB and L at the five mos corners and three temperatures, and writes `build/gmid/DEVICE.npz` and, with `--plot`, a sheet of gm/ID curves `build/gmid/DEVICE.png`. `make tables` takes about 40 s on 8 cores. The documentation's page "gm/ID tables" gives the grid, the reason for it and the lookup.
 
-`size` reads the specification (VIN, VOUT, load and load-capacitance ranges, VREF, IBIAS, the limits of the specification table and an optional `body_bias`), sizes every device from the tables, prints each branch current and the predicted figures, and refuses on paper what it cannot meet, naming the equation. `--vin`, `--vout`, `--iload` and `--vref` replace the file's values for a quick study. `doc/regulator.rst` describes the circuit and its figures.
+`size` reads the specification (VIN, VOUT, load and load-capacitance ranges, VREF, IBIAS, the limits of the specification table and an optional `body_bias`), sizes every device from the tables, prints each branch current and the predicted figures, and refuses on paper what it cannot meet, naming the equation. `--vin`, `--vout`, `--iload` and `--vref` replace the file's values for a quick study. The page "The regulator" describes the circuit and its figures.
 
 Values, in the file and on the command line, are SPICE numbers with at most one scale suffix and, if wanted, the unit, so `2m`, `2mA`, `2e-3` and `2000u` are the same load. Anything else is refused with the key or option named, and `M` is refused as ambiguous (SPICE reads it as milli), so write `m` or `meg`. `size` refuses a load whose pass array alone would exceed the 0.04 mm² of the specification's area row.
 
@@ -54,11 +54,11 @@ Values, in the file and on the command line, are SPICE numbers with at most one 
 | bias | VIN, VSS, IBIAS, VOUT, PB, PGA, VREF, VREFS | IBIAS diode, PMOS bias, the no-load bleed of 20 x IBIAS, and the power-up hold with the soft start of VREFS and the edge tracker; two rows of fingers, RSS and four cap_cmim | 460.07 x 78.91 |
 | fast_path | VIN, VSS, PB, VREF, FB, PG | symmetrical OTA with a PMOS pair, mirrored outputs onto PG; ldo_aon feeds its VREF from VREFS | 111.29 x 20.42 |
 | accurate_path | VIN, VSS, IBIAS, VREF, FB, PG, P | five-transistor preamplifier and gm2 onto PG, mirrored from its tail leg | 121.53 x 25.32 |
-| ldo_aon | VIN, VOUT, VSS, VREF, IBIAS | the regulator; the amplifiers drive PGA, which reaches PG through the rsil RBRK, the loop's break | not drawn |
+| ldo_aon | VIN, VOUT, VSS, VREF, IBIAS | the regulator: its circuits in one column east of a bus of Metal2 verticals, Cc, Cp and the output capacitor over the bias cell; the amplifiers drive PGA, which reaches PG through the rsil RBRK, the loop's break | 482.57 x 215.6 |
 
-Sizes are the LEF figures of `signoff run signoff/aon.toml` on this tree. PLUS is the MIM top plate on TopMetal1, and MINUS the bottom plate on Metal5. The ports of the power stage are on Metal2, except B on Metal1; those of the amplifiers and the bias cell are on Metal3 at the west edge (doc/regulator.rst, "Layout of the amplifiers and the bias cell").
+Sizes are the LEF figures of `signoff run signoff/aon.toml` on this tree. PLUS is the MIM top plate on TopMetal1, and MINUS the bottom plate on Metal5. The ports of the power stage are on Metal2, except B on Metal1; those of the amplifiers and the bias cell are on Metal3 at the west edge (the regulator's page, "Layout of the amplifiers and the bias cell"), and the top cell's labels on metal in the top cell itself (the same page, "The top cell").
 
-The pass width comes from the PMOS table. One finger of 5 um carries 117.9 uA at mos_ss, 125 degC, VIN 1.8 V, VOUT 1.2 V and the gate at 0.2 V. So 2.4 mA (2 mA with 20 % to spare) needs 21 fingers, rounded up to an even 22, and the whole array carries 2.59 mA there. Cc and Cp are sized by the compensation (doc/regulator.rst), and the on-chip output capacitor is a fixed 10 pF.
+The pass width comes from the PMOS table. One finger of 5 um carries 117.9 uA at mos_ss, 125 degC, VIN 1.8 V, VOUT 1.2 V and the gate at 0.2 V. So 2.4 mA (2 mA with 20 % to spare) needs 21 fingers, rounded up to an even 22, and the whole array carries 2.59 mA there. Cc and Cp are sized by the compensation ("The regulator", "Compensation"), and the on-chip output capacitor is a fixed 10 pF.
 
 Source, drain and VOUT straps follow the SG13G2 Process Specification, section 2.15 (Maximum Current Densities): 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.3 mA a contact and 0.4 mA a Via1. The pass array's source and drain straps on Metal2 are 2.15 um wide, and its exits to the cell's edges 18.6 um (source) and 16.4 um (drain), against 1 um for 2 mA. Each finger's Metal1 strip carries at most 0.24 mA, below the 0.36 mA allowed for a narrow Metal1 line, and each strip lands on its strap with 4 Via1s (1.6 mA).
 
