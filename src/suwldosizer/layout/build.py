@@ -24,6 +24,8 @@ class Cell:
     def __init__(self, layout, name):
         self.layout = layout
         self.cell = layout.create_cell(name)
+        # Each port drawn by pin(), as (metal, net, x1, y1, x2, y2) in um, for the top cell's routing
+        self.pins = []
 
     def layer(self, name):
         number, datatype = kit.LAYER[name]
@@ -35,7 +37,7 @@ class Cell:
         return box
 
     def pin(self, metal, net, x1, y1, x2, y2):
-        self.pins = getattr(self, "pins", []) + [(metal, net, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))]
+        self.pins.append((metal, net, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
         self.box(metal, x1, y1, x2, y2)
         self.box(metal + ".pin", x1, y1, x2, y2)
         text = pya.Text(net, pya.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2)))
@@ -441,7 +443,8 @@ STRAP = 2.0
 # cap_out lies above the cell, in the gap under the fast path.
 CAP_SPOTS = {"cap_cc": (4.0, 14.0), "cap_cp": (300.0, 11.0), "cap_out": (336.0, 6.0)}
 CAP_LANES = {"cap_cc": 68.6, "cap_cp": 75.5, "cap_out": 79.3}
-VIAS = {"Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4"}
+# The via above each metal's lower neighbour
+VIAS = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4"}
 METAL_ORDER = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
 
@@ -450,7 +453,7 @@ def normalized(cell):
     cell.cell.transform(pya.Trans(-corner.x, -corner.y))
     dx, dy = -corner.x * DBU, -corner.y * DBU
     cell.pins = [(metal, net, x1 + dx, y1 + dy, x2 + dx, y2 + dy)
-                 for metal, net, x1, y1, x2, y2 in getattr(cell, "pins", [])]
+                 for metal, net, x1, y1, x2, y2 in cell.pins]
     return cell
 
 
@@ -458,13 +461,14 @@ def draw_top(layout, design, cells):
     from suwldosizer.netlist import PORTS, TOP
     top = Cell(layout, "ldo_aon")
     reach = {net: [] for net in BUS}
+    # Each Metal3 stub run west to a bus: its net, centre and half width
+    stubs = []
 
     def stack(x, y, low, high, half=0.3):
         """Vias and pads from metal low up to metal high at (x, y)."""
-        vias = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4"}
         size = kit.RULE["V1.a"]
         for metal in METAL_ORDER[METAL_ORDER.index(low) + 1:METAL_ORDER.index(high) + 1]:
-            top.box(vias[metal], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+            top.box(VIAS[metal], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
         for metal in METAL_ORDER[METAL_ORDER.index(low):METAL_ORDER.index(high) + 1]:
             top.box(metal, x - half, y - half, x + half, y + half)
 
@@ -475,8 +479,6 @@ def draw_top(layout, design, cells):
         stack(bx, y, "Metal2", "Metal3")
         reach[net].append(y)
         stubs.append((net, y, width / 2))
-
-    stubs = []
 
     def landing(net, y):
         """Record a stack onto net's bus at y, clear of the Metal3 stubs of the nets whose buses lie west
@@ -626,15 +628,13 @@ def main():
         layout.write(str(out / f"{name}.gds"), options)
         print(f"wrote {out / (name + '.gds')}")
 
-    for name, draw in drawers.items():
-        layout = fresh()
-        normalized(draw(layout, design))
-        write(layout, name)
-    # The top cell draws every cell again into one layout, so that their PCells' variants share it
+    # Every cell is drawn once into one layout, which holds the top cell too; each file takes one cell
+    # and the cells under it
     layout = fresh()
     cells = {name: normalized(draw(layout, design)) for name, draw in drawers.items()}
     normalized(draw_top(layout, design, cells))
-    write(layout, "ldo_aon")
+    for name in [*drawers, "ldo_aon"]:
+        write(layout, name)
 
 
 DESIGN = globals().get("design")
