@@ -8,8 +8,13 @@ CELLS = pass_pmos fb_divider cap_cc cap_out cap_cp fast_path accurate_path bias 
 NETLISTS = $(CELLS)
 GMID = build/gmid
 DEVICES = sg13_hv_nmos,sg13_hv_pmos
+# Sizes beside the always-on design, each drawn from its specification in tests/cases/sizes/
+SIZES = vout_1v0 bleed_16 cc_large bias_tall load_5ma
+SIZE_VIEWS = $(addprefix size-,$(SIZES))
+SIZE_CHECKS = $(addprefix signoff-size-,$(SIZES))
 
-.PHONY: setup tables test-tables bench-tables grid-study size emit spice gds lef designs signoff test clean powerup-long
+.PHONY: setup tables test-tables bench-tables grid-study size emit spice gds lef designs signoff test clean powerup-long \
+	sizes signoff-sizes print-sizes $(SIZE_VIEWS) $(SIZE_CHECKS)
 
 setup:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
@@ -55,6 +60,23 @@ designs: emit
 
 signoff:
 	signoff run signoff/aon.toml
+
+# Every size sized, drawn and held clean in DRC, LVS and LEF; each run's report in build/sizes/SIZE/signoff.txt
+sizes: $(SIZE_VIEWS)
+
+$(SIZE_VIEWS): size-%:
+	$(SUWLDOSIZER) size tests/cases/sizes/$*.toml --topology dual-ea --tables $(GMID) --out build/sizes/$* \
+		> build/sizes-$*.txt
+	mv build/sizes-$*.txt build/sizes/$*/size.txt
+	$(SUWLDOSIZER) emit build/sizes/$* --spice --gds --lef > build/sizes/$*/emit.txt
+
+signoff-sizes: $(SIZE_CHECKS)
+
+print-sizes:
+	@echo $(SIZES)
+
+$(SIZE_CHECKS): signoff-size-%: size-%
+	signoff run signoff/aon.toml --only drc,lvs,lef -D design=build/sizes/$* -D size=-$* > build/sizes/$*/signoff.txt
 
 test:
 	$(PYTHON) -m pytest -q

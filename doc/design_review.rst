@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the plan stands here with the case that fails, its severity, what we did about it, and the test or run that covers it. Where the part is not built yet, the row names the pending row that holds it open. Findings DR1 to DR10 come from the review of the architecture of 2026-12-24. SR1 and SR2 come from a second reading of the plan and the specification, in which nothing was simulated, and each was then run here at the shortest bench that shows it. F1 to F7 come from a feasibility study of the loop on the schematic with ideal capacitors and the kit's transistors, F8 and F9 from a feasibility study of the power-up hold, R1 to R4 from a third reading of the revised plan with hand calculations only, H1 to H3 from the simulation of the hold built here, L1 from drawing the amplifiers, and T1 to T4 from the sign-off of the extracted top cell. The figures of F1 to F9 are those studies' figures, and none of them was run again in this repository.
+Each finding against the plan stands here with the case that fails, its severity, what we did about it, and the test or run that covers it. Where the part is not built yet, the row names the pending row that holds it open. Findings DR1 to DR10 come from the review of the architecture of 2026-12-24. SR1 and SR2 come from a second reading of the plan and the specification, in which nothing was simulated, and each was then run here at the shortest bench that shows it. F1 to F7 come from a feasibility study of the loop on the schematic with ideal capacitors and the kit's transistors, F8 and F9 from a feasibility study of the power-up hold, R1 to R4 from a third reading of the revised plan with hand calculations only, H1 to H3 from the simulation of the hold built here, L1 from drawing the amplifiers, T1 to T4 from the sign-off of the extracted top cell, and G1 from trying the layout generator on specifications other than the always-on one after that sign-off. The figures of F1 to F9 are those studies' figures, and none of them was run again in this repository.
 
 .. list-table::
    :header-rows: 1
@@ -178,3 +178,8 @@ Each finding against the plan stands here with the case that fails, its severity
      - Under a layout fault signoff probes only the nets labelled in the top cell, and the dc bench probed PG, so the tap-short fault's ``spec:vout`` entry gave no value at any run.
      - The dc bench probes no inner net; PG's levels at 10 uA and 2 mA (DR1) moved to the load bench, which no fault runs.
      - ``divider_tap_short_vout`` caught at every run (``signoff run``).
+   * - G1
+     - high
+     - The sizer accepts other specifications, but the layout generator failed on three of four tried: VOUT 1.0 V from VREF 0.6 V (a divider of 8 + 12 units) stopped in KLayout on the divider's plan of two equal strings and left no GDS of any cell, with no cell named; a bleed of 16 x IBIAS (10 uA to 1 mA into 10 to 50 pF, or IBIAS 200 to 500 nA) stopped on the bias cell's fixed plan of 20 fingers; with Cc of 5.0 pF (IBIAS 200 to 500 nA) PG, P and the bias cell's VG were one net in LVS of ldo_aon, because the capacitors' spots and lanes were fixed numbers; a bias cell 0.9 um taller (IBIAS 120 to 300 nA) broke TM1.b between its own capacitor and the lane of Cp; and at 5 mA the 2 um VIN and VOUT straps carried 2.5 mA/um against 2 mA/um, which no check saw.
+     - The rows cells' plans and the divider's interleave follow ``design.json`` (``layout/plans.py``): unequal strings are mirrored about the row's centre, and ``size`` refuses on paper a split or a finger count that the plans cannot draw, naming the cell and the rule. The top cell places its capacitors and their TopMetal1 lanes from the cells' real sizes and the kit's spacings. The sizer sizes the VIN and VOUT straps from the largest load at 2 mA/um and counts their Via2 at 0.4 mA each. An emit that fails in KLayout names the cell and writes no GDS or LEF of any cell. CI draws five sizes besides the always-on design.
+     - ``make signoff-sizes`` in every ``.ci/run``: vout_1v0, bleed_16, cc_large, bias_tall and load_5ma of ``tests/cases/sizes/`` clean in DRC, LVS and LEF (the page "The regulator", "Other sizes"). ``test_divider_interleave`` (8 + 12, 12 + 8, 10 + 10, 12 + 12), ``test_centroid_check_catches_strings_side_by_side``, ``test_divider_refuses_a_string_it_cannot_draw``, ``test_bias_plan_follows_the_bleed``, ``test_fast_path_plan_follows_the_tail``, ``test_plan_refuses_fingers_that_the_design_does_not_give``, ``test_sizer_refuses_on_paper_what_the_layout_cannot_draw``, ``test_strap_width_against_the_load`` (2 and 5 mA, read from the drawn top cell) and ``test_failed_emit_leaves_no_gds_and_names_the_cell``.

@@ -224,7 +224,7 @@ Split in two, each finger of the loads and pairs is half as wide, and the kit's 
 Layout of the amplifiers and the bias cell
 ------------------------------------------
 
-``layout/rows.py`` draws ``fast_path``, ``accurate_path`` and the transistors of ``bias`` from ``design.json`` and a plan in ``layout/build.py`` that lists each row's fingers from west to east. Every finger is an SG13_dev PCell with one gate, all in one orientation (source strip on the west), so that the plan can interleave the fingers of a pair or a mirror; a device of ng fingers in the netlist is ng fingers in the plan, and a stack (MNG, MNH) is its pieces in series through their own nets, as the netlist writes them. The NMOS row stands on a ptap1 strip 1 um wide, the PMOS fingers in one N-well for each bulk net with an ntap1 strip 1 um wide, and ThickGateOx covers each row. Between the rows a channel holds one Metal3 track for each net; each terminal drops to its track on Metal2, the drops of the NMOS row from below and those of the wells from above, and the wells' row shifts in steps of 0.25 um until no two drops collide. Nets of the NMOS row lie low in the channel and those of the wells high. The ports leave on their tracks at the west edge, on Metal3, where the top cell meets them on its track grid (Metal2 vertical, Metal3 horizontal).
+``layout/rows.py`` draws ``fast_path``, ``accurate_path`` and the transistors of ``bias`` from ``design.json`` and a plan in ``layout/plans.py`` that lists each row's fingers from west to east. The plans take their counts from ``design.json``, so a bleed of 16 x IBIAS is drawn as eight fingers of MN2 on each side of MN0 and MN1, and a fast-path tail of 4 x IBIAS as two fingers of MP1 on each side of the PMOS mirror. A plan that would draw a finger that ``design.json`` does not give, or leave one out, is refused with the cell named. Every finger is an SG13_dev PCell with one gate, all in one orientation (source strip on the west), so that the plan can interleave the fingers of a pair or a mirror; a device of ng fingers in the netlist is ng fingers in the plan, and a stack (MNG, MNH) is its pieces in series through their own nets, as the netlist writes them. The NMOS row stands on a ptap1 strip 1 um wide, the PMOS fingers in one N-well for each bulk net with an ntap1 strip 1 um wide, and ThickGateOx covers each row. Between the rows a channel holds one Metal3 track for each net; each terminal drops to its track on Metal2, the drops of the NMOS row from below and those of the wells from above, and the wells' row shifts in steps of 0.25 um until no two drops collide. Nets of the NMOS row lie low in the channel and those of the wells high. The ports leave on their tracks at the west edge, on Metal3, where the top cell meets them on its track grid (Metal2 vertical, Metal3 horizontal).
 
 .. list-table::
    :header-rows: 1
@@ -242,7 +242,7 @@ Layout of the amplifiers and the bias cell
      - VIN: dummy, MP2 MP1 MP2, MP5, dummy (the tail about its leg); CS: dummy, MP3 MP4 MP4 MP3, dummy (the input pair, common-centroid)
      - 121.53 x 25.32, 3077
    * - bias
-     - dummy, ten fingers of MN2, MN0 MN1, ten fingers of MN2, dummy (the IBIAS mirror amid the bleed), then the hold's NMOS in a line
+     - dummy, half the bleed's fingers of MN2 (ten for 20 x IBIAS), MN0 MN1, the other half, dummy (the IBIAS mirror amid the bleed), then the hold's NMOS in a line
      - VIN: dummy, MPSS MP0, dummy, the hold's PMOS, MPT2 MPT1 MPT2
      - 460.07 x 78.91, 36304
    * - cap_cp
@@ -254,16 +254,64 @@ The sizer draws the pairs, the loads and the mirrors of both amplifiers in two f
 
 East of the wells and above the channel, ``bias`` holds RSS as 32 rhigh segments of 0.5 x 48.2 um in a serpentine between two ptap1 ties, and CSS, CT, CVG and CSI as one cap_cmim each; the bottom plates reach the channel through a Metal5 tab and a stack of vias, the top plates on TopMetal1 through TopVia1 onto a Metal5 island. The long NMOS row of the bleed (20 fingers at L = 10 um) sets the cell's width. In ``signoff run signoff/aon.toml`` every drawn cell passes drc, lvs and lef.
 
+Layout of the divider
+---------------------
+
+``fb_divider`` stands its units in one row of rhigh PCells at a pitch of the unit's width and 1 um, with a dummy tied to VSS at each end and a ptap1 tie beyond it. Each string runs west to east in a serpentine, its joints alternating above and below the units, and the top string's jumpers lie on the first Metal2 level on either side while the bottom string's lie on the second, so the two strings cross only on different levels. The strings need an even count each, so that both ends of a string lie on the lower edge, where TOP, VSS and FB leave. The first two units are the first of each string (TOP and VSS) and the last two are the last of each (FB), so no jumper passes a port.
+
+Equal strings alternate, A B A B, as in the always-on design (12 + 12 units), and their centroids lie one pitch apart. Unequal strings are mirrored about the centre of the row, which puts both centroids on it. For VOUT 1.0 V from VREF 0.6 V the sizer gives 8 + 12 units, drawn as
+
+    A B B A B A B B A B | B A B B A B A B B A
+
+between the dummies. ``layout/plans.py`` refuses a string of an odd count or of fewer than two units, naming the cell, and ``size`` refuses such a design on paper with the same words, as it does a rows cell whose plan would not draw every finger once. The sizer's divider always doubles its least split, so it does not give an odd string.
+
 The top cell
 ------------
 
-``ldo_aon`` stands its circuits in one column east of a bus of Metal2 verticals, one for each net (``draw_top`` in ``layout/build.py``): from the bottom, bias, fast_path, accurate_path, pass_pmos and fb_divider, with gaps of 8 um. The rows cells' Metal3 ports run west to their buses and land on them by Via2. The pass array's source and drain leave up and down into the gaps on Metal2 and run west on Metal3 straps 2 um wide, landed by two rows of Via2 along their width, to the VIN and VOUT buses (2 um wide, like VSS's); its well tie joins the source strap, and its gate runs west to PG's bus. The divider's ports drop into the gap under it and run west. RBRK, turned across the bus, lands its two pads on the buses of PGA and PG in the gap under the pass array. VIN and VOUT are labelled on their straps beside the pass array, VSS, VREF and IBIAS at the lower ends of their buses, all on metal in the top cell.
+``ldo_aon`` stands its circuits in one column east of a bus of Metal2 verticals, one for each net (``draw_top`` in ``layout/build.py``): from the bottom, bias, fast_path, accurate_path, pass_pmos and fb_divider, with gaps of 8 um. The rows cells' Metal3 ports run west to their buses and land on them by Via2. The pass array's source and drain leave up and down into the gaps on Metal2 and run west on Metal3 straps to the VIN and VOUT buses (2 um wide, like VSS's); its well tie joins the source strap, and its gate runs west to PG's bus. The sizer sizes the straps from the largest load by the rule that the pass array follows, 2 mA/um on Metal3 (SG13G2 Process Specification, section 2.15), and never narrower than the buses: 2 um for 2 mA, where 1 um would carry it, and 2.5 um for 5 mA. Rows of Via2 at a pitch of 1 um across the strap's width and 0.6 um along the pass array land it on the Metal2 below, and the generator refuses a strap with fewer Via2 than the load needs at 0.4 mA each (the Via1 figure, which we take for Via2's cut of the same size): 5 for 2 mA and 13 for 5 mA, against 52 (VOUT) and 60 (VIN) drawn for 2 mA and 136 and 142 for 5 mA. The divider's ports drop into the gap under it and run west. RBRK, turned across the bus, lands its two pads on the buses of PGA and PG in the gap under the pass array. VIN and VOUT are labelled on their straps beside the pass array, VSS, VREF and IBIAS at the lower ends of their buses, all on metal in the top cell.
 
-Cc, Cp and the output capacitor lie over the bias cell, whose rows, RSS and hold use no metal above Metal3; MIM needs only Metal5 and TopMetal1 clear, and the kit's deck has no rule against devices under it. Cc sits over the west end of the rows and the PMOS row, Cp and the output capacitor over the east end of the rows and the empty corner above them, clear of the bias cell's own four capacitors (x 154 to 291 um of the cell). Each bottom plate (VOUT for Cc, VSS for the others) runs west on Metal5 over the rows to a stack of vias onto its bus; each top plate rises on TopMetal1 to a lane of its own and runs west to TopVia1 and a Metal5 island over its bus, and steps down the same stack. The lanes of Cp and of the output capacitor pass above the bias cell's capacitors, 2.2 um and more from their TopMetal1 (TM1.b asks 1.64 um). The bottom plates face the circuits, so the high-impedance top plates (PG for Cc, P for Cp) see the rows only through them. The generator refuses a stack onto a bus where another net's Metal3 stub crosses it or where its own stub's via lies within 0.8 um.
+Cc, Cp and the output capacitor lie over the bias cell, whose rows, RSS and hold use no metal above Metal3; MIM needs only Metal5 and TopMetal1 clear, and the kit's deck has no rule against devices under it. The generator places them from the cells' real sizes (``capacitors`` in ``layout/build.py``). It keeps clear the box of the bias cell's own capacitors, read from its Metal4 to TopMetal1, and takes the capacitors west to east, each in the next spot where it fits with 7.64 um between neighbours (TM1.b and 6 um), over the bias cell or past its east end. Each bottom plate (VOUT for Cc, VSS for the others) runs west on Metal5 to a stack of vias onto its bus, below every capacitor west of it, so the capacitors' feet step down by 3 um from west to east, from 14 um above the cell's foot; a capacitor east of the bias cell's own passes 1.5 um or more below their Metal5. Each top plate rises on TopMetal1 to a lane of its own and runs west to TopVia1 and a Metal5 island over its bus, and steps down the same stack. A lane lies 2.04 um (TM1.b and 0.4 um) above all TopMetal1 west of it, the bias cell's own included where it passes them, so the lanes step up from west to east, and the fast path stands at least 3 um above the highest lane. The bottom plates face the circuits, so the high-impedance top plates (PG for Cc, P for Cp) see the rows only through them. A stack onto a bus may not meet another net's Metal3 stub that crosses it or lie within 0.8 um of its own stub's via; the generator moves a foot down, or a lane up, in steps of 0.5 um until it is clear.
+
+In the always-on design Cc and Cp lie over the west end of the rows and the PMOS row, and the output capacitor over the east end of the rows, east of the bias cell's capacitors; the larger Cc of 5 pF of two sizes in the next section takes more of the west, and a taller bias cell lifts the lanes that pass its capacitors.
 
 The divider's top meets the VOUT bus a few micrometres from the VOUT strap and pin, and the load current runs from the pass array's drain along the strap to the pin without passing the bus where the divider senses. The top cell is 482.6 x 215.6 um, 104041 um2 against the area row's 40000 um2 (stretch); the column of the first layout, with the capacitors beside the circuits, was 482.6 x 390.0 um (188180 um2). The bias cell's width (460 um, set by the bleed's row of 20 fingers at L = 10 um) and the column of narrow cells above it set the rest; setting the amplifiers, the pass array and the divider side by side over a channel is the next step for the area.
 
 Every N+ area outside a well lies within 20 um of a substrate tie in every drawn cell and in the top cell (``test_every_nplus_within_20um_of_a_substrate_tie``, ``layout/ties.py``); the kit's deck bounds only the way from P+ in a well to its well tie (LU.a), so this check of ours stands in for the other, with cases 0.1 um inside and past the reach.
+
+Other sizes
+-----------
+
+Five specifications in ``tests/cases/sizes/`` change the always-on one where the generator must follow the design, and ``make signoff-sizes`` sizes and draws each into ``build/sizes/`` and runs ``signoff run signoff/aon.toml --only drc,lvs,lef`` on it, with the design folder and the run's name as variables of the configuration. CI runs it beside the sign-off of the always-on design. The first four broke the generator before it followed ``design.json`` (G1 of the design review). Their benches are not run yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - size
+     - change against ``specs/aon_1v2.toml``
+     - what the generator must follow
+     - top cell (um)
+   * - vout_1v0
+     - VOUT 1.0 V, its window and power-up peak with it
+     - a divider of 8 + 12 units, 20 pass fingers, Cc 5.0 pF
+     - 482.565 x 215.79
+   * - bleed_16
+     - load 10 uA to 1 mA into 10 to 50 pF
+     - a bleed of 16 x IBIAS, 12 pass fingers
+     - 439.745 x 215.6
+   * - cc_large
+     - IBIAS 200 to 500 nA, Iq limit 20 uA
+     - Cc 5.0 pF and Cp 0.76 pF, a bleed of 16 x IBIAS, a bias cell 83.34 um tall
+     - 447.415 x 228.11
+   * - bias_tall
+     - IBIAS 120 to 300 nA, Iq limit 20 uA
+     - a bias cell 79.79 um tall (0.88 um taller), Cc 4.5 pF
+     - 482.565 x 218.36
+   * - load_5ma
+     - load 10 uA to 5 mA
+     - 52 pass fingers and straps 2.5 um wide
+     - 482.565 x 216.1
+
+Each is clean in DRC, LVS and LEF (``make signoff-sizes`` on this tree). A size that is not clean stays in ``signoff/pending`` under ``aon-SIZE`` with its error.
 
 Figures on the extracted top cell
 ---------------------------------

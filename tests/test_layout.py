@@ -260,3 +260,65 @@ def test_tie_check_of_a_broken_input_fails(tmp_path, case):
 def test_every_nplus_within_20um_of_a_substrate_tie(built, name):
     from suwldosizer.layout import ties
     assert ties.untied(built.folder / f"{name}.gds", name) == []
+
+
+def test_failed_emit_leaves_no_gds_and_names_the_cell(built, tmp_path, capsys):
+    import json
+
+    from suwldosizer import cli
+
+    data = json.loads(built.path.read_text())
+    data["fb_divider"]["units_top"] = 7
+    (tmp_path / "design.json").write_text(json.dumps(data))
+    for name in DRAWN:
+        (tmp_path / f"{name}.gds").write_text("from an earlier run")
+        (tmp_path / f"{name}.lef").write_text("from an earlier run")
+
+    assert cli.main(["emit", str(tmp_path), "--gds", "--lef"]) == 2
+    assert "cell fb_divider: the top string has 7 units" in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.gds")) and not list(tmp_path.glob("*.lef"))
+
+
+@pytest.fixture(scope="session")
+def built_5ma(tmp_path_factory, tables):
+    from conftest import CASES
+
+    from suwldosizer import design, spec
+    from suwldosizer.layout import write_gds
+    from suwldosizer.sizing import size_dual_ea
+
+    folder = tmp_path_factory.mktemp("load_5ma")
+    path = design.save(size_dual_ea(spec.read(CASES / "sizes" / "load_5ma.toml"), tables), folder)
+    write_gds(path, folder)
+    return folder
+
+
+def strap_widths(folder):
+    """Height of the top cell's VIN and VOUT pins, which span their straps' width."""
+    layout = db.Layout()
+    layout.read(str(folder / "ldo_aon.gds"))
+    pins = labelled_pins(layout, layout.cell("ldo_aon"))
+    return {net: [round(y2 - y1, 3) for metal, x1, y1, x2, y2 in pins[net] if metal == "Metal3"]
+            for net in ("VIN", "VOUT")}
+
+
+# The hand calculation: Iload / (2 mA/um) on Metal3, never below the 2 um of the buses, and Iload / 0.4 mA Via2
+@pytest.mark.parametrize("load, needed, width, vias", [(2e-3, 1.0, 2.0, 5), (5e-3, 2.5, 2.5, 13)])
+def test_strap_width_against_the_load(built, built_5ma, load, needed, width, vias):
+    from suwldosizer.sizing.power_stage import size_straps
+
+    straps = size_straps(load)
+    assert straps["width_needed"] * 1e6 == pytest.approx(needed, abs=1e-9)
+    assert straps["width"] * 1e6 == pytest.approx(width, abs=1e-9)
+    assert straps["vias_needed"] == vias
+    folder = built.folder if load == 2e-3 else built_5ma
+    assert strap_widths(folder) == {"VIN": [width], "VOUT": [width]}
+
+
+@pytest.mark.parametrize("load", [0.0, -2e-3])
+def test_straps_refuse_a_load_of_nothing(load):
+    from suwldosizer.sizing import SizingError
+    from suwldosizer.sizing.power_stage import size_straps
+
+    with pytest.raises(SizingError, match="the straps are sized for it"):
+        size_straps(load)

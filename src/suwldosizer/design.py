@@ -8,7 +8,7 @@ from typing import Any
 
 from . import __version__
 
-FORMAT = 2
+FORMAT = 3
 
 
 class DesignError(RuntimeError):
@@ -41,6 +41,7 @@ SCHEMA: dict[str, Any] = {
     "cap_out": CAPACITOR,
     "cap_cp": CAPACITOR,
     "rbrk": {"model": str, "w": float, "l": float, "r": float},
+    "straps": {"metal": str, "width": float, "current": float, "vias_needed": int},
     "bias": {"devices": Devices,
              "hold": {"rss": {"model": str, "w": float, "l": float, "segments": int, "r": float},
                       "css": CAPACITOR, "cvg": CAPACITOR, "ct": CAPACITOR, "csi": CAPACITOR}},

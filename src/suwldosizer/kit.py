@@ -144,6 +144,8 @@ JMAX_METAL1 = 1.0e-3 / 1e-6   # A/m for w > 0.36 um
 JMAX_METAL2 = 2.0e-3 / 1e-6   # A/m for w > 0.3 um, also Metal3 to Metal5
 IMAX_CONT = 0.3e-3
 IMAX_VIA1 = 0.4e-3
+# Via2 has Via1's cut (V2.a = V1.a), and is held to Via1's figure
+IMAX_VIA2 = IMAX_VIA1
 
 # GDS layers (layer, datatype)
 

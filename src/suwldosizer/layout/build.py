@@ -151,19 +151,16 @@ def draw_pass(layout, design):
 
 
 def draw_divider(layout, design):
+    from suwldosizer.layout.plans import divider_order
     spec = design["fb_divider"]
-    top_units, bottom_units = spec["units_top"], spec["units_bottom"]
-    if top_units != bottom_units or top_units % 2:
-        raise RuntimeError(f"the divider layout interleaves two equal strings of an even count; "
-                           f"got {top_units} and {bottom_units} units")
-    count = top_units
+    order = divider_order(spec["units_top"], spec["units_bottom"])
     cell = Cell(layout, "fb_divider")
-    w, length = spec["w"] * 1e6, spec["l"] * 1e6
+    w = spec["w"] * 1e6
     pitch = w + 1.0
     params = {"w": um_text(spec["w"]), "l": um_text(spec["l"]), "b": "0"}
 
-    # Positions: dummy, A0 B0 A1 B1 ... , dummy
-    units = 2 * count + 2
+    # Positions: dummy, the strings' units west to east, dummy
+    units = len(order)
     pads = {}
     for position in range(units):
         pcell = cell.place(kit.RHIGH, params, position * pitch, 0.0)
@@ -196,16 +193,16 @@ def draw_divider(layout, design):
         y = level(side, number)
         cell.box("Metal2", min(xc[first], xc[second]) - half, y - half, max(xc[first], xc[second]) + half, y + half)
 
-    position_a = [1 + 2 * index for index in range(count)]
-    position_b = [2 + 2 * index for index in range(count)]
+    position_a = [index for index, unit in enumerate(order) if unit == "A"]
+    position_b = [index for index, unit in enumerate(order) if unit == "B"]
 
-    # String A from TOP: A0 bottom, then alternately top and bottom joints
-    for index in range(count - 1):
+    # Each string a serpentine from its west unit, its first joint on top; A's jumpers on the first level
+    # and B's on the second, so that the strings cross only on different levels
+    for index in range(len(position_a) - 1):
         side = 1 if index % 2 == 0 else -1
         jumper(position_a[index], position_a[index + 1], side, 1)
-    # String B from FB at the right, to VSS at B0
-    for index in range(count - 1, 0, -1):
-        side = 1 if (count - 1 - index) % 2 == 0 else -1
+    for index in range(len(position_b) - 1, 0, -1):
+        side = 1 if (index - 1) % 2 == 0 else -1
         jumper(position_b[index], position_b[index - 1], side, 2)
 
     # Ties, rail and ports below
@@ -236,46 +233,25 @@ def draw_divider(layout, design):
 
     # FB joins the last units of both strings, which stand side by side
     last_a, last_b = position_a[-1], position_b[-1]
+    if abs(last_a - last_b) != 1:
+        raise RuntimeError(f"the strings end at positions {last_a} and {last_b}, not side by side")
     stub(last_a, -1, 1)
     stub(last_b, -1, 1)
     y = level(-1, 1)
-    cell.box("Metal2", xc[last_a] - half, y - half, xc[last_b] + half, y + half)
+    cell.box("Metal2", min(xc[last_a], xc[last_b]) - half, y - half, max(xc[last_a], xc[last_b]) + half, y + half)
     port((xc[last_a] + xc[last_b]) / 2, y, "FB")
     return cell
 
 
-# Transistor cells, from a plan of fingers in rows
-
-# Each name takes the next finger of its device; the N-wells are given with their bulk nets.
-PLANS = {
-    "fast_path": {
-        "nmos": ["MDN", "MN1", "MN3", "MN3", "MN1", "MN2", "MN4", "MN4", "MN2", "MDN"],
-        "wells": [("VIN", ["MDP", "MP1", "MP4", "MP5", "MP5", "MP4", "MP1", "MDP"]),
-                  ("CS", ["MDC", "MP2", "MP3", "MP3", "MP2", "MDC"])],
-        "ports": ["VIN", "VSS", "PB", "VREF", "FB", "PG"],
-    },
-    "accurate_path": {
-        "nmos": ["MDN", "MN1", "MN2", "MN3", "MN3", "MN2", "MN4", "MDN"],
-        "wells": [("VIN", ["MDP", "MP2", "MP1", "MP2", "MP5", "MDP"]),
-                  ("CS", ["MDC", "MP3", "MP4", "MP4", "MP3", "MDC"])],
-        "ports": ["VIN", "VSS", "IBIAS", "VREF", "FB", "PG", "P"],
-    },
-    "bias": {
-        "nmos": ["MDN"] + ["MN2"] * 10 + ["MN0", "MN1"] + ["MN2"] * 10 + ["MDN"]
-                + ["MNS", "MNV"] + ["MNG"] * 7 + ["MNH"] * 2
-                + ["MNHS", "MI1N", "MA1N", "MA2N", "MI2N", "MNRD", "MNSD", "MNB"],
-        "wells": [("VIN", ["MDP", "MPSS", "MP0", "MDP", "MPG", "MPL", "MI1P", "MA1P", "MA2P", "MI2P", "MPU",
-                           "MPT2", "MPT1", "MPT2"])],
-        "ports": ["VIN", "VSS", "IBIAS", "VOUT", "PB", "PGA", "VREF", "VREFS"],
-    },
-}
+# Transistor cells, from a plan of fingers in rows (layout/plans.py)
 
 
 def draw_transistors(layout, design, name, extra=None):
     from suwldosizer.layout.rows import Finger, Rows
     from suwldosizer.netlist import NETS
+    from suwldosizer.layout.plans import plan as rows_plan
     devices = design[name]["devices"]
-    plan = PLANS[name]
+    plan = rows_plan(name, devices)
     used = {}
 
     def fingers(order):
@@ -295,10 +271,6 @@ def draw_transistors(layout, design, name, extra=None):
 
     nmos = fingers(plan["nmos"])
     wells = [(bulk, fingers(order)) for bulk, order in plan["wells"]]
-    wrong = {device: (used.get(device, 0), spec["ng"] * spec.get("stack", 1)) for device, spec in devices.items()
-             if used.get(device, 0) != spec["ng"] * spec.get("stack", 1)}
-    if wrong:
-        raise RuntimeError(f"{name}: the plan draws fingers that design.json does not give: {wrong}")
     cell = Cell(layout, name)
     Rows(cell, nmos, wells, plan["ports"]).draw(extra)
     return cell
@@ -436,13 +408,17 @@ BUS = {"VSS": (2.0, 2.0), "VIN": (5.0, 2.0), "VOUT": (8.0, 2.0), "IBIAS": (10.4,
        "P": (20.6, 0.6)}
 COLUMN_X = 23.5
 COLUMN_GAP = 8.0
-# Width of the VIN and VOUT straps of the pass array (Metal3), as wide as their buses
-STRAP = 2.0
-# Lower left corner of each capacitor over the bias cell, in the bias cell's frame (um), and the lower
-# edge of its top plate's TopMetal1 lane. The bias cell's own TopMetal1 ends at 73.3 um; the lane of
-# cap_out lies above the cell, in the gap under the fast path.
-CAP_SPOTS = {"cap_cc": (4.0, 14.0), "cap_cp": (300.0, 11.0), "cap_out": (336.0, 6.0)}
-CAP_LANES = {"cap_cc": 68.6, "cap_cp": 75.5, "cap_out": 79.3}
+# Capacitors over the bias cell, west to east: the first spot from its west edge, their spacing, the step
+# between their bottom plates' strips, and the least clearance of the TopMetal1 lanes
+CAPS = ("cap_cc", "cap_cp", "cap_out")
+CAP_WEST = 4.0
+CAP_SPACE = 6.0
+CAP_BOTTOM = 14.0
+CAP_STEP = 3.0
+CAP_FLOOR = 1.0
+LANE = 2.0
+LANE_SPACE = kit.RULE["TM1.b"] + 0.4
+LANE_CLEAR = 3.0
 # The via above each metal's lower neighbour
 VIAS = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4"}
 METAL_ORDER = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
@@ -455,6 +431,78 @@ def normalized(cell):
     cell.pins = [(metal, net, x1 + dx, y1 + dy, x2 + dx, y2 + dy)
                  for metal, net, x1, y1, x2, y2 in cell.pins]
     return cell
+
+
+def extent(cell, layers):
+    """The bounding box (um) of a cell's shapes on some layers, or None."""
+    box = pya.Box()
+    for name in layers:
+        box += cell.cell.bbox_per_layer(cell.layer(name))
+    return None if box.empty() else (box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU)
+
+
+def capacitors(top, cells, nets, place, stack, landing, free):
+    """Cc, Cp and the output capacitor over the bias cell, which lies at (COLUMN_X, 0); returns the top of
+    their TopMetal1 lanes.
+
+    The bias cell's rows and resistor use no metal above Metal3, and its own capacitors are kept clear.
+    Each capacitor takes the next spot west to east where it fits, over the bias cell or past its east
+    end. A bottom plate runs west on Metal5 to a stack onto its bus, below every capacitor west of it, so
+    the plates' strips step down from west to east. A top plate rises on TopMetal1 to a lane that runs
+    west, above all TopMetal1 west of it, to TopVia1 and a Metal5 island over its bus, and steps down
+    the same stack; the lanes step up from west to east."""
+    held = extent(cells["bias"], ("Metal4", "Via4", "Metal5", "MIM", "TopVia1", "TopMetal1"))
+    if held:
+        x1, y1, x2, y2 = held
+        held = (x1 + COLUMN_X, y1, x2 + COLUMN_X, y2)
+        held_tm1 = (extent(cells["bias"], ("TopMetal1",)) or held)[3]
+    spacing = max(kit.RULE["MIM.b"], kit.RULE["TM1.b"]) + CAP_SPACE
+    x = COLUMN_X + CAP_WEST
+    bottom = CAP_BOTTOM + CAP_STEP
+    tops = []                       # the TopMetal1 top of each capacitor west of the next
+    for name in CAPS:
+        cell = cells[name]
+        width = cell.cell.bbox().width() * DBU
+        if held and x + width > held[0] - spacing and x < held[2] + spacing:
+            x = held[2] + spacing
+        beyond_held = bool(held) and x > held[2]
+
+        # The bottom plate's strip: 0.6 um at the foot of the capacitor, below every strip and plate west
+        # of it and below the bias cell's own capacitors where it passes them
+        minus = nets[name]["MINUS"]
+        bottom -= CAP_STEP
+        while free(minus, bottom + 0.3) is not None:
+            bottom -= 0.5
+        if bottom < CAP_FLOOR:
+            raise RuntimeError(f"{name}: no room for its bottom plate's strip under the capacitors west of it")
+        if beyond_held and bottom + 0.6 + CAP_STEP / 2 > held[1]:
+            raise RuntimeError(f"{name}: its bottom plate's strip at {bottom:.2f} um would meet the bias cell's "
+                               f"capacitors, whose Metal5 starts at {held[1]:.2f} um")
+        pins = place(name, x, bottom)
+        _, mx1, my1, mx2, my2 = pins["MINUS"]
+        bx = BUS[minus][0]
+        top.box("Metal5", bx - 0.6, my1, mx2, my2 + 0.1)
+        landing(minus, (my1 + my2) / 2)
+        stack(bx, (my1 + my2) / 2, "Metal2", "Metal5", half=0.3)
+
+        # The top plate's lane, above all TopMetal1 west of it
+        _, px1, py1, px2, py2 = pins["PLUS"]
+        plus = nets[name]["PLUS"]
+        lane = max([py1] + [tm1 + LANE_SPACE for tm1 in tops]
+                   + ([held_tm1 + LANE_SPACE] if beyond_held else []))
+        while free(plus, lane + LANE / 2) is not None:
+            lane += 0.5
+        bx = BUS[plus][0]
+        top.box("TopMetal1", px1, py1, px2, lane + LANE)
+        top.box("TopMetal1", bx - 1.0, lane, px2, lane + LANE)
+        size = kit.RULE["TV1.a"]
+        top.box("TopVia1", bx - size / 2, lane + LANE / 2 - size / 2, bx + size / 2, lane + LANE / 2 + size / 2)
+        landing(plus, lane + LANE / 2)
+        stack(bx, lane + LANE / 2, "Metal2", "Metal5", half=0.4)
+
+        tops.append(max(bottom + extent(cell, ("TopMetal1",))[3], lane + LANE))
+        x += width + spacing
+    return max(tops)
 
 
 def draw_top(layout, design, cells):
@@ -480,12 +528,19 @@ def draw_top(layout, design, cells):
         reach[net].append(y)
         stubs.append((net, y, width / 2))
 
-    def landing(net, y):
-        """Record a stack onto net's bus at y, clear of the Metal3 stubs of the nets whose buses lie west
-        and of the vias of the net's own stubs."""
+    def free(net, y):
+        """The Metal3 stub that a stack onto net's bus at y would meet: one of a net whose bus lies west,
+        or a via of the net's own stubs; None where there is none."""
         for other, sy, half in stubs:
             if (other == net or BUS[other][0] < BUS[net][0]) and abs(sy - y) < half + 0.8:
-                raise RuntimeError(f"a stack onto {net}'s bus at y {y:.2f} um meets {other}'s stub at {sy:.2f} um")
+                return other, sy
+        return None
+
+    def landing(net, y):
+        """Record a stack onto net's bus at y, which must be free."""
+        met = free(net, y)
+        if met:
+            raise RuntimeError(f"a stack onto {net}'s bus at y {y:.2f} um meets {met[0]}'s stub at {met[1]:.2f} um")
         reach[net].append(y)
 
     def place(name, x, y):
@@ -495,13 +550,18 @@ def draw_top(layout, design, cells):
 
     nets = {name: dict(zip(PORTS[name], connections)) for _, connections, name in TOP}
     height = {name: cell.cell.bbox().height() * DBU for name, cell in cells.items()}
-    y = 0.0
-    for name in ("bias", "fast_path", "accurate_path"):
+
+    def rows_cell(name, y):
         for port, (metal, x1, y1, x2, y2) in place(name, COLUMN_X, y).items():
             if metal != "Metal3":
                 raise RuntimeError(f"{name}: port {port} is on {metal}, not on the west edge's Metal3")
             west(nets[name][port], x2, (y1 + y2) / 2, y2 - y1)
-        y += height[name] + COLUMN_GAP
+        return y + height[name] + COLUMN_GAP
+
+    y = rows_cell("bias", 0.0)
+    y = max(y, capacitors(top, cells, nets, place, stack, landing, free) + LANE_CLEAR)
+    for name in ("fast_path", "accurate_path"):
+        y = rows_cell(name, y)
 
     # RBRK turned across the buses, its pads landed on PGA's and PG's, in the gap under the pass array
     rbrk = design["rbrk"]
@@ -528,31 +588,37 @@ def draw_top(layout, design, cells):
     _, gx1, gy1, gx2, gy2 = pins["G"]
     stack(gx1 + 0.25, (gy1 + gy2) / 2, "Metal2", "Metal3", half=0.15)
     west("PG", gx1 + 0.25, (gy1 + gy2) / 2, 0.3)
+    strap_width = design["straps"]["width"] * 1e6
+
     def strap(net, x1, x2, y):
         """A Metal3 strap of the load's width from the net's bus east to x2 at y, landed on the Metal2 below
-        it from x1 to x2 and on the bus by two rows of Via2."""
-        top.box("Metal3", BUS[net][0] - 1.0, y, x2, y + STRAP)
-        columns = [x1 + 0.5 + 0.6 * k for k in range(int((x2 - x1 - 1.0) / 0.6) + 1)] + [BUS[net][0]]
-        for x in columns:
-            for row in (0.5, 1.5):
+        it from x1 to x2 by rows of Via2 at a pitch of 0.6 um, and on the bus by one column of them."""
+        top.box("Metal3", BUS[net][0] - 1.0, y, x2, y + strap_width)
+        columns = [x1 + 0.5 + 0.6 * k for k in range(int((x2 - x1 - 1.0) / 0.6) + 1)]
+        rows = [0.5 + 1.0 * k for k in range(int((strap_width - 1.0) / 1.0) + 1)]
+        if len(columns) * len(rows) < design["straps"]["vias_needed"]:
+            raise RuntimeError(f"the {net} strap lands on the pass array by {len(columns) * len(rows)} Via2, fewer "
+                               f"than the {design['straps']['vias_needed']} that carry its current")
+        for x in columns + [BUS[net][0]]:
+            for row in rows:
                 top.box("Via2", x - 0.095, y + row - 0.095, x + 0.095, y + row + 0.095)
-        reach[net] += [y, y + STRAP]
+        reach[net] += [y, y + strap_width]
 
     _, dx1, dy1, dx2, dy2 = pins["D"]
-    low = base - 1.0 - STRAP
+    low = base - 1.0 - strap_width
     top.box("Metal2", dx1, low, dx2, dy2)
     strap("VOUT", dx1, dx2, low)
-    top.pin("Metal3", "VOUT", BUS["VOUT"][0] + 2.0, low, BUS["VOUT"][0] + 4.0, low + STRAP)
+    top.pin("Metal3", "VOUT", BUS["VOUT"][0] + 2.0, low, BUS["VOUT"][0] + 4.0, low + strap_width)
     _, sx1, sy1, sx2, sy2 = pins["S"]
     _, bx1, by1, bx2, by2 = pins["B"]
     high = sy2 + 1.0
-    top.box("Metal2", sx1, sy1, sx2, high + STRAP)
+    top.box("Metal2", sx1, sy1, sx2, high + strap_width)
     via1(top, (bx1 + bx2) / 2, (by1 + by2) / 2)
-    top.box("Metal2", (bx1 + bx2) / 2 - 0.3, (by1 + by2) / 2 - 0.3, (bx1 + bx2) / 2 + 0.3, high + STRAP)
-    top.box("Metal2", sx2, high, (bx1 + bx2) / 2 + 0.3, high + STRAP)
+    top.box("Metal2", (bx1 + bx2) / 2 - 0.3, (by1 + by2) / 2 - 0.3, (bx1 + bx2) / 2 + 0.3, high + strap_width)
+    top.box("Metal2", sx2, high, (bx1 + bx2) / 2 + 0.3, high + strap_width)
     strap("VIN", sx1, sx2, high)
-    top.pin("Metal3", "VIN", BUS["VIN"][0] + 2.0 + 4.0, high, BUS["VIN"][0] + 2.0 + 6.0, high + STRAP)
-    y = high + STRAP + COLUMN_GAP
+    top.pin("Metal3", "VIN", BUS["VIN"][0] + 2.0 + 4.0, high, BUS["VIN"][0] + 2.0 + 6.0, high + strap_width)
+    y = high + strap_width + COLUMN_GAP
 
     # Divider: its ports on its lower edge drop into the gap and run west
     pins = place("fb_divider", COLUMN_X, y)
@@ -563,30 +629,6 @@ def draw_top(layout, design, cells):
         stack((x1 + x2) / 2, ly, "Metal2", "Metal3", half=0.2)
         west(nets["fb_divider"][port], (x1 + x2) / 2, ly)
     y += height["fb_divider"] + COLUMN_GAP
-
-    # Capacitors over the bias cell, whose rows and resistor use no metal above Metal3 and whose own
-    # capacitors (Metal4 to TopMetal1) lie between x 154 and 291 um of the cell. Each bottom plate runs
-    # west on Metal5 from its pin to a stack onto its bus; each top plate rises on TopMetal1 to its lane,
-    # runs west to TopVia1 and a Metal5 island over its bus, and steps down the same stack. The lanes of
-    # cap_cp and cap_out pass above the bias cell's capacitors, by TM1.b at least.
-    for name, (cx, cy) in CAP_SPOTS.items():
-        pins = place(name, COLUMN_X + cx, cy)
-        _, mx1, my1, mx2, my2 = pins["MINUS"]
-        minus = nets[name]["MINUS"]
-        bx = BUS[minus][0]
-        top.box("Metal5", bx - 0.6, my1, mx2, my2 + 0.1)
-        landing(minus, (my1 + my2) / 2)
-        stack(bx, (my1 + my2) / 2, "Metal2", "Metal5", half=0.3)
-        _, px1, py1, px2, py2 = pins["PLUS"]
-        plus = nets[name]["PLUS"]
-        bx = BUS[plus][0]
-        ty = CAP_LANES[name]
-        top.box("TopMetal1", px1, py1, px2, ty + 2.0)
-        top.box("TopMetal1", bx - 1.0, ty, px2, ty + 2.0)
-        size = kit.RULE["TV1.a"]
-        top.box("TopVia1", bx - size / 2, ty + 1.0 - size / 2, bx + size / 2, ty + 1.0 + size / 2)
-        landing(plus, ty + 1.0)
-        stack(bx, ty + 1.0, "Metal2", "Metal5", half=0.4)
 
     # The buses, and the ports that only they carry, labelled at their lower ends
     for net, ys in reach.items():
@@ -628,11 +670,18 @@ def main():
         layout.write(str(out / f"{name}.gds"), options)
         print(f"wrote {out / (name + '.gds')}")
 
+    def drawn(name, draw, *arguments):
+        try:
+            return normalized(draw(*arguments))
+        except Exception as error:          # noqa: BLE001, the cell's name goes with any failure
+            print(f"suwldosizer layout: cell {name}: {str(error).removeprefix(name + ': ')}", file=sys.stderr)
+            sys.exit(1)
+
     # Every cell is drawn once into one layout, which holds the top cell too; each file takes one cell
-    # and the cells under it
+    # and the cells under it. Nothing is written until every cell is drawn.
     layout = fresh()
-    cells = {name: normalized(draw(layout, design)) for name, draw in drawers.items()}
-    normalized(draw_top(layout, design, cells))
+    cells = {name: drawn(name, draw, layout, design) for name, draw in drawers.items()}
+    drawn("ldo_aon", draw_top, layout, design, cells)
     for name in [*drawers, "ldo_aon"]:
         write(layout, name)
 

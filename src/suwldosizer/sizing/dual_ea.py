@@ -11,12 +11,13 @@ from pathlib import Path
 
 from .. import gmid, kit
 from ..design import Design
+from ..layout import plans
 from ..spec import LdoSpec
 from . import compensation
 from .hold import size_hold
 from .loop_model import fb_figures, loop_at_fb, stack
 from .power_stage import (COUT, SizingError, check_pass_area, size_capacitor, size_divider, size_pass, size_rbrk,
-                          snap)
+                          size_straps, snap)
 
 TYPICAL = ("mos_tt", 27.0)
 WORST_CORNERS = [(corner, temp) for corner in kit.MOS_CORNERS for temp in (-40.0, 125.0)]
@@ -243,7 +244,7 @@ def size_dual_ea(spec: LdoSpec, tables: Path | dict = Path("build/gmid")) -> Des
     pg = pg_range(spec, tables, pass_cell)
     base = {"kit": spec.kit, "topology": "dual-ea", "spec": spec_record(spec),
             "tables": {model: table.kit_version for model, table in tables.items()},
-            "pass_pmos": pass_cell, "fb_divider": divider, "rbrk": size_rbrk(),
+            "pass_pmos": pass_cell, "fb_divider": divider, "rbrk": size_rbrk(), "straps": size_straps(spec.iload[1]),
             "cap_out": size_capacitor(COUT, "on-chip part of the output capacitance, fixed")}
 
     misses = []
@@ -279,9 +280,20 @@ def size_dual_ea(spec: LdoSpec, tables: Path | dict = Path("build/gmid")) -> Des
                      **predict_spread(spec, data), **ibias_window(spec, tables, data, plan, bleed, rows),
                      "iq_max_hot": iq["iq_max"] + spec.vout / (divider["r_total"] * (1 + kit.RHIGH_TC1 * 98.0))
                      - divider["current"]}
+        drawable(data)
         return Design({**data, "branches": rows, "predicted": predicted})
     raise SizingError("compensation: no plan of fast-path current and bleed holds the loop rows on paper; "
                       + "; ".join(misses))
+
+
+def drawable(data: dict) -> None:
+    """Refuse on paper what the layout's plans cannot draw: the divider's split and every rows cell's fingers."""
+    try:
+        plans.divider_order(data["fb_divider"]["units_top"], data["fb_divider"]["units_bottom"])
+        for name in plans.PLANS:
+            plans.plan(name, data[name]["devices"])
+    except plans.PlanError as error:
+        raise SizingError(f"layout: {error}") from None
 
 
 def sigma_vt(device: dict) -> float:

@@ -29,6 +29,10 @@ DIVIDER_RATIO_TOL = 1e-3
 
 COUT = 10e-12
 
+# The top cell's VIN and VOUT straps on Metal3, never narrower than the buses they leave from
+STRAP_MIN = 2.0e-6
+STRAP_VIA_PITCH = 0.6e-6
+
 
 class SizingError(ValueError):
     pass
@@ -123,6 +127,16 @@ def size_divider(vout: float, vref: float, current: float = DIVIDER_CURRENT) -> 
         "r_unit": r_unit, "r_total": r_total, "current": vout / r_total,
         "ratio": bottom / (top + bottom), "sigma_vout": sigma_vout,
     }
+
+
+def size_straps(iload_max: float) -> dict:
+    """The VIN and VOUT straps of the top cell: W = Iload / (2 mA/um) on Metal3, and as many Via2 as carry it."""
+    if iload_max <= 0:
+        raise SizingError(f"load current {iload_max} A must be above zero; the straps are sized for it")
+    needed = iload_max / kit.JMAX_METAL2
+    width = max(STRAP_MIN, math.ceil(needed / kit.GRID - 1e-6) * kit.GRID)
+    return {"metal": "Metal3", "width": round(width, 12), "width_needed": needed, "current": iload_max,
+            "vias_needed": math.ceil(iload_max / kit.IMAX_VIA2 - 1e-9)}
 
 
 RBRK_W = 1e-6

@@ -16,6 +16,10 @@ def report(design: dict) -> str:
     lines.append(f"fb_divider     {item['units_top']} + {item['units_bottom']} units of {item['w'] * 1e6:g} x "
                  f"{item['l'] * 1e6:.2f} um, {item['r_total'] / 1e6:.4f} Mohm, {item['current'] * 1e6:.4f} uA, "
                  f"3 sigma of VOUT {3 * item['sigma_vout'] * spec['vout'] * 1e3:.1f} mV")
+    item = design["straps"]
+    lines.append(f"straps         VIN and VOUT on {item['metal']}, {item['width'] * 1e6:g} um wide for "
+                 f"{item['current'] * 1e3:g} mA ({item['width_needed'] * 1e6:g} um at 2 mA/um), "
+                 f"at least {item['vias_needed']} Via2 each")
     for name in ("cap_cc", "cap_cp", "cap_out"):
         item = design[name]
         lines.append(f"{name:<14} {item['units']} x {item['w'] * 1e6:.2f} um square, {item['value'] * 1e12:.3f} pF "

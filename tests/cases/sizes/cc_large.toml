@@ -1,0 +1,25 @@
+# Always-on specification with IBIAS 200 to 500 nA and 20 uA of quiescent current: Cc above 4.5 pF
+name = "cc_large"
+kit = "ihp-sg13g2"
+vin = ["1.8V", "3.6V"]
+vout = "1.2V"
+iload = ["10uA", "2mA"]
+cload = ["10pF", "100pF"]
+vref = "0.6V"
+ibias = ["200nA", "500nA"]
+
+# Limits of the specification table
+[limits]
+iq = "20uA"
+vout = ["1170mV", "1230mV"]
+line_regulation = "10mV"
+load_regulation = "15mV"
+phase_margin = 45
+psrr_1k = 40
+vout_spread = "30mV"
+powerup_peak = "1320mV"
+undershoot = "200mV"
+overshoot = "120mV"
+line_transient = "120mV"
+phase_margin_no_load = 45
+area_mm2 = 0.04

@@ -2,7 +2,7 @@
 
 suwldosizer sizes a capless low-dropout regulator for always-on domains on IHP SG13G2, writes its SPICE netlist, GDS and LEF from one sized design, and signs it off. The regulator follows the dual error-amplifier idea of *A Design of Wide-Bandwidth LDO Regulator with High Robustness ESD Protection Circuit* (Cho and Koo): a fast path with low gain and a wide band, and an accurate path with high gain and a narrow band, both driving the pass gate. It regulates 1.2 V from 1.8 to 3.6 V at up to 2 mA.
 
-Today the gm/ID tables of the kit's hv devices, the specification file, the dual-amplifier sizer and the regulator's schematic netlist are built, with the DC, loop, power-up and step benches. The bias cell holds a power-up hold that keeps VOUT within its 1.32 V rating while VIN, IBIAS and VREF arrive in any order. Every cell is drawn (the power stage, Cp, the two amplifiers, the bias cell with its hold, and the top cell), each clean in DRC and LVS, and the rows are signed off on the netlist extracted from the top cell. Everything else stands in `signoff/pending`.
+Today the gm/ID tables of the kit's hv devices, the specification file, the dual-amplifier sizer and the regulator's schematic netlist are built, with the DC, loop, power-up and step benches. The bias cell holds a power-up hold that keeps VOUT within its 1.32 V rating while VIN, IBIAS and VREF arrive in any order. Every cell is drawn (the power stage, Cp, the two amplifiers, the bias cell with its hold, and the top cell), each clean in DRC and LVS, and the rows are signed off on the netlist extracted from the top cell. The layout follows the sized design, and five other sizes are drawn and held clean in DRC, LVS and LEF on every CI run. Everything else stands in `signoff/pending`.
 
 ## Running it
 
@@ -21,6 +21,7 @@ On a fresh machine, from the repository's root:
     suwldosizer size specs/aon_1v2.toml --topology dual-ea --out build/aon
     suwldosizer emit build/aon --spice --gds --lef
     signoff run signoff/aon.toml
+    make -j 5 signoff-sizes          # the sizes of tests/cases/sizes/, drawn and checked in DRC, LVS and LEF
     signoff sim signoff/aon.toml dc --schematic
     signoff sim signoff/aon.toml loop --schematic
     signoff sim signoff/aon.toml powerup --schematic
@@ -38,7 +39,9 @@ The same flow runs from Python:
 
 Values, in the file and on the command line, are SPICE numbers with at most one scale suffix and, if wanted, the unit, so `2m`, `2mA`, `2e-3` and `2000u` are the same load. Anything else is refused with the key or option named, and `M` is refused as ambiguous (SPICE reads it as milli), so write `m` or `meg`. `size` refuses a load whose pass array alone would exceed the 0.04 mm² of the specification's area row.
 
-`size` writes `build/aon/design.json`, and every later step reads that file and nothing else. `emit --spice` writes one subcircuit per cell, and `ldo_aon.spice` places them. `emit --gds` runs `src/suwldosizer/layout/build.py` under `klayout -zz` with the kit's SG13_dev PCells. `emit --lef` reads each GDS and writes its abstract. The netlist writer and the layout generator share no code, so LVS compares two independent views.
+`size` writes `build/aon/design.json`, and every later step reads that file and nothing else. `emit --spice` writes one subcircuit per cell, and `ldo_aon.spice` places them. `emit --gds` runs `src/suwldosizer/layout/build.py` under `klayout -zz` with the kit's SG13_dev PCells, from plans that follow `design.json` (`layout/plans.py`). It writes every cell's GDS or none: a cell that cannot be drawn is named, and no GDS or LEF of that run is left. `emit --lef` reads each GDS and writes its abstract. The netlist writer and the layout generator share no code, so LVS compares two independent views.
+
+`make signoff-sizes` sizes each specification of `tests/cases/sizes/` into `build/sizes/SIZE`, draws it, and runs `signoff run signoff/aon.toml --only drc,lvs,lef -D design=build/sizes/SIZE -D size=-SIZE` on it, leaving the report in `build/sizes/SIZE/signoff.txt`. The last line must read SIGNOFF PARTIAL (every item checked passed, or what failed stands in `signoff/pending` under `aon-SIZE`). The page "The regulator" lists the sizes and what each covers.
 
 `make designs` copies the netlists and LEFs into `designs/`, and sign-off holds the committed copies equal to the ones just built. The Makefile runs the tool from `src/` of its own tree, so the copies that sign-off makes for planted faults run their own patched code.
 
@@ -60,7 +63,7 @@ Sizes are the LEF figures of `signoff run signoff/aon.toml` on this tree. PLUS i
 
 The pass width comes from the PMOS table. One finger of 5 um carries 117.9 uA at mos_ss, 125 degC, VIN 1.8 V, VOUT 1.2 V and the gate at 0.2 V. So 2.4 mA (2 mA with 20 % to spare) needs 21 fingers, rounded up to an even 22, and the whole array carries 2.59 mA there. Cc and Cp are sized by the compensation ("The regulator", "Compensation"), and the on-chip output capacitor is a fixed 10 pF.
 
-Source, drain and VOUT straps follow the SG13G2 Process Specification, section 2.15 (Maximum Current Densities): 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.3 mA a contact and 0.4 mA a Via1. The pass array's source and drain straps on Metal2 are 2.15 um wide, and its exits to the cell's edges 18.6 um (source) and 16.4 um (drain), against 1 um for 2 mA. Each finger's Metal1 strip carries at most 0.24 mA, below the 0.36 mA allowed for a narrow Metal1 line, and each strip lands on its strap with 4 Via1s (1.6 mA).
+Source, drain and VOUT straps follow the SG13G2 Process Specification, section 2.15 (Maximum Current Densities): 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.3 mA a contact and 0.4 mA a Via1. The pass array's source and drain straps on Metal2 are 2.15 um wide, and its exits to the cell's edges 18.6 um (source) and 16.4 um (drain), against 1 um for 2 mA. Each finger's Metal1 strip carries at most 0.24 mA, below the 0.36 mA allowed for a narrow Metal1 line, and each strip lands on its strap with 4 Via1s (1.6 mA). The sizer sizes the top cell's VIN and VOUT straps on Metal3 from the largest load at 2 mA/um, never narrower than the 2 um buses (2 um for 2 mA, 2.5 um for 5 mA), and the generator lands each on the pass array with at least one Via2 for every 0.4 mA, Via1's figure taken for Via2's cut of the same size.
 
 ## Repository
 
@@ -73,4 +76,4 @@ Source, drain and VOUT straps follow the SG13G2 Process Specification, section 2
 | benches | the benches that signoff runs: decks `dc` (with its post script `oppoint.py`), `line`, `load`, `psrr`, `mc`, `powerup` (with its post script `powerup.py`, which also runs the long form) and `step`, the command benches `loop.py` and `loopfb.py`, and `blocks` for the sizer's comparison |
 | doc | `design_review.rst`, the project's review table, `regulator.rst`, `gmid_tables.rst` and `budget.rst` |
 | bench | the tables' benchmark (`make bench-tables`) and grid study (`make grid-study`) |
-| tests | the tests, with inputs written here in `tests/cases/` |
+| tests | the tests, with inputs written here in `tests/cases/`, among them the specifications of the other sizes in `tests/cases/sizes/` |
