@@ -166,7 +166,7 @@ def long_form(design: Path, jobs: int) -> int:
     sys.path.insert(0, str(ROOT / "src"))
     from suwldosizer import ngspice
     options = tomllib.loads((ROOT / "signoff" / "aon.toml").read_text()).get("spice", {}).get("options", "")
-    from suwldosizer.design import CELLS
+    from suwldosizer.cells import CELLS
     design = design.resolve()
     netlist = "\n".join((design / f"{cell}.spice").read_text() for cell in CELLS)
     rows = cases("long")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the plan stands here with the case that fails, its severity, what we did about it, and the test or run that covers it. Where the part is not built yet, the row names the pending row that holds it open. Findings DR1 to DR10 come from the review of the architecture of 2026-12-24. SR1 and SR2 come from a second reading of the plan and the specification, in which nothing was simulated, and each was then run here at the shortest bench that shows it. F1 to F7 come from a feasibility study of the loop on the schematic with ideal capacitors and the kit's transistors, F8 and F9 from a feasibility study of the power-up hold, R1 to R4 from a third reading of the revised plan with hand calculations only, H1 to H3 from the simulation of the hold built here, L1 from drawing the amplifiers, T1 to T4 from the sign-off of the extracted top cell, and G1 from trying the layout generator on specifications other than the always-on one after that sign-off. The figures of F1 to F9 are those studies' figures, and none of them was run again in this repository.
+Each finding against the plan stands here with the case that fails, its severity, what we did about it, and the test or run that covers it. Where the part is not built yet, the row names the pending row that holds it open. Findings DR1 to DR10 come from the review of the architecture of 2026-12-24. SR1 and SR2 come from a second reading of the plan and the specification, in which nothing was simulated, and each was then run here at the shortest bench that shows it. F1 to F7 come from a feasibility study of the loop on the schematic with ideal capacitors and the kit's transistors, F8 and F9 from a feasibility study of the power-up hold, R1 to R4 from a third reading of the revised plan with hand calculations only, H1 to H3 from the simulation of the hold built here, L1 from drawing the amplifiers, T1 to T4 from the sign-off of the extracted top cell, and G1, G3 and G7 from trials after that sign-off: the sizer and the layout generator on specifications other than the always-on one (G1, G3), and changes planted in the schematic by a random draw (G7). The figures of G7 are those of the trial's runs, which were not run again in this repository. The figures of F1 to F9 are those studies' figures, and none of them was run again in this repository.
 
 .. list-table::
    :header-rows: 1
@@ -183,3 +183,13 @@ Each finding against the plan stands here with the case that fails, its severity
      - The sizer accepts other specifications, but the layout generator failed on three of four tried: VOUT 1.0 V from VREF 0.6 V (a divider of 8 + 12 units) stopped in KLayout on the divider's plan of two equal strings and left no GDS of any cell, with no cell named; a bleed of 16 x IBIAS (10 uA to 1 mA into 10 to 50 pF, or IBIAS 200 to 500 nA) stopped on the bias cell's fixed plan of 20 fingers; with Cc of 5.0 pF (IBIAS 200 to 500 nA) PG, P and the bias cell's VG were one net in LVS of ldo_aon, because the capacitors' spots and lanes were fixed numbers; a bias cell 0.9 um taller (IBIAS 120 to 300 nA) broke TM1.b between its own capacitor and the lane of Cp; and at 5 mA the 2 um VIN and VOUT straps carried 2.5 mA/um against 2 mA/um, which no check saw.
      - The rows cells' plans and the divider's interleave follow ``design.json`` (``layout/plans.py``): unequal strings are mirrored about the row's centre, and ``size`` refuses on paper a split or a finger count that the plans cannot draw, naming the cell and the rule. The top cell places its capacitors and their TopMetal1 lanes from the cells' real sizes and the kit's spacings. The sizer sizes the VIN and VOUT straps from the largest load at 2 mA/um and counts their Via2 at 0.4 mA each. An emit that fails in KLayout names the cell and writes no GDS or LEF of any cell. CI draws five sizes besides the always-on design.
      - ``make signoff-sizes`` in every ``.ci/run``: vout_1v0, bleed_16, cc_large, bias_tall and load_5ma of ``tests/cases/sizes/`` clean in DRC, LVS and LEF (the page "The regulator", "Other sizes"). ``test_divider_interleave`` (8 + 12, 12 + 8, 10 + 10, 12 + 12), ``test_centroid_check_catches_strings_side_by_side``, ``test_divider_refuses_a_string_it_cannot_draw``, ``test_bias_plan_follows_the_bleed``, ``test_fast_path_plan_follows_the_tail``, ``test_plan_refuses_fingers_that_the_design_does_not_give``, ``test_sizer_refuses_on_paper_what_the_layout_cannot_draw``, ``test_strap_width_against_the_load`` (2 and 5 mA, read from the drawn top cell) and ``test_failed_emit_leaves_no_gds_and_names_the_cell``.
+   * - G3
+     - medium
+     - ``LdoSpec(vout=1.0)`` from Python and a specification without ``[limits]`` kept the always-on window of 1.17 to 1.23 V for VOUT and its 1.32 V power-up peak, and ``--vout 1.0`` moved neither. A spread limit of 10 mV was not judged on paper: the sizer predicted 19.3 mV at 3 sigma, printed it and wrote the design. The printout spoke of the conditions of the lock for any specification.
+     - Limits not given follow VOUT (a window of 2.5 % either side and a power-up peak of 1.1 VOUT) and the rest keep the always-on regulator's; a window that misses VOUT or a peak below it is refused with the key named and nothing written. ``size`` prints the limits it holds, given or default, with its prediction beside each. The output spread joins the quiescent current, the margins and the PSRR among the predictions held on paper, and a plan that misses it is passed over, naming the equation. The printout speaks of the specification's conditions.
+     - ``test_limits_not_given_follow_vout``, ``test_vout_of_1v2_without_limits_keeps_the_table``, ``test_vout_replaced_moves_the_limits_that_follow_it``, ``test_limits_just_past_and_at_vout``, ``test_refused_with_key_named`` (``vout_window_missed``, ``powerup_below_vout``), ``test_size_prints_the_limits_and_which_were_taken_by_default``, ``test_size_refuses_limits_that_miss_vout`` and ``test_spread_limit_just_under_and_over_the_prediction`` (0.5 % under the prediction refused, 0.1 % over it accepted).
+   * - G7
+     - medium
+     - A random draw of 4 of 12 planted schematic changes (seed 20261225) was run through the dc, line, load, loop, psrr and powerup benches at every corner. Caught: one fast-path input device at half width (margin 20.9 deg, power-up 1428 mV) and the edge tracker disconnected (power-up 1630 mV). Two survived every binding row: the bleed halved, and RBRK a hundred times longer (3.7 kohm).
+     - None for either. Halving the bleed cut the quiescent current by 2.5 uA and the no-load margin to 39.8 deg; the no-load margin is a stretch row, because no load lies outside the specification's load range, so only that row sees it. RBRK a hundred times longer is harmless: with the few pF of PG its pole stays near 7 MHz, far above the crossing near 100 kHz.
+     - The stretch row ``phase_margin_no_load`` in every sign-off, which signoff prints as missed wherever the margin falls below 45 deg. The draw was a score of the benches, not a gate, and no fault of CI is chosen by it.

@@ -57,6 +57,8 @@ Sizing
 
 Devices are sized at the geometric mean of the IBIAS range (158 nA), mos_tt and 27 degC, from W = I / (ID/W) at a chosen gm/ID and length. Mirrors sit at L = 10 um and gm/ID of 10 (PMOS) and 15 (NMOS), because at tens of nanoamperes a shorter device falls below the minimum width. The input pairs sit in weak inversion (gm/ID 20) at L = 2 um (fast) and 4 um (accurate). The preamplifier's loads are long (L = 4 um, 3.8 um wide), because their mismatch reaches VOUT doubled, and they give the preamplifier a gain A1 of several hundred. gm2 is therefore small: its current is set so that the accurate path adds K = A1 gm2 / gm1 = 8 to the fast path's gain on paper, and it is drawn at L = 10 um and the least width, where it carries IBIAS / 51. Between the preamplifier's pole and the crossing of the two paths the loop holds two integrators, and the phase stays 2 atan(1 / sqrt(1 + K)) from -180 degrees. The table of 5 um wide devices reads the narrow gm2 poorly, and ngspice showed a K about 2.6 times larger, so the dip is 21.6 degrees on the schematic where the formula gives 39. Mirror ratios are exact multiples of one unit width at one length.
 
+Limits that a specification does not give take defaults: the window of VOUT is 2.5 % either side of VOUT and the power-up peak 1.1 times VOUT, and the rest are the always-on regulator's. A window that does not contain VOUT, or a power-up peak below it, is refused with the key named. ``size`` prints every limit it holds the design to, whether it was given or taken by default, and beside it the sizer's worst prediction where it makes one: the quiescent current at 125 degC, the loaded and no-load margins, the PSRR at 1 kHz and the output spread. Each of those is held against its limit on paper, and a plan that misses one is passed over, so that ``size`` refuses where no plan holds them all, naming the equation. The other limits are judged by their benches only.
+
 The pass array takes its finger current from the PMOS table at mos_ss, 125 degC, VSG 1.6 V and VSD 0.6 V (117.9 uA), and 2.4 mA needs 22 fingers. The sizer then refuses on paper where the input pairs lack headroom at VIN minimum (VREF + VSG of the pair + VDSsat of the tail, at every corner and the largest IBIAS), where PG would leave the range of its sinks and sources, and where the branches exceed the quiescent-current limit. Each refusal names its equation.
 
 Compensation

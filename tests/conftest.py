@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
 from suwldosizer import design, gmid, kit, lef, netlist, spec  # noqa: E402
+from suwldosizer.cells import CELLS, DRAWN  # noqa: E402
 from suwldosizer.gmid import sweep  # noqa: E402
 from suwldosizer.kit import GRID  # noqa: E402
 from suwldosizer.layout import write_gds  # noqa: E402
@@ -46,12 +47,12 @@ def built(tmp_path_factory, tables):
     path = design.save(result, folder)
     netlist.write(result, folder)
     write_gds(path, folder)
-    for name in design.DRAWN:
+    for name in DRAWN:
         lef.write(folder / f"{name}.gds", name, folder / f"{name}.lef")
     return SimpleNamespace(folder=folder, design=design.load(folder), path=path)
 
 
-NETLIST_CELLS = design.CELLS
+NETLIST_CELLS = CELLS
 
 
 def spice_options() -> str:

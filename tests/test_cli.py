@@ -57,3 +57,21 @@ def test_what_if_load_replaces_the_specification(tmp_path, tables):
     data = json.loads((tmp_path / "design.json").read_text())
     assert data["spec"]["iload_max"] == 1e-3
     assert data["spec"]["iload_min"] == 10e-6
+
+
+def test_size_prints_the_limits_and_which_were_taken_by_default(tmp_path, capsys, tables):
+    assert cli.main([*size(CASES / "specs" / "minimal.toml", tmp_path), "--vout", "1.0"]) == 0
+    out = capsys.readouterr().out
+    data = json.loads((tmp_path / "design.json").read_text())
+    assert data["spec"]["limits"]["vout"] == [0.975, 1.025]
+    assert "vout                  975 to 1025 mV       default" in out
+    assert "powerup_peak          <= 1100 mV           default" in out
+    assert "every condition of the specification" in out and "of the lock" not in out
+
+
+@pytest.mark.parametrize("name, key", [("vout_window_missed", "limits.vout"),
+                                       ("powerup_below_vout", "limits.powerup_peak")])
+def test_size_refuses_limits_that_miss_vout(tmp_path, capsys, name, key):
+    assert cli.main(size(CASES / "specs" / f"{name}.toml", tmp_path)) == 2
+    assert key in capsys.readouterr().err
+    assert not (tmp_path / "design.json").exists()

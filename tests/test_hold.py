@@ -5,7 +5,7 @@ import pytest
 from conftest import ROOT, SPEC, bench_deck, spice_options
 
 from suwldosizer import kit, ngspice, spec
-from suwldosizer.design import CELLS
+from suwldosizer.cells import CELLS
 from suwldosizer.sizing import SizingError, hold
 
 

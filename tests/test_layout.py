@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from suwldosizer import kit, lef, netlist
-from suwldosizer.design import DRAWN
+from suwldosizer.cells import DRAWN
 
 METAL_LAYERS = {kit.LAYER[metal][0] for metal in kit.METALS}
 

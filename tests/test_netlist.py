@@ -4,7 +4,7 @@ import pytest
 from conftest import on_grid
 
 from suwldosizer import netlist
-from suwldosizer.design import CELLS
+from suwldosizer.cells import CELLS
 
 SCALE = {"u": 1e-6, "n": 1e-9}
 

@@ -6,7 +6,7 @@ import pytest
 from conftest import ROOT, SPEC, bench_deck, command_bench
 
 from suwldosizer import kit, ngspice, spec
-from suwldosizer.design import CELLS
+from suwldosizer.cells import CELLS
 from suwldosizer.sizing import SizingError, size_dual_ea
 
 
@@ -162,3 +162,17 @@ def test_quiescent_current_and_window_by_hand(built):
     if "quiescent" in design["predicted"]["ibias_window_high_set_by"]:
         assert high == pytest.approx((10e-6 - divider) / ratios, rel=0.03)
     assert low <= 100e-9 and high >= 250e-9
+
+
+@pytest.mark.parametrize("share, refused", [(0.995, True), (1.001, False)])
+def test_spread_limit_just_under_and_over_the_prediction(built, tables, share, refused):
+    # The prediction of the always-on design is 3 sigma = 19.3 mV; a fast tail of 4 x IBIAS would give
+    # 19.23 mV, so a limit 0.5 % under 19.3 mV is below every plan's.
+    predicted = built.design["predicted"]["spread_3sigma"]
+    wanted = spec.read(SPEC)
+    wanted = dataclasses.replace(wanted, limits=dataclasses.replace(wanted.limits, vout_spread=share * predicted))
+    if refused:
+        with pytest.raises(SizingError, match=r"output spread 3 sigma = 3 sqrt\(\(sigma_acc / beta\)\^2"):
+            size_dual_ea(wanted, tables)
+    else:
+        assert size_dual_ea(wanted, tables)["predicted"]["spread_3sigma"] == pytest.approx(predicted)

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from . import design, gmid, kit, lef, netlist, spec, units
+from .cells import DRAWN
 from .gmid.plot import sheet
 from .sizing.report import report
 from .layout import LayoutError, write_gds
@@ -121,7 +122,7 @@ def run_emit(args) -> None:
         for path in write_gds(args.folder / "design.json", args.folder):
             print(f"wrote {path}")
     if args.lef:
-        for name in design.DRAWN:
+        for name in DRAWN:
             path = lef.write(args.folder / f"{name}.gds", name, args.folder / f"{name}.lef")
             print(f"wrote {path}")
 

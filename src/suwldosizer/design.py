@@ -7,6 +7,7 @@ from pathlib import Path
 from typing import Any
 
 from . import __version__
+from .cells import DRAWN
 
 FORMAT = 3
 
@@ -50,9 +51,6 @@ SCHEMA: dict[str, Any] = {
     "predicted": {"iq_min": float, "iq_max": float},
 }
 
-# Cells drawn today, and every cell of the regulator's netlist
-DRAWN = ("pass_pmos", "fb_divider", "cap_cc", "cap_out", "cap_cp", "fast_path", "accurate_path", "bias", "ldo_aon")
-CELLS = ("pass_pmos", "fb_divider", "cap_cc", "cap_out", "cap_cp", "bias", "fast_path", "accurate_path", "ldo_aon")
 
 
 def _check(data: Any, schema: Any, where: str, path: Path) -> None:

@@ -27,21 +27,44 @@ LIMITS = {
 }
 
 
+# Limits that are not given take these; the window of VOUT and the power-up peak follow VOUT
+DEFAULT_LIMITS = {
+    "iq": 10e-6, "line_regulation": 10e-3, "load_regulation": 15e-3, "phase_margin": 45.0, "psrr_1k": 40.0,
+    "vout_spread": 30e-3, "undershoot": 200e-3, "overshoot": 120e-3, "line_transient": 120e-3,
+    "phase_margin_no_load": 45.0, "area_mm2": 0.04,
+}
+VOUT_WINDOW = 0.025
+POWERUP_PEAK = 1.1
+
+
 @dataclass(frozen=True)
 class Limits:
-    iq: float = 10e-6
-    vout: tuple[float, float] = (1.170, 1.230)
-    line_regulation: float = 10e-3
-    load_regulation: float = 15e-3
-    phase_margin: float = 45.0
-    psrr_1k: float = 40.0
-    vout_spread: float = 30e-3
-    powerup_peak: float = 1.320
-    undershoot: float = 200e-3
-    overshoot: float = 120e-3
-    line_transient: float = 120e-3
-    phase_margin_no_load: float = 45.0
-    area_mm2: float = 0.04
+    """The limits of the specification table as given; None is a limit not given."""
+    iq: float | None = None
+    vout: tuple[float, float] | None = None
+    line_regulation: float | None = None
+    load_regulation: float | None = None
+    phase_margin: float | None = None
+    psrr_1k: float | None = None
+    vout_spread: float | None = None
+    powerup_peak: float | None = None
+    undershoot: float | None = None
+    overshoot: float | None = None
+    line_transient: float | None = None
+    phase_margin_no_load: float | None = None
+    area_mm2: float | None = None
+
+    def defaulted(self) -> tuple[str, ...]:
+        return tuple(item.name for item in fields(self) if getattr(self, item.name) is None)
+
+    def held(self, vout: float) -> Limits:
+        """Every limit, with those not given taken by default: VOUT within 2.5 % and a power-up peak of
+        1.1 VOUT, the rest the always-on regulator's."""
+        following = {"vout": (round(vout * (1 - VOUT_WINDOW), 12), round(vout * (1 + VOUT_WINDOW), 12)),
+                     "powerup_peak": round(vout * POWERUP_PEAK, 12)}
+        return Limits(**{name: {**DEFAULT_LIMITS, **following}[name] for name in self.defaulted()},
+                      **{item.name: getattr(self, item.name) for item in fields(self)
+                         if getattr(self, item.name) is not None})
 
 
 def _pair(value, unit: str, key: str) -> tuple[float, float]:
@@ -70,6 +93,8 @@ class LdoSpec:
     body_bias: float | None = None
     name: str = "aon"
     kit: str = kit.NAME
+    # The limits that the design is held to: those given, and the rest by default for this VOUT
+    held: Limits = field(init=False, repr=False, compare=False)
 
     def __post_init__(self):
         try:
@@ -104,6 +129,13 @@ class LdoSpec:
             object.__setattr__(self, "body_bias", bias)
         if not isinstance(self.limits, Limits):
             raise SpecError("limits: expected a Limits")
+        held = self.limits.held(self.vout)
+        low, high = held.vout
+        if not low <= self.vout <= high:
+            raise SpecError(f"limits.vout: the window {low:g} to {high:g} V does not contain vout {self.vout:g} V")
+        if held.powerup_peak < self.vout:
+            raise SpecError(f"limits.powerup_peak: {held.powerup_peak:g} V lies below vout {self.vout:g} V")
+        object.__setattr__(self, "held", held)
 
 
 def _limits(table) -> Limits:

@@ -9,7 +9,7 @@ import tempfile
 from pathlib import Path
 
 from .. import kit
-from ..design import DRAWN
+from ..cells import DRAWN
 
 SCRIPT = Path(__file__).with_name("build.py")
 

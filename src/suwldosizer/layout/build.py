@@ -82,7 +82,6 @@ def draw_pass(layout, design):
     gates = [s for s in cell.shapes_of(pcell, "GatPoly") if s[3] > w_finger]
     if len(strips) != spec["ng"] + 1 or len(gates) != spec["ng"]:
         raise RuntimeError(f"pmosHV drew {len(strips)} strips and {len(gates)} gates for ng={spec['ng']}")
-    width = strips[-1][2] + strips[0][0]
 
     # Gate bar below the fingers, contacted once a finger
     gate_end = gates[0][1]
@@ -129,7 +128,7 @@ def draw_pass(layout, design):
     well = kit.RULE["NW.e1"]
     cell.box("NWell", x0 - well, y0 - well, x1 + well, y1 + well)
     top, bottom = y1 + well, y0 - well
-    west, east = x0 - well, x1 + well
+    west = x0 - well
 
     # Source to the top edge, drain to the bottom edge, gate to the west edge, all on Metal2
     cell.box("Metal2", left, upper[0], right, top)

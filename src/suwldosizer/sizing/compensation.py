@@ -1,4 +1,4 @@
-"""Compensation: Cc, Cp and the bleed, chosen on the loop model at every condition of the lock.
+"""Compensation: Cc, Cp and the bleed, chosen on the loop model at every condition of the specification.
 
 The accurate path's crossing with the fast path, wz = gm_pre gm2 / (Cp gm1), is placed by the trade
 between margin and PSRR (F4): of the crossings that keep every margin, the one with the best PSRR."""
@@ -167,7 +167,7 @@ def compensate(spec, tables, data: dict, plan: dict, bleed: int) -> dict:
     typical = operating_point(spec, tables, data, plan, design_point, 1e-3, bleed)
 
     def caps(cc: float, ratio: float):
-        cap_cc = size_capacitor(cc, "Cc, by the loop model at every condition of the lock")
+        cap_cc = size_capacitor(cc, "Cc, by the loop model at every condition of the specification")
         cap_cp = size_capacitor(cp_for(ratio, cap_cc["value"], typical),
                                 f"Cp, for a crossing of the paths at {ratio:.3g} x the unity-gain frequency")
         return cap_cc, cap_cp
@@ -183,12 +183,12 @@ def compensate(spec, tables, data: dict, plan: dict, bleed: int) -> dict:
 
     candidates = []
     for ratio in RATIOS:
-        if not margins_hold(judge(len(CC_STEPS) - 1, ratio)[3], spec.limits):
+        if not margins_hold(judge(len(CC_STEPS) - 1, ratio)[3], spec.held):
             continue
         low, high = 0, len(CC_STEPS) - 1          # the margins rise with Cc: find the least Cc that holds
         while low < high:
             middle = (low + high) // 2
-            if margins_hold(judge(middle, ratio)[3], spec.limits):
+            if margins_hold(judge(middle, ratio)[3], spec.held):
                 high = middle
             else:
                 low = middle + 1
@@ -196,8 +196,8 @@ def compensate(spec, tables, data: dict, plan: dict, bleed: int) -> dict:
 
     if not candidates:
         worst = judge(len(CC_STEPS) - 1, RATIOS[-1])[3]
-        failing = [name for name, limit in (("pm_no_load", spec.limits.phase_margin_no_load + GUARD_PM),
-                                            ("pm", spec.limits.phase_margin + GUARD_PM),
+        failing = [name for name, limit in (("pm_no_load", spec.held.phase_margin_no_load + GUARD_PM),
+                                            ("pm", spec.held.phase_margin + GUARD_PM),
                                             ("phase_dip", DIP_GOAL + GUARD_DIP)) if worst[name][1] < limit]
         name = failing[0]
         key, value = worst[name]
@@ -211,7 +211,7 @@ def compensate(spec, tables, data: dict, plan: dict, bleed: int) -> dict:
 
     # The trade (F4): a later crossing of the paths gives more loop gain at 1 kHz and less margin.
     ratio, cap_cc, cap_cp, results, worst = max(candidates, key=lambda item: item[4]["psrr_1k"][1])
-    if worst["psrr_1k"][1] < spec.limits.psrr_1k + GUARD_PSRR:
+    if worst["psrr_1k"][1] < spec.held.psrr_1k + GUARD_PSRR:
         return {"miss": f"PSRR at 1 kHz {worst['psrr_1k'][1]:.1f} dB at {describe(worst['psrr_1k'][0])}, the best "
                         f"of the crossings that keep the margins (wz = {ratio:.3g} wu, Cc {cap_cc['value'] * 1e12:.2f} "
                         f"pF): the trade between margin and PSRR leaves no room"}

@@ -5,6 +5,7 @@ mos_tt and 27 degC, and the design is then checked on paper at the corners that 
 
 from __future__ import annotations
 
+import dataclasses
 import math
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -239,7 +240,7 @@ def size_dual_ea(spec: LdoSpec, tables: Path | dict = Path("build/gmid")) -> Des
     if not isinstance(tables, dict):
         tables = load_tables(Path(tables))
     pass_cell = size_pass(tables[kit.PMOS_HV], spec.vin[0], spec.vout, spec.iload[1])
-    check_pass_area(pass_cell["ng"], pass_cell["w_finger"], spec.iload[1], spec.limits.area_mm2 * 1e-6)
+    check_pass_area(pass_cell["ng"], pass_cell["w_finger"], spec.iload[1], spec.held.area_mm2 * 1e-6)
     divider = size_divider(spec.vout, spec.vref)
     pg = pg_range(spec, tables, pass_cell)
     base = {"kit": spec.kit, "topology": "dual-ea", "spec": spec_record(spec),
@@ -253,12 +254,18 @@ def size_dual_ea(spec: LdoSpec, tables: Path | dict = Path("build/gmid")) -> Des
         gm2_ratio = cells["accurate_path"]["devices"]["MN4"]["ratio"]
         rows = branches(spec, divider["current"], fast_tail, bleed, gm2_ratio)
         iq = quiescent(spec, rows)
-        if iq["iq_max"] > spec.limits.iq:
+        if iq["iq_max"] > spec.held.iq:
             misses.append(f"fast tail {fast_tail} and bleed {bleed} x IBIAS draw {iq['iq_max'] * 1e6:.2f} uA at "
-                          f"{spec.ibias[1] * 1e9:g} nA, above the {spec.limits.iq * 1e6:g} uA limit")
+                          f"{spec.ibias[1] * 1e9:g} nA, above the {spec.held.iq * 1e6:g} uA limit")
             continue
         headroom = check_headroom(spec, tables, cells, pg)
         data = {**base, **cells}
+        spread = predict_spread(spec, data)
+        if spread["spread_3sigma"] > spec.held.vout_spread:
+            misses.append(f"fast tail {fast_tail} and bleed {bleed} x IBIAS: output spread 3 sigma = 3 sqrt((sigma_acc "
+                          f"/ beta)^2 + (sigma_fast / (1 + K) / beta)^2 + sigma_divider^2) = "
+                          f"{spread['spread_3sigma'] * 1e3:.2f} mV, above the {spec.held.vout_spread * 1e3:g} mV limit")
+            continue
         plan = {"fast_tail": fast_tail, "accurate_tail": ACCURATE_TAIL, "accurate_gm2": gm2_ratio}
         found = compensation.compensate(spec, tables, data, plan, bleed)
         if "miss" in found:
@@ -282,7 +289,7 @@ def size_dual_ea(spec: LdoSpec, tables: Path | dict = Path("build/gmid")) -> Des
                      - divider["current"]}
         drawable(data)
         return Design({**data, "branches": rows, "predicted": predicted})
-    raise SizingError("compensation: no plan of fast-path current and bleed holds the loop rows on paper; "
+    raise SizingError("plans: no plan of fast-path current and bleed holds the specification's limits on paper; "
                       + "; ".join(misses))
 
 
@@ -325,13 +332,13 @@ def ibias_window(spec: LdoSpec, tables, data: dict, plan: dict, bleed: int, rows
 
     def failing(ibias: float) -> str:
         iq = per_ibias * ibias + divider_hot
-        if iq > spec.limits.iq:
+        if iq > spec.held.iq:
             return f"quiescent current {iq * 1e6:.2f} uA at 125 degC"
         wanted = replace(spec, ibias=(ibias, ibias))
         worst = compensation.summary(compensation.Model(wanted, tables, data, plan, bleed)
                                      .evaluate(data["cap_cc"]["value"], data["cap_cp"]["value"]))
-        for name, limit in (("pm", spec.limits.phase_margin), ("pm_no_load", spec.limits.phase_margin_no_load),
-                            ("psrr_1k", spec.limits.psrr_1k), ("phase_dip", compensation.DIP_GOAL)):
+        for name, limit in (("pm", spec.held.phase_margin), ("pm_no_load", spec.held.phase_margin_no_load),
+                            ("psrr_1k", spec.held.psrr_1k), ("phase_dip", compensation.DIP_GOAL)):
             key, value = worst[name]
             if value < limit:
                 return f"{name} {value:.1f} at {compensation.describe(key)}"
@@ -378,4 +385,5 @@ def spec_record(spec: LdoSpec) -> dict:
     return {"name": spec.name, "vin_min": spec.vin[0], "vin_max": spec.vin[1], "vout": spec.vout,
             "iload_min": spec.iload[0], "iload_max": spec.iload[1], "cload_min": spec.cload[0],
             "cload_max": spec.cload[1], "vref": spec.vref, "ibias_min": spec.ibias[0], "ibias_max": spec.ibias[1],
-            "body_bias": spec.body_bias}
+            "body_bias": spec.body_bias, "limits": dataclasses.asdict(spec.held),
+            "limits_defaulted": list(spec.limits.defaulted())}

@@ -2,11 +2,42 @@
 
 from __future__ import annotations
 
+from .power_stage import pass_area
+
+
+# Each limit's unit, scale and sense, and the prediction that the sizer holds against it
+LIMITS = {
+    "iq": ("uA", 1e6, "max", "iq_max_hot"), "vout": ("mV", 1e3, "window", None),
+    "line_regulation": ("mV", 1e3, "max", None), "load_regulation": ("mV", 1e3, "max", None),
+    "phase_margin": ("deg", 1.0, "min", "pm"), "psrr_1k": ("dB", 1.0, "min", "psrr_1k"),
+    "vout_spread": ("mV", 1e3, "max", "spread_3sigma"), "powerup_peak": ("mV", 1e3, "max", None),
+    "undershoot": ("mV", 1e3, "max", None), "overshoot": ("mV", 1e3, "max", None),
+    "line_transient": ("mV", 1e3, "max", None), "phase_margin_no_load": ("deg", 1.0, "min", "pm_no_load"),
+    "area_mm2": ("mm2", 1.0, "max", None),
+}
+
+
+def limits(design: dict) -> list[str]:
+    spec, predicted = design["spec"], design["predicted"]
+    lines = ["limits held (default: not given in the specification; on paper: the sizer's worst prediction)"]
+    for name, (unit, scale, sense, figure) in LIMITS.items():
+        value = spec["limits"][name]
+        text = (f"{value[0] * scale:g} to {value[1] * scale:g}" if sense == "window"
+                else f"{'<=' if sense == 'max' else '>='} {value * scale:g}")
+        paper = f"on paper {predicted[figure] * scale:.4g} {unit}" if figure else "no prediction; its bench judges it"
+        if name == "area_mm2":
+            cell = design["pass_pmos"]
+            paper = (f"the pass array alone {pass_area(cell['ng'], cell['w_finger'], cell['l']) * 1e6:.4g} {unit}; "
+                     f"the drawn top cell is judged")
+        default = "default" if name in spec["limits_defaulted"] else "given"
+        lines.append(f"  {name:<21} {text + ' ' + unit:<20} {default:<8} {paper}")
+    return lines + [""]
+
 
 def report(design: dict) -> str:
     spec = design["spec"]
     low, high = spec["ibias_min"], spec["ibias_max"]
-    lines = []
+    lines = limits(design)
 
     item = design["pass_pmos"]
     lines.append(f"pass_pmos      {item['ng']} fingers of {item['w_finger'] * 1e6:g} um, W = {item['w'] * 1e6:g} um, "
@@ -40,7 +71,7 @@ def report(design: dict) -> str:
     lines += ["", f"compensation: fast tail {predicted['fast_tail']:g} x IBIAS, bleed {predicted['bleed']:g} x IBIAS, "
                   f"Cc {design['cap_cc']['value'] * 1e12:.2f} pF, Cp {design['cap_cp']['value'] * 1e12:.2f} pF, "
                   f"crossing of the paths at {predicted['wz_over_wu']:.3g} x the unity-gain frequency",
-              "predicted at the pass-gate break over every condition of the lock (worst, where):"]
+              "predicted at the pass-gate break over every condition of the specification (worst, where):"]
     for load in predicted["loads"]:
         low, high = predicted[f"crossing_{load}_hz"]
         lines.append(f"  margin at {load:<8} {predicted[f'pm_{load}']:6.1f} deg at {predicted[f'pm_{load}_at']}; "

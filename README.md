@@ -35,7 +35,7 @@ The same flow runs from Python:
 
 `tables` sweeps both hv devices over VGS, VDS, VSB and L at the five mos corners and three temperatures, and writes `build/gmid/DEVICE.npz` and, with `--plot`, a sheet of gm/ID curves `build/gmid/DEVICE.png`. `make tables` takes about 40 s on 8 cores. The documentation's page "gm/ID tables" gives the grid, the reason for it and the lookup.
 
-`size` reads the specification (VIN, VOUT, load and load-capacitance ranges, VREF, IBIAS, the limits of the specification table and an optional `body_bias`), sizes every device from the tables, prints each branch current and the predicted figures, and refuses on paper what it cannot meet, naming the equation. `--vin`, `--vout`, `--iload` and `--vref` replace the file's values for a quick study. The page "The regulator" describes the circuit and its figures.
+`size` reads the specification (VIN, VOUT, load and load-capacitance ranges, VREF, IBIAS, the limits of the specification table and an optional `body_bias`), sizes every device from the tables, prints the limits it holds the design to, each branch current and the predicted figures, and refuses on paper what it cannot meet, naming the equation. A limit that is not given takes its default: VOUT within 2.5 % and a power-up peak of 1.1 times VOUT, the rest the always-on regulator's. `--vin`, `--vout`, `--iload` and `--vref` replace the file's values for a quick study. The page "The regulator" describes the circuit and its figures.
 
 Values, in the file and on the command line, are SPICE numbers with at most one scale suffix and, if wanted, the unit, so `2m`, `2mA`, `2e-3` and `2000u` are the same load. Anything else is refused with the key or option named, and `M` is refused as ambiguous (SPICE reads it as milli), so write `m` or `meg`. `size` refuses a load whose pass array alone would exceed the 0.04 mm² of the specification's area row.
 
