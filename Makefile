@@ -65,9 +65,9 @@ signoff:
 sizes: $(SIZE_VIEWS)
 
 $(SIZE_VIEWS): size-%:
+	mkdir -p build/sizes/$*
 	$(SUWLDOSIZER) size tests/cases/sizes/$*.toml --topology dual-ea --tables $(GMID) --out build/sizes/$* \
-		> build/sizes-$*.txt
-	mv build/sizes-$*.txt build/sizes/$*/size.txt
+		> build/sizes/$*/size.txt
 	$(SUWLDOSIZER) emit build/sizes/$* --spice --gds --lef > build/sizes/$*/emit.txt
 
 signoff-sizes: $(SIZE_CHECKS)

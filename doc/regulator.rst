@@ -272,9 +272,9 @@ The top cell
 
 ``ldo_aon`` stands its circuits in one column east of a bus of Metal2 verticals, one for each net (``draw_top`` in ``layout/build.py``): from the bottom, bias, fast_path, accurate_path, pass_pmos and fb_divider, with gaps of 8 um. The rows cells' Metal3 ports run west to their buses and land on them by Via2. The pass array's source and drain leave up and down into the gaps on Metal2 and run west on Metal3 straps to the VIN and VOUT buses (2 um wide, like VSS's); its well tie joins the source strap, and its gate runs west to PG's bus. The sizer sizes the straps from the largest load by the rule that the pass array follows, 2 mA/um on Metal3 (SG13G2 Process Specification, section 2.15), and never narrower than the buses: 2 um for 2 mA, where 1 um would carry it, and 2.5 um for 5 mA. Rows of Via2 at a pitch of 1 um across the strap's width and 0.6 um along the pass array land it on the Metal2 below, and the generator refuses a strap with fewer Via2 than the load needs at 0.4 mA each (the Via1 figure, which we take for Via2's cut of the same size): 5 for 2 mA and 13 for 5 mA, against 52 (VOUT) and 60 (VIN) drawn for 2 mA and 136 and 142 for 5 mA. The divider's ports drop into the gap under it and run west. RBRK, turned across the bus, lands its two pads on the buses of PGA and PG in the gap under the pass array. VIN and VOUT are labelled on their straps beside the pass array, VSS, VREF and IBIAS at the lower ends of their buses, all on metal in the top cell.
 
-Cc, Cp and the output capacitor lie over the bias cell, whose rows, RSS and hold use no metal above Metal3; MIM needs only Metal5 and TopMetal1 clear, and the kit's deck has no rule against devices under it. The generator places them from the cells' real sizes (``capacitors`` in ``layout/build.py``). It keeps clear the box of the bias cell's own capacitors, read from its Metal4 to TopMetal1, and takes the capacitors west to east, each in the next spot where it fits with 7.64 um between neighbours (TM1.b and 6 um), over the bias cell or past its east end. Each bottom plate (VOUT for Cc, VSS for the others) runs west on Metal5 to a stack of vias onto its bus, below every capacitor west of it, so the capacitors' feet step down by 3 um from west to east, from 14 um above the cell's foot; a capacitor east of the bias cell's own passes 1.5 um or more below their Metal5. Each top plate rises on TopMetal1 to a lane of its own and runs west to TopVia1 and a Metal5 island over its bus, and steps down the same stack. A lane lies 2.04 um (TM1.b and 0.4 um) above all TopMetal1 west of it, the bias cell's own included where it passes them, so the lanes step up from west to east, and the fast path stands at least 3 um above the highest lane. The bottom plates face the circuits, so the high-impedance top plates (PG for Cc, P for Cp) see the rows only through them. A stack onto a bus may not meet another net's Metal3 stub that crosses it or lie within 0.8 um of its own stub's via; the generator moves a foot down, or a lane up, in steps of 0.5 um until it is clear.
+Cc, Cp and the output capacitor lie over the bias cell, whose rows, RSS and hold use no metal above Metal3; MIM needs only Metal5 and TopMetal1 clear, and the kit's deck has no rule against devices under it. The generator places them from the cells' real sizes (``capacitors`` in ``layout/build.py``). It keeps clear the box of the bias cell's own capacitors, read from its Metal4 to TopMetal1, and takes the capacitors west to east, each in the next spot where it fits with 7.64 um between neighbours (TM1.b and 6 um), over the bias cell or past its east end. Cc takes the west end; Cp and the output capacitor stand east of the bias cell's capacitors, so that the lane of Cp's top plate P, a high-impedance node like PG, runs well above that of Cc. Each bottom plate (VOUT for Cc, VSS for the others) runs west on Metal5 to a stack of vias onto its bus, below every capacitor west of it, so the capacitors' feet step down by 3 um from west to east, from 14 um above the cell's foot; a capacitor east of the bias cell's own passes 1.5 um or more below their Metal5. Each top plate rises on TopMetal1 to a lane of its own and runs west to TopVia1 and a Metal5 island over its bus, and steps down the same stack. A lane lies 2.04 um (TM1.b and 0.4 um) above all TopMetal1 west of it, the bias cell's own included where it passes them, so the lanes step up from west to east, and the fast path stands at least 3 um above the highest lane. The bottom plates face the circuits, so the high-impedance top plates (PG for Cc, P for Cp) see the rows only through them. A stack onto a bus may not meet another net's Metal3 stub that crosses it or lie within 0.8 um of its own stub's via; the generator moves a foot down, or a lane up, in steps of 0.5 um until it is clear.
 
-In the always-on design Cc and Cp lie over the west end of the rows and the PMOS row, and the output capacitor over the east end of the rows, east of the bias cell's capacitors; the larger Cc of 5 pF of two sizes in the next section takes more of the west, and a taller bias cell lifts the lanes that pass its capacitors.
+In the always-on design Cc lies over the west end of the rows and the PMOS row, and Cp and the output capacitor over the east end of the rows; the larger Cc of 5 pF of two sizes in the next section takes more of the west, and a taller bias cell lifts the lanes that pass its capacitors. A first placement put every capacitor in the first spot where it fitted, which set Cp beside Cc with P's lane 2 um above PG's. On the extracted top cell P then carried 43.9 fF of wiring against 78.3 fF in the landed layout and coupled 5.2 fF to PG against 3.1 fF, the crossing of the paths moved up, and the phase dip fell from 19.93 to 18.55 deg and the loaded margin from 62.75 to 62.28 deg at worst (``signoff run`` of that tree against the same of the landed one). With Cp east again P carries 76.1 fF and couples 2.1 fF to PG (``signoff extract``). The sizer does not count P's wiring in Cp.
 
 The divider's top meets the VOUT bus a few micrometres from the VOUT strap and pin, and the load current runs from the pass array's drain along the strap to the pin without passing the bus where the divider senses. The top cell is 482.6 x 215.6 um, 104041 um2 against the area row's 40000 um2 (stretch); the column of the first layout, with the capacitors beside the circuits, was 482.6 x 390.0 um (188180 um2). The bias cell's width (460 um, set by the bleed's row of 20 fingers at L = 10 um) and the column of narrow cells above it set the rest; setting the amplifiers, the pass array and the divider side by side over a channel is the next step for the area.
 
@@ -299,11 +299,11 @@ Five specifications in ``tests/cases/sizes/`` change the always-on one where the
    * - bleed_16
      - load 10 uA to 1 mA into 10 to 50 pF
      - a bleed of 16 x IBIAS, 12 pass fingers
-     - 439.745 x 215.6
+     - 462.275 x 215.6
    * - cc_large
      - IBIAS 200 to 500 nA, Iq limit 20 uA
      - Cc 5.0 pF and Cp 0.76 pF, a bleed of 16 x IBIAS, a bias cell 83.34 um tall
-     - 447.415 x 228.11
+     - 478.665 x 228.11
    * - bias_tall
      - IBIAS 120 to 300 nA, Iq limit 20 uA
      - a bias cell 79.79 um tall (0.88 um taller), Cc 4.5 pF

@@ -408,8 +408,11 @@ BUS = {"VSS": (2.0, 2.0), "VIN": (5.0, 2.0), "VOUT": (8.0, 2.0), "IBIAS": (10.4,
 COLUMN_X = 23.5
 COLUMN_GAP = 8.0
 # Capacitors over the bias cell, west to east: the first spot from its west edge, their spacing, the step
-# between their bottom plates' strips, and the least clearance of the TopMetal1 lanes
+# between their bottom plates' strips, and the least clearance of the TopMetal1 lanes. Cp and the output
+# capacitor stand east of the bias cell's own capacitors, so that the lane of P, a high-impedance node like
+# PG, does not run beside the lane of Cc's PG at the least spacing.
 CAPS = ("cap_cc", "cap_cp", "cap_out")
+EAST = ("cap_cp", "cap_out")
 CAP_WEST = 4.0
 CAP_SPACE = 6.0
 CAP_BOTTOM = 14.0
@@ -446,7 +449,7 @@ def capacitors(top, cells, nets, place, stack, landing, free):
 
     The bias cell's rows and resistor use no metal above Metal3, and its own capacitors are kept clear.
     Each capacitor takes the next spot west to east where it fits, over the bias cell or past its east
-    end. A bottom plate runs west on Metal5 to a stack onto its bus, below every capacitor west of it, so
+    end, those of EAST east of the bias cell's capacitors. A bottom plate runs west on Metal5 to a stack onto its bus, below every capacitor west of it, so
     the plates' strips step down from west to east. A top plate rises on TopMetal1 to a lane that runs
     west, above all TopMetal1 west of it, to TopVia1 and a Metal5 island over its bus, and steps down
     the same stack; the lanes step up from west to east."""
@@ -462,7 +465,7 @@ def capacitors(top, cells, nets, place, stack, landing, free):
     for name in CAPS:
         cell = cells[name]
         width = cell.cell.bbox().width() * DBU
-        if held and x + width > held[0] - spacing and x < held[2] + spacing:
+        if held and (name in EAST or x + width > held[0] - spacing) and x < held[2] + spacing:
             x = held[2] + spacing
         beyond_held = bool(held) and x > held[2]
 
