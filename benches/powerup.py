@@ -1,6 +1,7 @@
-"""The powerup bench's cases, its post script, and its long form.
+"""The powerup bench: its cases, the command that signoff runs, and its long form.
 
-    python3 benches/powerup.py                  post script of signoff: the highest VOUT over the cases
+    python3 benches/powerup.py                  command bench of signoff (cell ldo_aon): the highest VOUT over
+                                                the cases, on SIGNOFF_NETLIST with SIGNOFF_HEADER in SIGNOFF_DIR
     python3 benches/powerup.py --deck short     the cases' columns of benches/powerup.sp
     python3 benches/powerup.py --long DESIGN    the long form at every corner and condition of the lock,
                                                 outside CI, on the netlists in DESIGN (build/aon)
@@ -9,6 +10,9 @@ The short form runs at no load into 100 pF: VIN rising to {vdd} in 10 us and in 
 of VIN, IBIAS and VREF, in 30 us and 100 us in the orders where IBIAS flows before VIN rises, and IBIAS
 lost for 100 us and restored while VIN is present: 19 cases. The long form runs them with no load and
 10 uA, into 10 and 100 pF, and adds a VIN dip to 1.0 V for 50 us with 1 us and 10 us edges.
+
+The deck runs every case on KLU. A case that KLU stops on a time step too small runs once more alone on
+ngspice's default solver, and the bench says so; a case that stops there too fails the run.
 """
 
 from __future__ import annotations
@@ -114,8 +118,8 @@ def number(text: str, line: str) -> float:
         raise PowerupError(f"unparsed value {text!r} in: {line.strip()}") from None
 
 
-def peak(log: str, rows: list[dict]) -> tuple[float, int]:
-    """The highest VOUT in mV over the cases and the case that gave it; every case must have run whole."""
+def parse(log: str, rows: list[dict]) -> tuple[float | None, dict[int, tuple[float, float, float]]]:
+    """The count of cases that the deck declared, and each printed case's end, stop time and peak in mV."""
     declared, found = None, {}
     for line in log.splitlines():
         if line.startswith("powerup:"):
@@ -131,30 +135,102 @@ def peak(log: str, rows: list[dict]) -> tuple[float, int]:
                 raise PowerupError(f"case {index} of order {match.group(2)} is not one of the form's cases")
             if index in found:
                 raise PowerupError(f"case {index} is printed twice")
-            if end < tstop * (1 - 1e-6):
-                raise PowerupError(f"case {index} stopped at {end:g} s, before its end at {tstop:g} s")
-            found[index] = value
+            found[index] = (end, tstop, value)
     if declared is None:
         raise PowerupError("the deck printed no count of its cases")
+    return declared, found
+
+
+def stopped(found: dict[int, tuple[float, float, float]]) -> list[int]:
+    return [index for index, (end, tstop, _) in sorted(found.items()) if end < tstop * (1 - 1e-6)]
+
+
+def every_case(log: str, rows: list[dict]) -> dict[int, tuple[float, float, float]]:
+    """Each case's end, stop time and peak; the deck must have run and printed every case of the form."""
+    declared, found = parse(log, rows)
     if declared != len(rows):
         raise PowerupError(f"the deck ran {declared:g} cases, the form has {len(rows)}")
     missing = [index for index in range(len(rows)) if index not in found]
     if missing:
         raise PowerupError(f"no peak for case {', '.join(map(str, missing))} of {len(rows)}")
-    worst = max(found, key=lambda index: found[index])
-    return found[worst], worst
+    return found
 
 
-def post() -> int:
-    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+def peak(log: str, rows: list[dict]) -> tuple[float, int]:
+    """The highest VOUT in mV over the cases and the case that gave it; every case must have run whole."""
+    found = every_case(log, rows)
+    for index in stopped(found):
+        end, tstop, _ = found[index]
+        raise PowerupError(f"case {index} stopped at {end:g} s, before its end at {tstop:g} s")
+    worst = max(found, key=lambda index: found[index][2])
+    return found[worst][2], worst
+
+
+KLU = ".option klu\n"
+# What ngspice prints when it stops a transient: the step, the abort, and at the end of a batch run whose last
+# analysis stopped, a note that no simulation ran
+STOP = re.compile(r"timestep too small|tran simulation\(s\) aborted|incomplete or empty netlist", re.IGNORECASE)
+
+
+def alone(text: str, index: int) -> str:
+    """The deck with its case index alone, on ngspice's default solver."""
+    for old in (KLU, "let k = 0\n", "let cases = length(c_tv)\n"):
+        if text.count(old) != 1:
+            raise PowerupError(f"the deck holds {text.count(old)} lines {old.strip()!r}, not one")
+    return (text.replace(KLU, "").replace("let k = 0\n", f"let k = {index}\n")
+            .replace("let cases = length(c_tv)\n", f"let cases = {index + 1}\n"))
+
+
+def simulate(text: str, folder: Path, rows: list[dict], launch=None) -> tuple[float, int, list[str]]:
+    """The highest VOUT in mV over the cases, the case, and a note for each case run again without KLU."""
+    if launch is None:
+        from suwldosizer.ngspice import launch
+    from suwldosizer.ngspice import errors
+    if KLU not in text:
+        raise PowerupError("the deck does not run on KLU")
+    code, log = launch(text, folder / "klu")
+    other = [line for line in errors(log) if not STOP.search(line)]
+    if other:
+        raise PowerupError(f"ngspice failed in {folder / 'klu'}: {other[0].strip()}")
+    found = every_case(log, rows)
+    # ngspice exits with 1 where the last case stopped
+    short = stopped(found)
+    if (code != 0 or any(STOP.search(line) for line in log.splitlines())) and not short:
+        raise PowerupError(f"ngspice stopped a transient in {folder / 'klu'} (exit code {code}) and every case "
+                           f"reached its end")
+    notes = []
+    for index in short:
+        end = found[index][0]
+        again = folder / f"case{index}"
+        code, log = launch(alone(text, index), again)
+        bad = errors(log)
+        if code != 0 or bad:
+            raise PowerupError(f"case {index} stopped at {end:g} s on KLU, and on the default solver: "
+                               f"{(bad or [f'exit code {code}'])[0].strip()}")
+        _, rerun = parse(log, rows)
+        if set(rerun) != {index} or stopped(rerun):
+            raise PowerupError(f"case {index} run alone in {again} printed cases {sorted(rerun)}, whole: "
+                               f"{not stopped(rerun)}")
+        found[index] = rerun[index]
+        notes.append(f"case {index} stopped at {end:g} s on KLU and ran whole on the default solver")
+    worst = max(found, key=lambda index: found[index][2])
+    return found[worst][2], worst, notes
+
+
+def command() -> int:
+    sys.path.insert(0, str(ROOT / "src"))
+    from suwldosizer import ngspice, probe
     try:
-        if not log.is_file():
-            raise PowerupError(f"{log} does not exist")
+        netlist, header, folder = probe.signoff_paths()
         rows = cases("short")
-        value, worst = peak(log.read_text(), rows)
-    except PowerupError as error:
+        body = deck("short").split("\n", 1)[1]
+        text = "\n".join(["* powerup", f".include {header}", f".include {netlist}", body])
+        value, worst, notes = simulate(text, folder, rows)
+    except (PowerupError, probe.ProbeError, ngspice.NgspiceError) as error:
         print(f"powerup: {error}", file=sys.stderr)
         return 1
+    for note in notes:
+        print(f"powerup: {note}")
     print(f"worst case {worst}: {label(rows[worst])}")
     print(f"vout_peak = {value:.2f}")
     return 0
@@ -179,13 +255,15 @@ def long_form(design: Path, jobs: int) -> int:
         folder = design / "powerup_long" / f"{corner}_{temp}_{vdd}_{ibias}"
         text = "\n".join(["* powerup, long form", *ngspice.model_lines(corner), f".option {options}", f".temp {temp}",
                           f".param vdd={vdd} ibias={ibias}", netlist, body])
-        ngspice.run(text, folder)
-        return condition, peak((folder / "ngspice.out").read_text(), rows)
+        value, worst, notes = simulate(text, folder, rows)
+        return condition, value, worst, notes
 
     results = []
     with ThreadPoolExecutor(jobs) as pool:
-        for condition, (value, worst) in pool.map(one, conditions):
+        for condition, value, worst, notes in pool.map(one, conditions):
             results.append((value, condition, worst))
+            for note in notes:
+                print(f"{', '.join(map(str, condition))}: {note}")
     value, condition, worst = max(results)
     print(f"long form: {len(rows)} cases at {len(conditions)} conditions, {len(rows) * len(conditions)} transients")
     print(f"worst: {value:.2f} mV at {', '.join(map(str, condition))}; case {worst}: {label(rows[worst])}")
@@ -203,7 +281,7 @@ def main(argv: list[str] | None = None) -> int:
         return 0
     if args.long:
         return long_form(args.long, args.jobs)
-    return post()
+    return command()
 
 
 if __name__ == "__main__":

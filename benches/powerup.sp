@@ -12,7 +12,9 @@ cload VOUT 0 {cl}
 iload VOUT 0 {il}
 
 * Every case starts from zero (uic), so no operating point is solved. KLU, ngspice's sparse solver, halved
-* a run on the extracted top cell with the same peaks; on operating points it failed to converge there.
+* a run on the extracted top cell with the same peaks; on operating points it failed to converge there. It
+* also stops a case now and then on a time step too small at a divider node of under 1 fF while VOUT leaves
+* 0 V, and benches/powerup.py then runs that case again alone on the default solver.
 .option klu
 
 .control

@@ -16,44 +16,50 @@ The lock runs every binding row at the five mos corners and at every combination
      - 40
      - 4 operating points, 2 DC sweeps
      - 0.6
-     - 8.2
-     - 328
+     - 14.1
+     - 566
    * - line
      - 20
      - 2 operating points
      - 0.38
-     - 1.9
-     - 37
+     - 2.7
+     - 53
    * - load
      - 40
      - 2 operating points
      - 0.39
-     - 2.3
-     - 92
+     - 3.2
+     - 127
    * - loop
      - 80
      - 1 DC sweep of 21 points, then for each of 5 loads a deck of 3 operating points and 2 AC sweeps of 201 points
      - 3.0
-     - 17.3
-     - 1384
+     - 18.3
+     - 1462
+   * - loop, the mismatch rows (30 samples at 4 conditions)
+     - 120
+     - as loop; 107 of the 120 stop at the bench's first DC check (G14)
+     - 
+     - 8.5
+     - 1023
    * - psrr
      - 80
      - 3 AC points
      - 0.45
-     - 3.6
-     - 284
+     - 4.0
+     - 317
    * - mc
      - 240
      - 1 DC sweep of 11 points
      - 0.4
-     - 2.2
-     - 516
+     - 2.6
+     - 624
    * - powerup (short form, in CI)
      - 40
-     - 19 transients, 0.73 to 1.72 ms each, largest step 0.5 us, KLU
+     - 19 transients, 0.73 to 1.72 ms each, largest step 0.5 us, KLU; a case that KLU stops runs again alone without it
      - 24.8
-     - 102.5
-     - 4099
+     - 104.4
+     - 4177
    * - powerup (long form, outside CI)
      - 40
      - 84 transients
@@ -64,22 +70,28 @@ The lock runs every binding row at the five mos corners and at every combination
      - 30
      - 1 transient of 1.2 ms, largest step 0.5 us
      - 6.3 (at 0.1 us)
-     - 10.1
-     - 302
+     - 13.0
+     - 391
    * - faults cc_removed and tail_quadrupled_pm (loop)
      - 160
      - as loop
      - 
-     - 15.3 and 15.8; 1222 and 1261 s for the fault's 80 runs in sequence
-     - 2483
+     - 1532 and 1582 s for the fault's 80 runs in sequence
+     - 3114
    * - faults tail_quadrupled_iq and divider_tap_short_vout (dc)
      - 80
      - as dc
      - 
-     - 681 and 394 s for the fault's 40 runs in sequence; a run of the faulted tail at -40 degC and 1.8 V up to 113 s, its operating point at 1 mA falling back on a pseudo-transient
-     - 1075
+     - 1069 and 444 s for the fault's 40 runs in sequence; a run of the faulted tail at -40 degC and 1.8 V falls back on a pseudo-transient at 1 mA
+     - 1513
+   * - the other sizes (``make signoff-sizes``)
+     - 5
+     - size, emit, and signoff's drc, lvs and lef
+     - 
+     - 22 to 24 s each, 42 s for all five side by side, beside the sign-off's drc, lvs and pex
+     - about 230
 
-The extracted column is the mean of the runs of ``signoff run signoff/aon.toml`` on this tree (8 cores, eight runs at a time, each on one thread, from the first to the last file that the run wrote), and the core-seconds are their sum; a run alone is faster (a power-up run took 70 s alone against 102.5 s here). The schematic column is the earlier measurement of one run at mos_tt, -40 degC, 1.8 V, 100 nA and 100 pF, some of it at the earlier steps named there.
+The extracted column is the mean of the runs of ``signoff run signoff/aon.toml`` in a ``.ci/run`` of the top cell with its capacitors placed from their sizes (commit 02e7ea0; 8 cores, eight runs at a time, each on one thread, from the first to the last file that the run wrote), and the core-seconds are their sum; a run alone is faster (a power-up run took 70 s alone against about 100 s under load). The schematic column is the earlier measurement of one run at mos_tt, -40 degC, 1.8 V, 100 nA and 100 pF, some of it at the earlier steps named there.
 
 Three benches were made cheaper for the extracted top cell, whose netlist holds 744 nodes, 1257 resistors and 1191 capacitors besides its 190 devices. Most of a run's time is the loading of the kit's OSDI models (34 ms an iteration), so the count of Newton iterations sets it.
 
@@ -90,4 +102,4 @@ Three benches were made cheaper for the extracted top cell, whose netlist holds 
 
 A first trial of the extracted top cell with the earlier benches took 61 min 25 s for ``signoff run`` on 8 cores (spec 1036 s, faults 2648 s), because signoff runs the runs of each fault on one thread (``-j 1``), the faults side by side, so the two faults of the loop set the faults' time at 80 loop runs each. The power-up bench's long form (``make powerup-long``) ran 3360 transients, 84 at each of the 40 conditions, in 13 min 44 s on 7 workers (71 min of CPU) on the schematic at 0.5 us; it runs outside CI.
 
-``signoff run signoff/aon.toml`` of this tree took 36 min 9 s on 8 cores: drc, lvs, pex and lef 18 s, spec 898 s, and the faults 1269 s, the seven side by side, each with its runs on one thread, so the loop's two faults set the time. The power-up bench holds 58 % of the spec's core-seconds. CI adds the installation, the tables, the views and the tests to that; its time on this machine stands in the closing note of the issue.
+That ``.ci/run`` reached the end of ``signoff run`` in 2777 s (46 min 17 s) on 8 cores: installation, tables and views about 90 s, drc, lvs, pex and lef 28 s, spec 1117 s, and the faults 1583 s, the seven side by side, each with its runs on one thread, so the loop's two faults set the time. The sizes ran in the background during the first minute and added nothing that the run's phases show. The mismatch rows added 120 loop runs and about 1000 core-seconds to the spec; once the loop bench carries each sample through its broken loop (G14), they will cost about as much as the nominal loop runs, 2200 core-seconds. The tests add about three minutes. The power-up bench holds 48 % of the spec's core-seconds. In that run KLU stopped two cases at one condition on a time step too small; the bench now runs such a case again alone on the default solver, which took the whole deck 1.4 to 2 times as long where it ran every case.

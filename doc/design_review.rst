@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the plan stands here with the case that fails, its severity, what we did about it, and the test or run that covers it. Where the part is not built yet, the row names the pending row that holds it open. Findings DR1 to DR10 come from the review of the architecture of 2026-12-24. SR1 and SR2 come from a second reading of the plan and the specification, in which nothing was simulated, and each was then run here at the shortest bench that shows it. F1 to F7 come from a feasibility study of the loop on the schematic with ideal capacitors and the kit's transistors, F8 and F9 from a feasibility study of the power-up hold, R1 to R4 from a third reading of the revised plan with hand calculations only, H1 to H3 from the simulation of the hold built here, L1 from drawing the amplifiers, T1 to T4 from the sign-off of the extracted top cell, and G1, G3 and G7 from trials after that sign-off: the sizer and the layout generator on specifications other than the always-on one (G1, G3), and changes planted in the schematic by a random draw (G7). The figures of G7 are those of the trial's runs, which were not run again in this repository. The figures of F1 to F9 are those studies' figures, and none of them was run again in this repository.
+Each finding against the plan stands here with the case that fails, its severity, what we did about it, and the test or run that covers it. Where the part is not built yet, the row names the pending row that holds it open. Findings DR1 to DR10 come from the review of the architecture of 2026-12-24. SR1 and SR2 come from a second reading of the plan and the specification, in which nothing was simulated, and each was then run here at the shortest bench that shows it. F1 to F7 come from a feasibility study of the loop on the schematic with ideal capacitors and the kit's transistors, F8 and F9 from a feasibility study of the power-up hold, R1 to R4 from a third reading of the revised plan with hand calculations only, H1 to H3 from the simulation of the hold built here, L1 from drawing the amplifiers, T1 to T5 from the sign-off of the extracted top cell, and G1, G3 and G7 from trials after that sign-off: the sizer and the layout generator on specifications other than the always-on one (G1, G3), and changes planted in the schematic by a random draw (G7). The figures of G7 are those of the trial's runs, which were not run again in this repository. The figures of F1 to F9 are those studies' figures, and none of them was run again in this repository.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ Each finding against the plan stands here with the case that fails, its severity
      - high
      - VIN rises before IBIAS and VREF arrive. Nothing drives PG, the pass device lifts VOUT, and VOUT lifts PG through Cc until the pass device is almost off. A run of ``tests/cases/powerup_unbiased.sp`` (the committed power-stage views, PG driven only through Cc, VIN 0 to 3.6 V in 100 us, 100 pF load) showed VOUT at 2.92 V (mos_ss, -40 degC) to 3.27 V (mos_ff, 125 degC). The case holds for the plan.
      - The bias cell holds a power-up hold that works from VIN alone: SI senses IBIAS and VREF against a leaker, a headroom gate waits for VIN, and while either is missing MPU holds PGA at VIN and the soft start of VREF stays empty (the regulator's page, "Power-up hold").
-     - The ``powerup`` bench (``benches/powerup.sp`` with its post script ``benches/powerup.py``), 19 transients a run at every corner and ``at`` combination of ``powerup_peak``: 1220.9 to 1250.7 mV on the schematic, worst at mos_ss, 125 degC, 1.8 V, 250 nA with IBIAS lost for 100 us (``signoff sim signoff/aon.toml powerup --schematic``), and 1220.7 to 1250.5 mV once the amplifiers' fingers were split for the layout (``signoff run``). The same run on a copy whose netlist writer leaves the hold out (``tests/cases/hold_removed.patch``) gave 1520.7 to 3261.1 mV. ``tests/test_powerup.py`` holds the post script against typed runs. On the netlist extracted from the top cell the row is met, 1219.6 to 1247.8 mV (``signoff run``).
+     - The ``powerup`` bench (``benches/powerup.sp``, run by the command bench ``benches/powerup.py``), 19 transients a run at every corner and ``at`` combination of ``powerup_peak``: 1220.9 to 1250.7 mV on the schematic, worst at mos_ss, 125 degC, 1.8 V, 250 nA with IBIAS lost for 100 us (``signoff sim signoff/aon.toml powerup --schematic``), and 1220.7 to 1250.5 mV once the amplifiers' fingers were split for the layout (``signoff run``). The same run on a copy whose netlist writer leaves the hold out (``tests/cases/hold_removed.patch``) gave 1520.7 to 3261.1 mV. ``tests/test_powerup.py`` holds the post script against typed runs. On the netlist extracted from the top cell the row is met, 1219.6 to 1247.8 mV (``signoff run``).
    * - SR2
      - high
      - The pin table allows IBIAS from 100 to 250 nA, and the bleed, bias mirrors and amplifiers (5 to 6 uA of the budget) scale with it. Met at 100 nA, the quiescent current is 13.5 to 16 uA at 250 nA. Met at 250 nA, the unity-gain frequency falls to 40 to 60 kHz at 100 nA and the PSRR at 1 kHz to 32 to 36 dB. The benches use one IBIAS, so one convenient value passes every row.
@@ -86,7 +86,7 @@ Each finding against the plan stands here with the case that fails, its severity
      - high
      - With long-channel preamplifier loads the phase came within 8 to 14 degrees of -180 at 1 to 5 kHz while the loop gain was near 40 dB. The loop is conditionally stable, and no row of the specification sees it.
      - Short preamplifier loads (L = 1 um) keep the phase 20 degrees or more from -180 at a cost of 1 to 2 mV of systematic output error. The loop bench is to print ``phase_dip``, and a goal of ``signoff/aon.toml`` is to hold it at 20 degrees or more.
-     - The loop bench prints ``phase_dip``, recorded by a stretch row of ``signoff/aon.toml`` and held at 20 degrees or more by its goal. The schematic gives 21.6 degrees at worst (mos_ss, -40 degC, 1.8 V, 100 nA, 100 pF) with K = A1 gm2 / gm1 kept small; the netlist extracted from the top cell gives 19.93 degrees there, so the goal is missed and stands in ``signoff/pending``. ``test_phase_dip_of_a_typed_curve`` holds the measurement against a typed phase curve.
+     - The loop bench prints ``phase_dip``, recorded by a stretch row of ``signoff/aon.toml`` and held at 20 degrees or more by its goal. The schematic gives 21.6 degrees at worst (mos_ss, -40 degC, 1.8 V, 100 nA, 100 pF) with K = A1 gm2 / gm1 kept small; the netlist extracted from the top cell gave 19.93 degrees there with the capacitors at their first spots, a miss, and 20.56 degrees once the top cell placed them from their sizes (G1), which meets the goal (``signoff run`` in ``.ci/run``). ``test_phase_dip_of_a_typed_curve`` holds the measurement against a typed phase curve.
    * - F4
      - medium
      - DR8's crossing at a tenth of the unity-gain frequency gained 8 to 10 degrees of margin but dropped the PSRR at 1 kHz to 36.8 dB at 100 nA and 125 degC, because the accurate path supplies the loop gain there.
@@ -178,6 +178,11 @@ Each finding against the plan stands here with the case that fails, its severity
      - Under a layout fault signoff probes only the nets labelled in the top cell, and the dc bench probed PG, so the tap-short fault's ``spec:vout`` entry gave no value at any run.
      - The dc bench probes no inner net; PG's levels at 10 uA and 2 mA (DR1) moved to the load bench, which no fault runs.
      - ``divider_tap_short_vout`` caught at every run (``signoff run``).
+   * - T5
+     - medium
+     - With the capacitors of the top cell placed from their sizes (G1), ``signoff run`` in ``.ci/run`` lost one power-up run of 40 (mos_tt, -40 degC, 3.6 V, 100 nA): ngspice on KLU stopped two cases on a time step too small at a node of the extracted divider with under 1 fF between a wire of 29 ohm and its units, while VOUT left 0 V. Damping the trapezoidal rule (xmu 0.45) or Gear's method ran those cases and stopped others, at this and other conditions, and the same deck under the command's header ran whole on KLU: the failure follows small changes of the deck rather than the circuit. ngspice's default solver ran all 40 conditions whole with the same worst peak (1247.79 mV), at twice KLU's time.
+     - The power-up bench runs its deck on KLU as a command bench, and a case that KLU stops runs again alone on the default solver, with a line that says so. A case that stops on both, an abort with every case whole, an exit code or error of another kind, or a case missing fails the run. The deck stays on KLU, because the default solver for every case would take CI to about 58 minutes.
+     - ``test_case_stopped_on_klu_runs_again_alone`` (case 4 and the last case, a rerun's peak above and below the others), ``test_deck_that_klu_runs_whole_is_not_run_again``, ``test_runs_that_do_not_end_whole_fail`` (eight logs), ``test_deck_without_klu_is_refused`` and ``test_command_without_its_inputs_fails``. The bench's ``simulate`` on the deck that failed in CI reran cases 0 and 18 and gave 1220.11 mV, as the default solver did for all 19 cases.
    * - G1
      - high
      - The sizer accepts other specifications, but the layout generator failed on three of four tried: VOUT 1.0 V from VREF 0.6 V (a divider of 8 + 12 units) stopped in KLayout on the divider's plan of two equal strings and left no GDS of any cell, with no cell named; a bleed of 16 x IBIAS (10 uA to 1 mA into 10 to 50 pF, or IBIAS 200 to 500 nA) stopped on the bias cell's fixed plan of 20 fingers; with Cc of 5.0 pF (IBIAS 200 to 500 nA) PG, P and the bias cell's VG were one net in LVS of ldo_aon, because the capacitors' spots and lanes were fixed numbers; a bias cell 0.9 um taller (IBIAS 120 to 300 nA) broke TM1.b between its own capacitor and the lane of Cp; and at 5 mA the 2 um VIN and VOUT straps carried 2.5 mA/um against 2 mA/um, which no check saw.

@@ -283,7 +283,7 @@ Every N+ area outside a well lies within 20 um of a substrate tie in every drawn
 Other sizes
 -----------
 
-Five specifications in ``tests/cases/sizes/`` change the always-on one where the generator must follow the design, and ``make signoff-sizes`` sizes and draws each into ``build/sizes/`` and runs ``signoff run signoff/aon.toml --only drc,lvs,lef`` on it, with the design folder and the run's name as variables of the configuration. CI runs it beside the sign-off of the always-on design. The first four broke the generator before it followed ``design.json`` (G1 of the design review). Their benches are not run yet.
+Five specifications in ``tests/cases/sizes/`` change the always-on one where the generator must follow the design, and ``make signoff-sizes`` sizes and draws each into ``build/sizes/`` and runs ``signoff run signoff/aon.toml --only drc,lvs,lef`` on it, with the design folder and the run's name as variables of the configuration. CI runs it beside the sign-off of the always-on design. The first four broke the generator before it followed ``design.json``, and the fifth was drawn with straps too narrow for its load (G1 of the design review). Their benches are not run yet, and the substrate-tie check of ``layout/ties.py`` runs on the always-on design only.
 
 .. list-table::
    :header-rows: 1
@@ -318,7 +318,7 @@ Each is clean in DRC, LVS and LEF (``make signoff-sizes`` on this tree). A size 
 Figures on the extracted top cell
 ---------------------------------
 
-``signoff run signoff/aon.toml`` extracts ``ldo_aon`` with wire resistance (``parasitics = "rc"``) and runs every bench on that netlist at every corner and ``at`` combination of the lock, the Monte Carlo at 30 samples. Against the schematic of the same design (``signoff run`` of the tree before the top cell; the step bench's schematic column from ``signoff sim signoff/aon.toml step --schematic`` at its step of 0.5 us):
+``signoff run signoff/aon.toml`` extracts ``ldo_aon`` with wire resistance (``parasitics = "rc"``) and runs every bench on that netlist at every corner and ``at`` combination of the lock, the Monte Carlo at 30 samples. Against the schematic of the same design (``signoff run`` of the tree before the top cell; the step bench's schematic column from ``signoff sim signoff/aon.toml step --schematic`` at its step of 0.5 us), the extracted column is the ``signoff run`` of ``.ci/run`` on the top cell with its capacitors placed from their sizes (G1), and the power-up row ``signoff sim signoff/aon.toml powerup`` of the same layout:
 
 .. list-table::
    :header-rows: 1
@@ -346,7 +346,7 @@ Figures on the extracted top cell
    * - phase margin
      - at least 45 deg
      - 63.1 deg
-     - 62.7 deg (mos_fs, -40 degC, 3.6 V, 250 nA, 100 pF)
+     - 62.8 deg (mos_fs, -40 degC, 3.6 V, 250 nA, 100 pF)
    * - PSRR at 1 kHz
      - at least 40 dB
      - 45.3 dB
@@ -358,7 +358,7 @@ Figures on the extracted top cell
    * - output spread, 3 sigma band about the mean
      - within 30 mV of 1.2 V
      - +16.6 / -12.9 mV
-     - +19.1 / -15.8 mV (mos_tt, 125 degC, 100 nA; 3.6 V above, 1.8 V below)
+     - +20.4 / -15.1 mV (mos_tt, 125 degC, 1.8 V, 100 nA)
    * - phase margin with no load (stretch)
      - at least 45 deg
      - 49.8 deg
@@ -366,25 +366,25 @@ Figures on the extracted top cell
    * - phase dip (goal)
      - at least 20 deg
      - 21.6 deg
-     - 19.9 deg (mos_ss, -40 degC, 1.8 V, 100 nA, 100 pF), missed
+     - 20.6 deg (mos_ss, -40 degC, 1.8 V, 100 nA, 100 pF)
    * - undershoot (stretch)
      - at most 200 mV
      - 590.0 mV
-     - 599.5 mV (mos_ss, 125 degC, 1.8 V), missed
+     - 599.3 mV (mos_ss, 125 degC, 1.8 V), missed
    * - overshoot (stretch)
      - at most 120 mV
      - 549.6 mV
-     - 562.1 mV (mos_ss, 125 degC, 3.6 V), missed
+     - 562.0 mV (mos_ss, 125 degC, 3.6 V), missed
    * - line transient (stretch)
      - at most 120 mV
      - 818.7 mV
-     - 940.8 mV (mos_sf, 125 degC), missed
+     - 937.3 mV (mos_sf, 125 degC), missed
    * - area (stretch)
      - at most 40000 um2
      - 
      - 104041 um2, missed
 
-The parasitics cost 0.4 degree of margin, 1.1 dB of PSRR and 1.7 degrees of the phase dip, which falls below the goal of 20 degrees (F3) by 0.07 degree; it stands in ``signoff/pending``. The Monte Carlo's band widened by 2.5 to 2.9 mV; the extracted netlist numbers its devices otherwise, so its 30 samples need not be the schematic's draws, and the runs did not separate that from the wiring's part. The step responses grew by 9.5 to 122 mV; they miss their stretch rows on the schematic already.
+The parasitics cost 0.3 degree of margin, 1.1 dB of PSRR and 1.0 degree of the phase dip, which keeps the goal of 20 degrees (F3); with the capacitors at their first spots, before G1, the dip was 19.93 degrees and missed it. The kit draws each device's mismatch in the order the extracted netlist lists its devices, and Magic's order changes whenever a capacitor moves, so the Monte Carlo's 30 samples are other draws after any such change though no device changed: the band about 1.2 V was +19.1 / -15.8 mV before G1, +27.6 / -20.3 mV with the first placement of G1's repair, and +20.4 / -15.1 mV now (``signoff run`` of each). A band of 30 samples moves that much by sampling alone, and the row's margin to 30 mV must cover it. The step responses grew by 9.5 to 122 mV; they miss their stretch rows on the schematic already.
 
 The four planted faults of the top cell are run on it (``[[fault]]`` in ``signoff/aon.toml``, each patch changing the netlist writer and the layout alike): with Cc left out the margin fell to -105.1 deg (``cc_removed``); with the accurate path's tail quadrupled it fell to 29.7 deg (``tail_quadrupled_pm``) while the quiescent current stayed within its limit at 9.48 uA (``tail_quadrupled_iq``, a listed miss, R4); the divider tap shorted to VOUT in the layout brought VOUT to 599.8 mV (``divider_tap_short_vout``) and fails LVS of the divider (``divider_tap_short``); and the cut spacing of the output capacitor's MIM fails MIM.b in the cell and in the top cell (``cap_out_spacing`` and ``cap_out_spacing_top``).
 

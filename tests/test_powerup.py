@@ -104,24 +104,89 @@ def test_case_printed_twice_fails():
         powerup.peak(text + repeat + "\n", SHORT)
 
 
-def run_post(folder, text):
-    if text is not None:
-        (folder / "run.log").write_text(text)
-    env = {**os.environ, "SIGNOFF_DIR": str(folder)}
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "powerup.py")], env=env, cwd=ROOT,
-                          capture_output=True, text=True)
+def run_command(folder, env=None):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "powerup.py")], env={**environment, **(env or {})},
+                          cwd=ROOT, capture_output=True, text=True)
 
 
-def test_post_script_prints_the_peak(tmp_path):
-    peaks = [1200.0 + index for index in range(19)]
-    result = run_post(tmp_path, log(peaks))
-    assert result.returncode == 0, result.stderr
-    assert "vout_peak = 1218.00" in result.stdout.splitlines()
-    assert "IBIAS lost" in result.stdout
-
-
-@pytest.mark.parametrize("text", [None, "", "powerup: 19 cases\n"])
-def test_post_script_fails_without_peaks(tmp_path, text):
-    result = run_post(tmp_path, text)
-    assert result.returncode != 0
+def test_command_without_its_inputs_fails(tmp_path):
+    result = run_command(tmp_path)
+    assert result.returncode != 0 and "SIGNOFF_NETLIST" in result.stderr
+    result = run_command(tmp_path, {"SIGNOFF_NETLIST": str(tmp_path / "none.spice"),
+                                    "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0 and "none.spice" in result.stderr
     assert "vout_peak" not in result.stdout
+
+
+ABORT = ("doAnalyses: TRAN:  Timestep too small; time = 8.76469e-05, timestep = 6.25e-19: trouble with node "
+         "\"xdut.net_27_53_213_19\"\ntran simulation(s) aborted\n")
+
+
+class Ngspice:
+    """A test double of ngspice.launch: the deck on KLU gives its exit code and log, each case run alone its log."""
+
+    def __init__(self, first, alone=None, code=0):
+        self.first, self.alone, self.code, self.decks = first, alone or {}, code, []
+
+    def __call__(self, text, folder):
+        self.decks.append(text)
+        if ".option klu" in text:
+            return self.code, self.first
+        index = int(text.split("let k = ")[1].split()[0])
+        return 0, self.alone[index]
+
+
+def stopped_log(index, peak_mv=1200.0):
+    ends = [row["tstop"] for row in SHORT]
+    ends[index] = 8.76469e-05
+    return ABORT + log([peak_mv] * 19, ends=ends) + "Error: incomplete or empty netlist\nno simulations run!\n"
+
+
+def alone_log(index, value, end=None):
+    row = SHORT[index]
+    end = row["tstop"] if end is None else end
+    return (f"powerup: {index + 1} cases\npowerup: case {index} order {row['order']} end {end:.6g} "
+            f"tstop {row['tstop']:.6g} peak_mv {value}\n")
+
+
+TEXT = powerup.deck("short")
+
+
+@pytest.mark.parametrize("index, value, worst", [(4, 1260.0, 4), (4, 1190.0, 0), (18, 1260.0, 18)])
+def test_case_stopped_on_klu_runs_again_alone(tmp_path, index, value, worst):
+    # ngspice exits with 1 where the last case stopped
+    fake = Ngspice(stopped_log(index), {index: alone_log(index, value)}, code=int(index == 18))
+    fake.first = fake.first.replace("peak_mv 1200.0", "peak_mv 1230.0", 1)
+    found, case, notes = powerup.simulate(TEXT, tmp_path, SHORT, launch=fake)
+
+    assert (found, case) == ((value, index) if worst == index else (1230.0, 0))
+    assert notes == [f"case {index} stopped at 8.76469e-05 s on KLU and ran whole on the default solver"]
+    again = fake.decks[1]
+    assert ".option klu" not in again and f"let k = {index}\n" in again and f"let cases = {index + 1}\n" in again
+
+
+def test_deck_that_klu_runs_whole_is_not_run_again(tmp_path):
+    fake = Ngspice(log([1200.0 + index for index in range(19)]))
+    assert powerup.simulate(TEXT, tmp_path, SHORT, launch=fake) == (1218.0, 18, [])
+    assert len(fake.decks) == 1
+
+
+@pytest.mark.parametrize("first, alone, code, match", [
+    (stopped_log(4), {4: ABORT + alone_log(4, 300.0, end=9e-5)}, 0, "case 4 stopped .* and on the default solver"),
+    (stopped_log(4), {4: alone_log(4, 1200.0, end=9e-5)}, 0, "case 4 run alone"),
+    (stopped_log(4), {4: alone_log(5, 1200.0)}, 0, "case 4 run alone"),
+    (ABORT + log([1200.0] * 19), {}, 0, "every case reached its end"),
+    (log([1200.0] * 19) + "Error: incomplete or empty netlist\n", {}, 0, "every case reached its end"),
+    (log([1200.0] * 19), {}, 1, "exit code 1"),
+    ("Error: unknown subckt: xdut\n" + log([1200.0] * 19), {}, 0, "ngspice failed"),
+    (log([1200.0] * 18), {}, 0, "ran 18 cases"),
+])
+def test_runs_that_do_not_end_whole_fail(tmp_path, first, alone, code, match):
+    with pytest.raises(powerup.PowerupError, match=match):
+        powerup.simulate(TEXT, tmp_path, SHORT, launch=Ngspice(first, alone, code))
+
+
+def test_deck_without_klu_is_refused(tmp_path):
+    with pytest.raises(powerup.PowerupError, match="KLU"):
+        powerup.simulate(TEXT.replace(".option klu\n", ""), tmp_path, SHORT, launch=Ngspice(log([1200.0] * 19)))

@@ -36,8 +36,8 @@ def parse_figures(text: str) -> dict[str, float]:
     return figures
 
 
-def run(deck: str, folder: Path, expect: tuple[str, ...] = ()) -> dict[str, float]:
-    """Run one deck in folder and return the figures it printed as name = number."""
+def launch(deck: str, folder: Path) -> tuple[int, str]:
+    """Run one deck in folder; its exit code and log, which ngspice.out keeps too."""
     if shutil.which("ngspice") is None:
         raise NgspiceError("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
@@ -49,11 +49,22 @@ def run(deck: str, folder: Path, expect: tuple[str, ...] = ()) -> dict[str, floa
                             capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log = result.stdout + result.stderr
     (folder / "ngspice.out").write_text(log)
-    bad = [line for line in log.splitlines() if _ERROR.search(line)]
-    if result.returncode != 0 or bad:
-        detail = bad[0] if bad else f"exit code {result.returncode}"
+    return result.returncode, log
+
+
+def errors(log: str) -> list[str]:
+    """The lines of a log that report a failure."""
+    return [line for line in log.splitlines() if _ERROR.search(line)]
+
+
+def run(deck: str, folder: Path, expect: tuple[str, ...] = ()) -> dict[str, float]:
+    """Run one deck in folder and return the figures it printed as name = number."""
+    code, log = launch(deck, folder)
+    bad = errors(log)
+    if code != 0 or bad:
+        detail = bad[0] if bad else f"exit code {code}"
         raise NgspiceError(f"ngspice failed in {folder}: {detail.strip()}")
-    figures = parse_figures(result.stdout)
+    figures = parse_figures(log)
     missing = [name for name in expect if name not in figures]
     if missing:
         raise NgspiceError(f"ngspice in {folder} printed no {', '.join(missing)}")

@@ -73,7 +73,7 @@ Source, drain and VOUT straps follow the SG13G2 Process Specification, section 2
 | signoff | `aon.toml`, the locked limits, `pending` and the planted faults |
 | designs | committed netlists and LEFs |
 | specs | `aon_1v2.toml`, the specification of the always-on regulator |
-| benches | the benches that signoff runs: decks `dc` (with its post script `oppoint.py`), `line`, `load`, `psrr`, `mc`, `powerup` (with its post script `powerup.py`, which also runs the long form) and `step`, the command benches `loop.py` and `loopfb.py`, and `blocks` for the sizer's comparison |
+| benches | the benches that signoff runs: decks `dc` (with its post script `oppoint.py`), `line`, `load`, `psrr`, `mc` and `step`, the command benches `loop.py`, `loopfb.py` and `powerup.py` (which runs the deck `powerup.sp`, a case that KLU stops again on the default solver, and the long form), and `blocks` for the sizer's comparison |
 | doc | `design_review.rst`, the project's review table, `regulator.rst`, `gmid_tables.rst` and `budget.rst` |
 | bench | the tables' benchmark (`make bench-tables`) and grid study (`make grid-study`) |
 | tests | the tests, with inputs written here in `tests/cases/`, among them the specifications of the other sizes in `tests/cases/sizes/` |
