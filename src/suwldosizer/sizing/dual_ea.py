@@ -284,7 +284,7 @@ def size_dual_ea(spec: LdoSpec, tables: Path | dict = Path("build/gmid")) -> Des
         predicted = {"ibias_design": ibias_design(spec), **iq, **pg, **headroom, **found["predicted"],
                      **hold["predicted"],
                      **predict_fb(spec, tables, data, plan, bleed), "fast_tail": fast_tail, "bleed": bleed,
-                     **predict_spread(spec, data), **ibias_window(spec, tables, data, plan, bleed, rows),
+                     **spread, **ibias_window(spec, tables, data, plan, bleed, rows),
                      "iq_max_hot": iq["iq_max"] + spec.vout / (divider["r_total"] * (1 + kit.RHIGH_TC1 * 98.0))
                      - divider["current"]}
         drawable(data)

@@ -31,7 +31,6 @@ COUT = 10e-12
 
 # The top cell's VIN and VOUT straps on Metal3, never narrower than the buses they leave from
 STRAP_MIN = 2.0e-6
-STRAP_VIA_PITCH = 0.6e-6
 
 
 class SizingError(ValueError):
