@@ -1,4 +1,4 @@
-"""loop: phase margin at the pass gate, with Tian's probe in place of RBRK.
+"""loop: phase margin at the pass gate, with Tian's probe beside RBRK.
 
 signoff runs it once for each corner and sample (command bench, cell ldo_aon) with SIGNOFF_NETLIST,
 SIGNOFF_HEADER and SIGNOFF_DIR set, and {vdd}, {ibias} and {cload} as parameters of the header.

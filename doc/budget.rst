@@ -38,10 +38,10 @@ The lock runs every binding row at the five mos corners and at every combination
      - 1462
    * - loop, the mismatch rows (30 samples at 4 conditions)
      - 120
-     - as loop; 107 of the 120 stop at the bench's first DC check (G14)
+     - as loop; every run whole since the broken loop keeps RBRK in place (G14)
      - 
-     - 8.5
-     - 1023
+     - 25.1 (under the load of the tests beside it)
+     - 3010
    * - psrr
      - 80
      - 3 AC points
@@ -78,8 +78,8 @@ The lock runs every binding row at the five mos corners and at every combination
      - 
      - 1532 and 1582 s for the fault's 80 runs in sequence
      - 3114
-   * - faults tail_quadrupled_iq and divider_tap_short_vout (dc)
-     - 80
+   * - faults tail_quadrupled_iq, tail_quadrupled_vout and divider_tap_short_vout (dc)
+     - 120
      - as dc
      - 
      - 1069 and 444 s for the fault's 40 runs in sequence; a run of the faulted tail at -40 degC and 1.8 V falls back on a pseudo-transient at 1 mA
@@ -103,3 +103,5 @@ Three benches were made cheaper for the extracted top cell, whose netlist holds 
 A first trial of the extracted top cell with the earlier benches took 61 min 25 s for ``signoff run`` on 8 cores (spec 1036 s, faults 2648 s), because signoff runs the runs of each fault on one thread (``-j 1``), the faults side by side, so the two faults of the loop set the faults' time at 80 loop runs each. The power-up bench's long form (``make powerup-long``) ran 3360 transients, 84 at each of the 40 conditions, in 13 min 44 s on 7 workers (71 min of CPU) on the schematic at 0.5 us; it runs outside CI.
 
 That ``.ci/run`` reached the end of ``signoff run`` in 2777 s (46 min 17 s) on 8 cores: installation, tables and views about 90 s, drc, lvs, pex and lef 28 s, spec 1117 s, and the faults 1583 s, the seven side by side, each with its runs on one thread, so the loop's two faults set the time. The sizes ran in the background during the first minute and added nothing that the run's phases show. The mismatch rows added 120 loop runs and about 1000 core-seconds to the spec; once the loop bench carries each sample through its broken loop (G14), they will cost about as much as the nominal loop runs, 2200 core-seconds. The tests add about three minutes. The power-up bench holds 48 % of the spec's core-seconds. In that run KLU stopped two cases at one condition on a time step too small; the bench now runs such a case again alone on the default solver, which took the whole deck 1.4 to 2 times as long where it ran every case.
+
+The design with gm2 at the leg's current (G4) was signed off once outside CI with the tests running beside it: spec 1621 s and the faults 2187 s on 8 cores, where a loop run took 25.1 s on average against 18.3 s before. The mismatch rows now run whole and cost about 3000 core-seconds, about 2000 more than when most of them stopped at the first DC check, and the loop's two faults, 80 runs each on one thread, set the faults' time. The time of a clean ``.ci/run`` of this design stands in the closing note of its issue.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the plan stands here with the case that fails, its severity, what we did about it, and the test or run that covers it. Where the part is not built yet, the row names the pending row that holds it open. Findings DR1 to DR10 come from the review of the architecture of 2026-12-24. SR1 and SR2 come from a second reading of the plan and the specification, in which nothing was simulated, and each was then run here at the shortest bench that shows it. F1 to F7 come from a feasibility study of the loop on the schematic with ideal capacitors and the kit's transistors, F8 and F9 from a feasibility study of the power-up hold, R1 to R4 from a third reading of the revised plan with hand calculations only, H1 to H3 from the simulation of the hold built here, L1 from drawing the amplifiers, T1 to T5 from the sign-off of the extracted top cell, and G1, G3 and G7 from trials after that sign-off: the sizer and the layout generator on specifications other than the always-on one (G1, G3), and changes planted in the schematic by a random draw (G7). The figures of G7 are those of the trial's runs, which were not run again in this repository. The figures of F1 to F9 are those studies' figures, and none of them was run again in this repository.
+Each finding against the plan stands here with the case that fails, its severity, what we did about it, and the test or run that covers it. Where the part is not built yet, the row names the pending row that holds it open. Findings DR1 to DR10 come from the review of the architecture of 2026-12-24. SR1 and SR2 come from a second reading of the plan and the specification, in which nothing was simulated, and each was then run here at the shortest bench that shows it. F1 to F7 come from a feasibility study of the loop on the schematic with ideal capacitors and the kit's transistors, F8 and F9 from a feasibility study of the power-up hold, R1 to R4 from a third reading of the revised plan with hand calculations only, H1 to H3 from the simulation of the hold built here, L1 from drawing the amplifiers, T1 to T6 from the sign-off of the extracted top cell, and G1, G3, G4, G7 and G14 from trials after that sign-off: the sizer and the layout generator on specifications other than the always-on one (G1, G3), mismatch samples of the loop bench on the schematic (G4) and on the extracted top cell (G14), and changes planted in the schematic by a random draw (G7). The figures of G7 are those of the trial's runs, which were not run again in this repository. The figures of F1 to F9 are those studies' figures, and none of them was run again in this repository.
 
 .. list-table::
    :header-rows: 1
@@ -156,8 +156,8 @@ Each finding against the plan stands here with the case that fails, its severity
    * - R4
      - medium
      - With every accurate-path current mirrored from its tail, quadrupling the tail adds 0.94 uA at 250 nA, so the quiescent current reaches about 8.2 uA (8.7 uA at res_bcs and 125 degC) and the planted fault cannot fail ``spec:iq``. The same patch moves the crossing from a quarter of the unity-gain frequency to about four times it.
-     - The ``spec:iq`` entry stays and is listed as a miss, and the design is not made larger. A second entry of the same patch must fail ``spec:phase_margin``.
-     - Two ``[[fault]]`` entries of one patch, ``tail_quadrupled_iq`` (``spec:iq``) and ``tail_quadrupled_pm`` (``spec:phase_margin``).
+     - The ``spec:iq`` entry stays and is listed as a miss, and the design is not made larger. A second entry of the same patch must fail ``spec:phase_margin``. It did (29.7 deg) until G4's repair; since then K is a ratio of fingers and currents that the patch leaves, MNL limits gm2 to its own capacity, and the least loaded margin with the patch was 71.8 deg, so that entry is a listed miss too and the design is not made weaker to catch it. The leg then asks gm2 for twice what MNL carries, the accurate path no longer balances PGA, and VOUT falls to 1055 to 1079 mV (``signoff sim signoff/aon.toml dc --schematic`` at three corners, on a copy of the netlists with the leg four times as wide), so a third entry holds the patch to ``spec:vout``.
+     - Three ``[[fault]]`` entries of one patch, ``tail_quadrupled_iq`` (``spec:iq``) and ``tail_quadrupled_pm`` (``spec:phase_margin``), both in ``signoff/pending``, and ``tail_quadrupled_vout`` (``spec:vout``).
    * - T1
      - medium
      - On the extracted top cell an operating point solved from scratch took gmin stepping, 1.3 s each, and a loop run 22 to 48 s. On faulted copies it found other states: with Cc left out the broken loop at 2 mA sat at VOUT -0.67 V, and with the accurate path's tail quadrupled the operating point at 1 and 2 mA sat latched at VOUT -0.99 V under the ideal 1 mA sink (mos_tt, -40 degC). 6 and 14 of the two faults' 80 loop runs gave no value in the first trial.
@@ -183,6 +183,11 @@ Each finding against the plan stands here with the case that fails, its severity
      - With the capacitors of the top cell placed from their sizes (G1), ``signoff run`` in ``.ci/run`` lost one power-up run of 40 (mos_tt, -40 degC, 3.6 V, 100 nA): ngspice on KLU stopped two cases on a time step too small at a node of the extracted divider with under 1 fF between a wire of 29 ohm and its units, while VOUT left 0 V. Damping the trapezoidal rule (xmu 0.45) or Gear's method ran those cases and stopped others, at this and other conditions, and the same deck under the command's header ran whole on KLU: the failure follows small changes of the deck rather than the circuit. ngspice's default solver ran all 40 conditions whole with the same worst peak (1247.79 mV), at twice KLU's time.
      - The power-up bench runs its deck on KLU as a command bench, and a case that KLU stops runs again alone on the default solver, with a line that says so. A case that stops on both, an abort with every case whole, an exit code or error of another kind, or a case missing fails the run. The deck stays on KLU, because the default solver for every case would take CI to about 58 minutes.
      - ``test_case_stopped_on_klu_runs_again_alone`` (case 4 and the last case, a rerun's peak above and below the others), ``test_deck_that_klu_runs_whole_is_not_run_again``, ``test_runs_that_do_not_end_whole_fail`` (eight logs), ``test_deck_without_klu_is_refused`` and ``test_command_without_its_inputs_fails``. The bench's ``simulate`` on the deck that failed in CI reran cases 0 and 18 and gave 1220.11 mV, as the default solver did for all 19 cases.
+   * - T6
+     - high
+     - The first version of G4's fix, without MNL, met the mismatch rows on the extracted top cell but took the power-up bench's IBIAS-loss case to 1709 to 2351 mV at every corner (2351 mV at mos_ss, 125 degC, 3.6 V, 250 nA). With IBIAS gone the bleed stops, and P, held on the larger Cp by MNX's decaying current, kept gm2 sinking PGA, so PG stayed where the loop had left it and the pass device charged VOUT.
+     - gm2 and MNX stand on MNL, two copies of the leg's NMOS on IBIAS, which limit gm2 to twice its standing current, and to a falling copy of IBIAS once it is lost. Modelled in weak inversion, MNL degenerated gm2 harder than the sizer saw and the worst PSRR fell to 39.17 dB, so the sizer reads MNL's conductance from the EKV model; three copies held the PSRR but took the slow ramp of the power-up bench to 1326.8 mV. The worst case of the bench then read 1264.3 mV.
+     - ``powerup_peak`` in every ``signoff run``; ``test_gm2_limit_holds_the_ibias_loss_peak`` and ``test_ibias_loss_peak_without_gm2_limit_fails`` (``tests/cases/gm2_limit_removed.patch`` on a copy of the netlist writer) at mos_ss, 125 degC, 3.6 V and 250 nA on the schematic.
    * - G1
      - high
      - The sizer accepts other specifications, but the layout generator failed on three of four tried: VOUT 1.0 V from VREF 0.6 V (a divider of 8 + 12 units) stopped in KLayout on the divider's plan of two equal strings and left no GDS of any cell, with no cell named; a bleed of 16 x IBIAS (10 uA to 1 mA into 10 to 50 pF, or IBIAS 200 to 500 nA) stopped on the bias cell's fixed plan of 20 fingers; with Cc of 5.0 pF (IBIAS 200 to 500 nA) PG, P and the bias cell's VG were one net in LVS of ldo_aon, because the capacitors' spots and lanes were fixed numbers; a bias cell 0.9 um taller (IBIAS 120 to 300 nA) broke TM1.b between its own capacitor and the lane of Cp; and at 5 mA the 2 um VIN and VOUT straps carried 2.5 mA/um against 2 mA/um, which no check saw.
@@ -193,8 +198,18 @@ Each finding against the plan stands here with the case that fails, its severity
      - ``LdoSpec(vout=1.0)`` from Python and a specification without ``[limits]`` kept the always-on window of 1.17 to 1.23 V for VOUT and its 1.32 V power-up peak, and ``--vout 1.0`` moved neither. A spread limit of 10 mV was not judged on paper: the sizer predicted 19.3 mV at 3 sigma, printed it and wrote the design. The printout spoke of the conditions of the lock for any specification.
      - Limits not given follow VOUT (a window of 2.5 % either side and a power-up peak of 1.1 VOUT) and the rest keep the always-on regulator's; a window that misses VOUT or a peak below it is refused with the key named and nothing written. ``size`` prints the limits it holds, given or default, with its prediction beside each. The output spread joins the quiescent current, the margins and the PSRR among the predictions held on paper, and a plan that misses it is passed over, naming the equation. The printout speaks of the specification's conditions.
      - ``test_limits_not_given_follow_vout``, ``test_vout_of_1v2_without_limits_keeps_the_table``, ``test_vout_replaced_moves_the_limits_that_follow_it``, ``test_limits_just_past_and_at_vout``, ``test_refused_with_key_named`` (``vout_window_missed``, ``powerup_below_vout``), ``test_size_prints_the_limits_and_which_were_taken_by_default``, ``test_size_refuses_limits_that_miss_vout`` and ``test_spread_limit_just_under_and_over_the_prediction`` (0.5 % under the prediction refused, 0.1 % over it accepted).
+   * - G4
+     - high
+     - In 30 fixed-seed mismatch samples of the schematic at mos_tt, -40 degC and 100 pF the loaded margin fell to 43.3 deg (3.6 V, 250 nA) and 45.0 deg (1.8 V, 100 nA), the no-load margin to 24.1 deg and the phase dip to 10.6 deg, against 63.3, 49.9 and 22 deg nominal. The fast path's offset current lands on PGA, and gm2, standing at IBIAS / 51, took it up at up to ten times its current or cut off. The lock now holds the loaded margin in each sample (``phase_margin_mismatch``, binding) and the no-load margin the same way (stretch).
+     - gm2 stands at the tail leg's current (0.5 x IBIAS) and mirrors MNX, a replica of its finger in a series stack that loads P, so the preamplifier's gain is gm_pre / gm_x and K = m gm_pre / gm1 = 10 holds over IBIAS, temperature and the offset current. gm2 and MNX share MNL, two copies of the leg that degenerate both and limit gm2 to twice its current (T6). The accurate pair and loads moved to L = 10 um nearer moderate inversion, and the tail to 0.5 x IBIAS. The sizer predicts the offset current's sigma from the kit's mismatch and the areas, solves the loop with it at +-3 sigma, and refuses a plan where gm2 or MNX cuts off, naming the equation. On the extracted top cell the least loaded margin of 120 runs was 63.21 deg, the least no-load margin 49.14 deg and the least dip 31.14 deg.
+     - ``phase_margin_mismatch`` and ``phase_margin_no_load_mismatch`` in every ``signoff run``; ``test_offset_current_taken_up_by_gm2`` and ``test_offset_current_seen_by_mnx`` (30 samples, sigma within 30 % of the prediction), ``test_fast_offset_current_by_hand``, ``test_cut_off_refused_just_past_the_edge`` (gm2 and MNX), ``test_worst_of_in_both_orders`` and ``test_mnx_carries_gm2_share`` (MNX's current against gm2's share at balance, within 1 nA and 5 %).
    * - G7
      - medium
      - A random draw of 4 of 12 planted schematic changes (seed 20261225) was run through the dc, line, load, loop, psrr and powerup benches at every corner. Caught: one fast-path input device at half width (margin 20.9 deg, power-up 1428 mV) and the edge tracker disconnected (power-up 1630 mV). Two survived every binding row: the bleed halved, and RBRK a hundred times longer (3.7 kohm).
      - None for either. Halving the bleed cut the quiescent current by 2.5 uA and the no-load margin to 39.8 deg; the no-load margin is a stretch row, because no load lies outside the specification's load range, so only that row sees it. RBRK a hundred times longer is harmless: with the few pF of PG its pole stays near 7 MHz, far above the crossing near 100 kHz.
      - The stretch row ``phase_margin_no_load`` in every sign-off, which signoff prints as missed wherever the margin falls below 45 deg. The draw was a score of the benches, not a gate, and no fault of CI is chosen by it.
+   * - G14
+     - high
+     - On the extracted top cell at mos_tt, -40 degC and 100 pF, 107 of 120 mismatch runs of the loop bench failed its own check that the broken loop sits at the closed loop's VOUT within 1 mV. The kit draws each device's mismatch in the order the netlist is expanded, and taking RBRK out shifted the draws of every device after it (RBRK is the 157th of 190 devices there and the last on the schematic).
+     - The loop bench keeps RBRK's line in place and moves both of its resistor terminals to its PG-side net, where it carries no current, and the probe stands beside it. The rsil model draws three values of its own under mismatch, so it must stay. All 120 runs gave a value in ``signoff run``.
+     - ``test_broken_loop_keeps_the_closed_loops_sample`` (a typed extracted netlist with RBRK between mismatched devices, one sample, broken and closed loops at 1.18428 V both), ``test_removed_rbrk_shifts_the_later_draws`` (the old way 27.5 mV off in the same sample) and ``test_extracted_form_is_found`` (the device list and order kept).

@@ -42,7 +42,7 @@ Cells
      - tail MP1 (2 x IBIAS) and PMOS pair MP2 (VREF) and MP3 (FB); FB's side mirrors through MN2 and MN4 straight to a sink at PG, and VREF's side through MN1, MN3 and the PMOS mirror MP4, MP5 to a source at PG
    * - accurate_path
      - VIN, VSS, IBIAS, VREF, FB, PG, P
-     - tail leg MN1 into the diode MP1 (0.5 x IBIAS), tail MP2, PMOS pair MP3 (VREF) and MP4 (FB) on the loads MN2 and MN3 with the output P on FB's side, gm2 MN4 (about IBIAS / 50, at L = 10 um) from P onto PGA against the source MP5
+     - tail leg MN1 into the diode MP1 (0.5 x IBIAS), tail MP2 (0.5 x IBIAS), PMOS pair MP3 (VREF) and MP4 (FB) on the loads MN2 and MN3 with the output P on FB's side, the replica MNX (a diode on P) and gm2 MN4 (0.5 x IBIAS) from P onto PGA against the source MP5, both on MNL, two copies of the leg that limit gm2 to IBIAS
    * - cap_cc, cap_cp, cap_out
      - PLUS, MINUS
      - Cc from PG (PLUS) to VOUT, Cp from P to VSS, and the on-chip output capacitor
@@ -55,7 +55,11 @@ Both amplifiers drive the net PGA, which joins the pass gates and Cc on PG throu
 Sizing
 ------
 
-Devices are sized at the geometric mean of the IBIAS range (158 nA), mos_tt and 27 degC, from W = I / (ID/W) at a chosen gm/ID and length. Mirrors sit at L = 10 um and gm/ID of 10 (PMOS) and 15 (NMOS), because at tens of nanoamperes a shorter device falls below the minimum width. The input pairs sit in weak inversion (gm/ID 20) at L = 2 um (fast) and 4 um (accurate). The preamplifier's loads are long (L = 4 um, 3.8 um wide), because their mismatch reaches VOUT doubled, and they give the preamplifier a gain A1 of several hundred. gm2 is therefore small: its current is set so that the accurate path adds K = A1 gm2 / gm1 = 8 to the fast path's gain on paper, and it is drawn at L = 10 um and the least width, where it carries IBIAS / 51. Between the preamplifier's pole and the crossing of the two paths the loop holds two integrators, and the phase stays 2 atan(1 / sqrt(1 + K)) from -180 degrees. The table of 5 um wide devices reads the narrow gm2 poorly, and ngspice showed a K about 2.6 times larger, so the dip is 21.6 degrees on the schematic where the formula gives 39. Mirror ratios are exact multiples of one unit width at one length.
+Devices are sized at the geometric mean of the IBIAS range (158 nA), mos_tt and 27 degC, from W = I / (ID/W) at a chosen gm/ID and length. Mirrors sit at L = 10 um and gm/ID of 10 (PMOS) and 15 (NMOS), because at tens of nanoamperes a shorter device falls below the minimum width. The fast pair sits in weak inversion (gm/ID 20) at L = 2 um. The accurate pair (gm/ID 12) and its loads (gm/ID 20) sit nearer moderate inversion at L = 10 um, because their mismatch reaches VOUT doubled and because the crossing of the paths then moves less over temperature (below). Mirror ratios are exact multiples of one unit width at one length.
+
+gm2 stands at the tail leg's current, 0.5 x IBIAS, so that the fast path's offset current cannot cut it off (next section). The preamplifier's output P is loaded by MNX, a replica of gm2's finger (2 x 4 um) in a series stack of four, whose current is the part of MP4's that the load MN3, 3 % narrower than the diode MN2, leaves over. gm2 has 17 such fingers, so it mirrors MNX with m = 17 x 4 = 68. The preamplifier's gain is gm_pre / gm_x, and the accurate path adds K = m gm_pre / gm1 = 10 to the fast path's gain. K is a ratio of fingers and of the two pairs' currents and gm/ID, so it holds over IBIAS, temperature and the offset current (8.8 to 11.7 on paper over every condition). Between the preamplifier's pole and the crossing of the two paths the loop holds two integrators, and the phase stays 2 atan(1 / sqrt(1 + K)) from -180 degrees, 33.6 degrees for K = 10. A narrow finger carries another current per micrometre than a wide one at the same VGS: at L = 10 um, mos_tt and 27 degC a 0.3 um NMOS finger carried half that of a 1.2 um one, and a 0.3 um PMOS finger 1.6 to 2.1 times that of a 5.1 um one (ngspice operating points of our own). So MNX and gm2 have fingers of one width, and MNX gets its current from the loads rather than from a narrow copy of the PMOS unit.
+
+gm2 and MNX share their source on MNL, two copies of the leg's NMOS on IBIAS, which can carry twice gm2's current. At rest MNL sits in its linear region and degenerates gm2 and MNX alike, so K stays and the crossing of the paths moves down. The sizer takes MNL's conductance from the EKV model, I_spec / (2 UT) (sqrt(1 + 4 i_r) - 1) with the reverse current i_r = (I_sat - I) / I_spec, and reads I_spec and the slope factor off the table; for MNL at mos_tt, 27 degC and 100 nA it gives 1.42 uS against 1.23 uS from two ngspice operating points (``test_limit_conductance_against_ngspice``), where the weak-inversion form (I_sat - I) / UT gives 1.93 uS. Modelled with the weak-inversion form, MNL was degenerated harder than the sizer saw, and the worst PSRR of the extracted top cell fell to 39.17 dB. Three copies instead of two held that PSRR but took the power-up bench's slow ramp (order 231, 1 ms) to 1326.8 mV on the extracted top cell (mos_sf, 125 degC, 1.8 V, 100 nA), because gm2 then sinks more of PGA while the accurate path comes out of dropout (``signoff run`` of each). Once IBIAS is lost, MNL's gate falls with every mirror's, and gm2 stops sinking PGA while P, held on Cp, is still high. Without it the bleed's current was gone, PG stayed where the loop had left it, and VOUT rose to 2351 mV in the power-up bench's IBIAS-loss case (T6 of the design review).
 
 Limits that a specification does not give take defaults: the window of VOUT is 2.5 % either side of VOUT and the power-up peak 1.1 times VOUT, and the rest are the always-on regulator's. A window that does not contain VOUT, or a power-up peak below it, is refused with the key named. ``size`` prints every limit it holds the design to, whether it was given or taken by default, and beside it the sizer's worst prediction where it makes one: the quiescent current at 125 degC, the loaded and no-load margins, the PSRR at 1 kHz and the output spread. Each of those is held against its limit on paper, and a plan that misses one is passed over, so that ``size`` refuses where no plan holds them all, naming the equation. The other limits are judged by their benches only.
 
@@ -66,9 +70,34 @@ Compensation
 
 The sizer holds a small-signal model of the loop (``sizing/loop_model.py``): PGA, PG, VOUT and P with the transconductances, output conductances and gate capacitances that the tables give at each device's operating point, the mirror poles of both paths, RBRK, Cc, Cp and the load. It breaks the model at RBRK with the loop bench's two injections, at FB for the report, and drives VIN for the PSRR, at every corner, temperature, VIN, IBIAS and load capacitance of the specification and at each load.
 
-It tries the plans of fast-path current and bleed in the order of their quiescent current (2 x IBIAS and a bleed of 16, 20 or 24 x IBIAS, then 4 x IBIAS). For each, and for each crossing of the paths wz = gm_pre gm2 / (Cp gm1) at 1/2 to 1/8 of the unity-gain frequency beta gm1 / Cc, it finds the least Cc whose margins hold everywhere, and Cp from wz. Of those crossings it takes the one with the best PSRR (F4). The margins must clear their limits by 8 degrees and the phase dip its goal by 6 degrees, because the model read 4 to 6 degrees more margin than ngspice at -40 degC and, with the narrow gm2, up to 10 degrees more dip. The PSRR must clear its limit by 2 dB, and the model read it 2 to 3 dB below ngspice. The first plan that holds everything wins, and where none does the sizer refuses, naming the output pole, the phase dip or the trade between margin and PSRR.
+It tries the plans of fast-path current and bleed in the order of their quiescent current (2 x IBIAS and a bleed of 16, 20 or 24 x IBIAS, then 4 x IBIAS). For each, and for each crossing of the paths wz = gm_pre gm2 / (Cp gm1) at 1/2 to 1/8 of the unity-gain frequency beta gm1 / Cc, it finds the least Cc, in steps of 0.25 pF, whose margins hold everywhere, and Cp from wz. Of those crossings it takes the one with the best PSRR (F4). The loaded margin must clear its limit by 8 degrees and the phase dip its goal by 6 degrees, because the model read 4 to 6 degrees more margin than ngspice at -40 degC. The margin with no load, a stretch row that the model now reads within a degree of ngspice, keeps 6 degrees; 8 cost the binding PSRR 1.7 dB at its worst corner. The PSRR must clear its limit by 4 dB on paper, because at its worst corner (mos_ss, 125 degC, 1.8 V, 100 nA, 10 pF) the model reads it 1.7 dB above the schematic, and the extraction takes another 1.8 dB (45.2, 43.5 and 41.7 dB for the reference design), so the row keeps 1.7 dB rather than 2. The loaded margin and the dip must also hold, with the same room, with the offset current at PGA 3 sigma either way (next section). The first plan that holds everything wins, and where none does the sizer refuses, naming the output pole, the phase dip, the trade between margin and PSRR, or the cut-off of gm2 or MNX.
 
-For the reference specification the bleed of 16 x IBIAS left the margin with no load short on paper, and 20 x IBIAS held it with Cc = 3.5 pF and Cp = 0.57 pF, the crossing of the paths at an eighth of the unity-gain frequency.
+For the reference specification the bleed of 20 x IBIAS holds it with Cc = 3.25 pF and Cp = 1.95 pF, the crossing of the paths at a sixth of the unity-gain frequency.
+
+Under mismatch
+--------------
+
+At DC the output currents of the two paths cancel on PGA. The fast path's offset current, the errors of its pair and of its three mirrors (each gm sqrt(2) sigma(VT)), lands on PGA, and gm2 takes it up. The sizer predicts its sigma from the kit's mismatch coefficients and the devices' areas, with MP5's error against the leg and gm2's against MNX, and solves the loop with the offset current at +3 and -3 sigma: gm2's current moves, MNX's with it, and so does the crossing, while K stays. ``size`` refuses a plan where gm2 or MNX would cut off at -3 sigma (I2 - 3 sigma <= 0), naming the equation and the condition.
+
+For the reference specification the offset current is 12.2 nA at -40 degC, 1.8 V and 100 nA, and 23.2 nA at -40 degC, 3.6 V and 250 nA, against gm2's 50 and 125 nA. Within 3 sigma K stays between 8.3 and 11.4, and the crossing of the paths, 0.128 to 0.165 of the unity-gain frequency at the nominal point, moves to between 0.068 and 0.138 of it, less than gm2's current does, because MNL degenerates gm2 harder as its current rises. The loaded margin keeps 65.5 degrees, the margin with no load 51.5 and the dip 30.4 degrees on paper. Thirty fixed-seed samples of the schematic at -40 degC, 1.8 V, 100 nA and 1 mA gave a sigma of 12.08 nA for the current that gm2 takes up against 11.90 nA predicted, and 12.66 nA for m times MNX's current against 12.15 nA (``tests/test_mismatch.py``). In the nominal operating point at 27 degC MNX carried 1.179 nA against gm2's 80.33 nA / 68 = 1.181 nA.
+
+In the first design gm2 stood at IBIAS / 51 and the preamplifier's gain rested on output conductances. In single samples gm2 ran at up to ten times its current or cut off, and the loaded margin fell to 43.3 degrees (G4). With the design above, ``signoff sim signoff/aon.toml loop --schematic`` with 30 samples at mos_tt, -40 degC and 100 pF gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - loaded margin, nominal and least of 30
+     - no-load margin, nominal and least
+     - phase dip, nominal and least
+   * - 3.6 V, 250 nA
+     - 64.9 and 64.5 deg
+     - 51.0 and 50.4 deg
+     - 34.7 and 33.5 deg
+   * - 1.8 V, 100 nA
+     - 72.6 and 72.1 deg
+     - 54.6 and 54.0 deg
+     - 33.2 and 31.5 deg
 
 Output spread and the IBIAS window
 ----------------------------------
@@ -106,7 +135,7 @@ The sizer prints every branch. At IBIAS 100 and 250 nA they are:
      - 0.40
      - 1.00
    * - accurate path: leg, tail, gm2 branch
-     - 0.5 + 1 + 0.02
+     - 0.5 + 0.5 + 0.5
      - 0.15
      - 0.38
    * - hold, released: MNG and the leakage of the off devices
@@ -294,31 +323,31 @@ Five specifications in ``tests/cases/sizes/`` change the always-on one where the
      - top cell (um)
    * - vout_1v0
      - VOUT 1.0 V, its window and power-up peak with it
-     - a divider of 8 + 12 units, 20 pass fingers, Cc 5.0 pF
-     - 482.565 x 215.79
+     - a divider of 8 + 12 units, 20 pass fingers, Cc 4.0 pF
+     - 492.665 x 213.16
    * - bleed_16
      - load 10 uA to 1 mA into 10 to 50 pF
      - a bleed of 16 x IBIAS, 12 pass fingers
-     - 462.275 x 215.6
+     - 478.345 x 213.16
    * - cc_large
      - IBIAS 200 to 500 nA, Iq limit 20 uA
-     - Cc 5.0 pF and Cp 0.76 pF, a bleed of 16 x IBIAS, a bias cell 83.34 um tall
-     - 478.665 x 228.11
+     - Cc 5.25 pF and Cp 3.36 pF, a bleed of 16 x IBIAS, a bias cell 83.34 um tall
+     - 503.565 x 226.78
    * - bias_tall
      - IBIAS 120 to 300 nA, Iq limit 20 uA
      - a bias cell 79.79 um tall (0.88 um taller), Cc 4.5 pF
-     - 482.565 x 218.36
+     - 498.095 x 215.87
    * - load_5ma
      - load 10 uA to 5 mA
      - 52 pass fingers and straps 2.5 um wide
-     - 482.565 x 216.1
+     - 485.915 x 213.66
 
 Each is clean in DRC, LVS and LEF (``make signoff-sizes`` on this tree). A size that is not clean stays in ``signoff/pending`` under ``aon-SIZE`` with its error.
 
 Figures on the extracted top cell
 ---------------------------------
 
-``signoff run signoff/aon.toml`` extracts ``ldo_aon`` with wire resistance (``parasitics = "rc"``) and runs every bench on that netlist at every corner and ``at`` combination of the lock, the Monte Carlo at 30 samples. Against the schematic of the same design (``signoff run`` of the tree before the top cell; the step bench's schematic column from ``signoff sim signoff/aon.toml step --schematic`` at its step of 0.5 us), the extracted column is the ``signoff run`` of ``.ci/run`` on the top cell with its capacitors placed from their sizes (G1), and the power-up row ``signoff sim signoff/aon.toml powerup`` of the same layout:
+``signoff run signoff/aon.toml`` extracts ``ldo_aon`` with wire resistance (``parasitics = "rc"``) and runs every bench on that netlist at every corner and ``at`` combination of the lock, the mismatch rows at 30 samples. Against the schematic of the same design (``signoff sim signoff/aon.toml BENCH --schematic`` for each bench), the extracted column is the ``signoff run`` of the design with gm2 at the leg's current and its limit MNL (G4, T6):
 
 .. list-table::
    :header-rows: 1
@@ -333,60 +362,68 @@ Figures on the extracted top cell
      - 8.25 uA (mos_ff, 125 degC, 3.6 V, 250 nA)
    * - output voltage at 1 mA
      - 1170 to 1230 mV
-     - 1199.5 to 1199.7 mV
-     - 1199.5 to 1199.8 mV
+     - 1200.6 to 1201.5 mV
+     - 1200.5 to 1201.5 mV
    * - line regulation
      - at most 10 mV
-     - 0.079 mV
-     - 0.083 mV (mos_ss, -40 degC, 250 nA)
+     - 0.43 mV
+     - 0.44 mV (mos_ss, -40 degC, 250 nA)
    * - load regulation
      - at most 15 mV
-     - 0.50 mV
-     - 0.51 mV (mos_fs, 125 degC, 1.8 V, 250 nA)
+     - 0.77 mV
+     - 0.78 mV (mos_ss, 125 degC, 1.8 V, 250 nA)
    * - phase margin
      - at least 45 deg
-     - 63.1 deg
-     - 62.8 deg (mos_fs, -40 degC, 3.6 V, 250 nA, 100 pF)
+     - 64.7 deg
+     - 63.7 deg (mos_ff, -40 degC, 3.6 V, 250 nA, 100 pF)
+   * - phase margin in 30 mismatch samples
+     - at least 45 deg
+     - 64.5 deg
+     - 63.2 deg (mos_tt, -40 degC, 3.6 V, 250 nA, 100 pF, sample 9)
    * - PSRR at 1 kHz
      - at least 40 dB
-     - 45.3 dB
-     - 44.2 dB (mos_ff, 125 degC, 3.6 V, 100 nA, 100 pF)
+     - 43.5 dB
+     - 41.7 dB (mos_ss, 125 degC, 1.8 V, 100 nA, 10 pF)
    * - peak output at power-up
      - at most 1320 mV
-     - 1250.5 mV
-     - 1247.8 mV (mos_ss, 125 degC, 1.8 V, 250 nA)
+     - 1300.5 mV (mos_ff, 125 degC, 1.8 V, 100 nA)
+     - 1264.3 mV (mos_ss, 125 degC, 1.8 V, 250 nA)
    * - output spread, 3 sigma band about the mean
      - within 30 mV of 1.2 V
-     - +16.6 / -12.9 mV
-     - +20.4 / -15.1 mV (mos_tt, 125 degC, 1.8 V, 100 nA)
+     - +15.8 / -14.8 mV
+     - +18.3 / -17.9 mV (mos_tt, 125 degC, 250 nA)
    * - phase margin with no load (stretch)
      - at least 45 deg
-     - 49.8 deg
-     - 49.5 deg (mos_fs, -40 degC, 3.6 V, 250 nA, 100 pF)
+     - 50.8 deg
+     - 49.8 deg (mos_ff, -40 degC, 3.6 V, 250 nA, 100 pF)
+   * - the same in 30 mismatch samples (stretch)
+     - at least 45 deg
+     - 50.4 deg
+     - 49.1 deg (mos_tt, -40 degC, 3.6 V, 250 nA, 100 pF, sample 9)
    * - phase dip (goal)
      - at least 20 deg
-     - 21.6 deg
-     - 20.6 deg (mos_ss, -40 degC, 1.8 V, 100 nA, 100 pF)
+     - 32.1 deg
+     - 32.1 deg (mos_sf, 125 degC, 1.8 V, 100 nA, 100 pF)
    * - undershoot (stretch)
      - at most 200 mV
-     - 590.0 mV
-     - 599.3 mV (mos_ss, 125 degC, 1.8 V), missed
+     - 591.5 mV
+     - 608.1 mV (mos_ss, 125 degC, 1.8 V), missed
    * - overshoot (stretch)
      - at most 120 mV
-     - 549.6 mV
-     - 562.0 mV (mos_ss, 125 degC, 3.6 V), missed
+     - 548.6 mV
+     - 567.5 mV (mos_ss, 125 degC, 3.6 V), missed
    * - line transient (stretch)
      - at most 120 mV
-     - 818.7 mV
-     - 937.3 mV (mos_sf, 125 degC), missed
+     - 1200.7 mV
+     - 1312.4 mV (mos_ss, 125 degC), missed
    * - area (stretch)
      - at most 40000 um2
      - 
-     - 104041 um2, missed
+     - 103023 um2, missed
 
-The parasitics cost 0.3 degree of margin, 1.1 dB of PSRR and 1.0 degree of the phase dip, which keeps the goal of 20 degrees (F3); with the capacitors at their first spots, before G1, the dip was 19.93 degrees and missed it. The kit draws each device's mismatch in the order the extracted netlist lists its devices, and Magic's order changes whenever a capacitor moves, so the Monte Carlo's 30 samples are other draws after any such change though no device changed: the band about 1.2 V was +19.1 / -15.8 mV before G1, +27.6 / -20.3 mV with the first placement of G1's repair, and +20.4 / -15.1 mV now (``signoff run`` of each). A band of 30 samples moves that much by sampling alone, and the row's margin to 30 mV must cover it. The step responses grew by 9.5 to 122 mV; they miss their stretch rows on the schematic already.
+The parasitics cost 1.0 degree of margin, 1.8 dB of PSRR and nothing of the phase dip. The PSRR keeps 1.7 dB above its limit at its worst corner, less than the 2 dB we aim for. Before G4's repair it was 44.2 dB at its worst, and the repair costs it the accurate path's gain at 1 kHz at mos_ss, 125 degC and 100 nA, where MNL's degeneration lowers the crossing of the paths most. The power-up peak reads higher on the schematic than on the extracted netlist here (1300.5 against 1264.3 mV, both in the slow ramp of order 231); that is our reading of two runs, and the cause was not traced. The kit draws each device's mismatch in the order the extracted netlist lists its devices, and Magic's order changes whenever a device or a capacitor moves, so the Monte Carlo's 30 samples are other draws after any such change. The band about 1.2 V was +20.4 / -15.1 mV before G4's repair and +18.3 / -17.9 mV now. The step responses grew by 17 to 112 mV on extraction, and the line transient by 375 mV against the design before the repair; they miss their stretch rows on the schematic already.
 
-The four planted faults of the top cell are run on it (``[[fault]]`` in ``signoff/aon.toml``, each patch changing the netlist writer and the layout alike): with Cc left out the margin fell to -105.1 deg (``cc_removed``); with the accurate path's tail quadrupled it fell to 29.7 deg (``tail_quadrupled_pm``) while the quiescent current stayed within its limit at 9.48 uA (``tail_quadrupled_iq``, a listed miss, R4); the divider tap shorted to VOUT in the layout brought VOUT to 599.8 mV (``divider_tap_short_vout``) and fails LVS of the divider (``divider_tap_short``); and the cut spacing of the output capacitor's MIM fails MIM.b in the cell and in the top cell (``cap_out_spacing`` and ``cap_out_spacing_top``).
+The four planted faults of the top cell are run on it (``[[fault]]`` in ``signoff/aon.toml``, each patch changing the netlist writer and the layout alike): with Cc left out the margin fell to -105.1 deg (``cc_removed``); with the accurate path's tail quadrupled it fell to 29.7 deg before G4's repair and keeps 71.8 deg since, because K and MNL's limit do not follow the leg (``tail_quadrupled_pm``, now a listed miss), VOUT falls to about 1.06 V because gm2's limit MNL does not follow the leg either (``tail_quadrupled_vout``; 1055 to 1079 mV from ``signoff sim signoff/aon.toml dc --schematic`` at three corners, on a copy of the netlists with the leg four times as wide), and the quiescent current stays within its limit at 9.00 uA (``tail_quadrupled_iq``, a listed miss, R4); the divider tap shorted to VOUT in the layout brought VOUT to 599.8 mV (``divider_tap_short_vout``) and fails LVS of the divider (``divider_tap_short``); and the cut spacing of the output capacitor's MIM fails MIM.b in the cell and in the top cell (``cap_out_spacing`` and ``cap_out_spacing_top``).
 
 Power-up hold
 -------------

@@ -1,5 +1,7 @@
 import dataclasses
+import os
 import re
+import sys
 
 import pytest
 from conftest import ROOT, SPEC, bench_deck, spice_options
@@ -139,3 +141,51 @@ echo "hold_v = $&hold_end"
 .end"""])
     figures = ngspice.run(deck, tmp_path, expect=("hold_v",))
     assert figures["hold_v"] > 3.0
+
+
+# IBIAS lost for 100 us while VIN is present, the power-up bench's last case, at its worst corner of the
+# first run with gm2 at 0.5 x IBIAS (2351 mV there before gm2 got its limit MNL)
+IBIAS_LOSS = """
+xdut VIN VOUT 0 VREF IBIAS ldo_aon
+vin VIN 0 pwl(0 0 5u 0 15u 3.6)
+vref VREF 0 pwl(0 0 56u 0 57u 0.6)
+ibias 0 IBIAS pwl(0 0 35u 0 36u 250n 727u 250n 728u 0 828u 0 829u 250n)
+cload VOUT 0 100p
+.control
+tran 0.5u 1.2m uic
+let peak_mv = maximum(v(VOUT)) * 1e3
+echo "peak_mv = $&peak_mv"
+.endc
+.end"""
+
+
+def ibias_loss_peak(folder, work) -> float:
+    includes = "\n".join(f".include {folder / (cell + '.spice')}" for cell in CELLS)
+    deck = "\n".join(["ibias lost for 100 us", *ngspice.model_lines("mos_ss"), spice_options(), ".temp 125", includes,
+                      IBIAS_LOSS])
+    return ngspice.run(deck, work, expect=("peak_mv",))["peak_mv"]
+
+
+def test_gm2_limit_holds_the_ibias_loss_peak(built, tmp_path):
+    assert ibias_loss_peak(built.folder, tmp_path) <= 1320
+
+
+def test_ibias_loss_peak_without_gm2_limit_fails(built, tmp_path):
+    # The planted patch, applied to a copy of the netlist writer, must take the case past the row.
+    import shutil
+    import subprocess
+    copy = tmp_path / "tree"
+    shutil.copytree(ROOT / "src", copy / "src")
+    patch = ROOT / "tests" / "cases" / "gm2_limit_removed.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    applied = subprocess.run(["patch", "-p1", "-F0", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    folder = tmp_path / "netlists"
+    folder.mkdir()
+    script = "import sys; from pathlib import Path; from suwldosizer import design, netlist; " \
+             "netlist.write(design.load(Path(sys.argv[1])), Path(sys.argv[2]))"
+    written = subprocess.run([sys.executable, "-c", script, str(built.folder), str(folder)],
+                             env={**os.environ, "PYTHONPATH": str(copy / "src")}, capture_output=True, text=True)
+    assert written.returncode == 0, written.stderr
+    assert " GS " not in (folder / "accurate_path.spice").read_text()
+    assert ibias_loss_peak(folder, tmp_path / "run") > 1320

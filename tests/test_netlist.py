@@ -124,10 +124,15 @@ def test_mirror_ratios_are_exact(built):
     assert bias["MN2"]["w"] == pytest.approx(bleed * unit) and bias["MN2"]["l"] == bias["MN0"]["l"]
     assert fast["MP1"]["w"] == pytest.approx(2 * bias["MP0"]["w"]) and fast["MP1"]["l"] == bias["MP0"]["l"]
     assert accurate["MN1"]["w"] == pytest.approx(unit / 2, abs=0.01e-6)
-    assert accurate["MP2"]["w"] == pytest.approx(2 * accurate["MP1"]["w"])
+    assert accurate["MP2"]["w"] == pytest.approx(accurate["MP1"]["w"] * accurate["MP2"]["ratio"] / accurate["MP1"]["ratio"])
     ratio = accurate["MN4"]["ratio"] / accurate["MP1"]["ratio"]
     assert accurate["MP5"]["w"] == pytest.approx(accurate["MP1"]["w"] * ratio, abs=0.01e-6)
     assert accurate["MP5"]["l"] == accurate["MP1"]["l"]
+    # gm2 mirrors MNX by its fingers times MNX's stack, each finger the same; MNL is whole copies of the leg
+    gm2, replica, limit = accurate["MN4"], accurate["MNX"], accurate["MNL"]
+    assert gm2["w"] / gm2["ng"] == pytest.approx(replica["w"] / replica["ng"]) and gm2["l"] == replica["l"]
+    assert gm2["ratio"] / replica["ratio"] == pytest.approx(gm2["ng"] * replica["stack"])
+    assert limit["w"] / limit["ng"] == pytest.approx(accurate["MN1"]["w"]) and limit["l"] == accurate["MN1"]["l"]
 
 
 @pytest.mark.parametrize("cell", ["bias", "fast_path", "accurate_path"])

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from conftest import CASES, NETLIST_CELLS as CELLS, ROOT, command_bench
 
-from suwldosizer import ngspice, probe
+from suwldosizer import kit, ngspice, probe
 
 PASS_W = 20e-6          # the four typed fingers of loop_extracted.spice
 
@@ -89,7 +89,65 @@ def test_extracted_form_is_found():
     broken, pga, pg = probe.break_netlist(netlist, "ldo_aon", rbrk)
     assert (pga, pg) == ("PGA__2", "PG__3")
     assert ".subckt ldo_aon VIN VOUT VSS VREF IBIAS PGA__2 PG__3" in broken
+    assert "X10 PG__3 PG__3 VSS rsil w=1u l=4u b=0" in broken
     assert "X10 PGA__2" not in broken
+    before = [device.name for device in netlist.subckts["ldo_aon"].devices]
+    assert [device.name for device in probe.parse(broken).subckts["ldo_aon"].devices] == before
+
+
+def test_break_inside_a_subcell_fails():
+    netlist = probe.parse("\n".join([".subckt rbrk A B VSS", "X1 A B VSS rsil w=1u l=4u b=0", ".ends rbrk",
+                                     ".subckt ldo_aon PGA PG VSS", "Xrbrk PGA PG VSS rbrk", ".ends ldo_aon"]))
+    rbrk = probe.find_break(probe.flatten(netlist, "ldo_aon"))
+    with pytest.raises(probe.ProbeError, match="not a device of ldo_aon itself"):
+        probe.break_netlist(netlist, "ldo_aon", rbrk)
+
+
+# One mismatch sample of a small regulator, seed 1, as signoff draws it
+SAMPLE_SEED = 1
+
+
+@pytest.fixture(scope="module")
+def mismatch_sample(tmp_path_factory):
+    """VOUT of the closed loop, of the loop broken by break_netlist and of the loop broken the old way, with
+    RBRK's line taken out, in the same sample."""
+    loop = load_bench("loop")
+    work = tmp_path_factory.mktemp("mismatch")
+    closed = CASES / "loop_extracted_mismatch.spice"
+    netlist = probe.parse(closed.read_text())
+    rbrk = probe.find_break(probe.flatten(netlist, "ldo_aon"))
+    broken, pga, pg = probe.break_netlist(netlist, "ldo_aon", rbrk)
+    (work / "broken.spice").write_text(broken)
+
+    subckt = netlist.subckts["ldo_aon"]
+    lines = list(netlist.lines)
+    lines[subckt.header] += f" {pga} {pg}"
+    lines[subckt.lines[rbrk.name]] = f"* {rbrk.name} taken out"
+    (work / "removed.spice").write_text("\n".join(lines) + "\n")
+
+    header = work / "header.spice"
+    header.write_text("\n".join([f".lib {kit.MOS_LIB} mos_tt_mismatch", f".lib {kit.RES_LIB} res_typ_mismatch",
+                                 f".option seed={SAMPLE_SEED}", ".param vdd=1.8", ".param ibias=1u",
+                                 ".param cload=100p", ""]))
+    control = ["op", "let vout_uv = v(VOUT) * 1e6", 'echo "vout_uv = $&vout_uv"']
+    vout = {}
+    for name, path, ports, extra in (("closed", closed, "", []),
+                                     ("broken", work / "broken.spice", "brk_pga brk_pg", probe.PROBE),
+                                     ("removed", work / "removed.spice", "brk_pga brk_pg", probe.PROBE)):
+        deck = loop.testbench(path, header, ports, extra, control)
+        vout[name] = ngspice.run(deck, work / name, expect=("vout_uv",))["vout_uv"] * 1e-6
+    return vout
+
+
+def test_broken_loop_keeps_the_closed_loops_sample(mismatch_sample):
+    closed, broken = mismatch_sample["closed"], mismatch_sample["broken"]
+    assert abs(broken - closed) < 1e-3, f"broken loop at {broken:.5f} V, closed loop at {closed:.5f} V"
+
+
+def test_removed_rbrk_shifts_the_later_draws(mismatch_sample):
+    # The pass device and the divider take RBRK's draws, so the same seed gives another sample.
+    closed, removed = mismatch_sample["closed"], mismatch_sample["removed"]
+    assert abs(removed - closed) > 1e-3, f"RBRK taken out at {removed:.5f} V, closed loop at {closed:.5f} V"
 
 
 @pytest.mark.parametrize("name, named", [

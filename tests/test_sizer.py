@@ -143,10 +143,10 @@ def test_load_capacitance_beyond_compensation_is_refused(tables):
 
 def test_spread_by_hand(built):
     # sigma(VT) = AVT / sqrt(W L): 7 mV um (NMOS) and 4.5 mV um (PMOS); the accurate path sets VOUT,
-    # its loads weighed by gm/ID 22 over the pair's 20, and the input offset is multiplied by 1 / beta = 2.
+    # its loads weighed by gm/ID 20 over the pair's 12, and the input offset is multiplied by 1 / beta = 2.
     acc, design = built.design["accurate_path"]["devices"], built.design
     pair = 4.5e-3 / ((acc["MP4"]["w"] * acc["MP4"]["l"]) ** 0.5 * 1e6)
-    load = 7.0e-3 / ((acc["MN3"]["w"] * acc["MN3"]["l"]) ** 0.5 * 1e6) * 22 / 20
+    load = 7.0e-3 / ((acc["MN3"]["w"] * acc["MN3"]["l"]) ** 0.5 * 1e6) * 20 / 12
     divider = design["fb_divider"]["sigma_vout"] * 1.2
     hand = 3 * ((2 * (2 * pair ** 2 + 2 * load ** 2) ** 0.5) ** 2 + divider ** 2) ** 0.5
     assert design["predicted"]["spread_3sigma"] == pytest.approx(hand, rel=0.05)

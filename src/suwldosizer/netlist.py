@@ -71,7 +71,8 @@ NETS = {
         "MDP": ("VIN", "VIN", "VIN", "VIN"),
         "MDC": ("CS", "CS", "CS", "CS"),
     },
-    # Five-transistor preamplifier with its output P on FB's side, then gm2 from P onto PG.
+    # Five-transistor preamplifier with its output P on FB's side, loaded by MNX, a replica of one finger
+    # of gm2 in a series stack; gm2 mirrors MNX onto PG, both on MNL, the leg's copy that limits gm2.
     "accurate_path": {
         "MN1": ("PA", "IBIAS", "VSS", "VSS"),
         "MP1": ("PA", "PA", "VIN", "VIN"),
@@ -80,8 +81,10 @@ NETS = {
         "MP4": ("P", "FB", "CS", "CS"),
         "MN2": ("DA", "DA", "VSS", "VSS"),
         "MN3": ("P", "DA", "VSS", "VSS"),
-        "MN4": ("PG", "P", "VSS", "VSS"),
+        "MN4": ("PG", "P", "GS", "VSS"),
+        "MNL": ("GS", "IBIAS", "VSS", "VSS"),
         "MP5": ("PG", "PA", "VIN", "VIN"),
+        "MNX": ("P", "P", "GS", "VSS"),
         "MDN": ("VSS", "VSS", "VSS", "VSS"),
         "MDP": ("VIN", "VIN", "VIN", "VIN"),
         "MDC": ("CS", "CS", "CS", "CS"),

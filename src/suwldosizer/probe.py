@@ -185,14 +185,23 @@ def check_pg_side(flat: list[Device], pass_width: float) -> dict:
 
 
 def break_netlist(netlist: Netlist, top: str, rbrk: Device) -> tuple[str, str, str]:
-    """The netlist with RBRK taken out and its two nets brought out as ports of top."""
+    """The netlist opened at RBRK, with its two nets brought out as ports of top for the probe.
+
+    RBRK keeps its line, model and parameters, and only its two resistor terminals move to its PG-side
+    net, where it carries no current. The kit's mismatch models draw every device's sample in the order
+    the netlist is expanded, so a device taken out would hand its draws to every device after it, and
+    the broken loop would no longer hold the closed loop's sample."""
     subckt = netlist.subckts[top]
     if rbrk.name not in subckt.lines:
         raise ProbeError(f"RBRK {rbrk.name} is not a device of {top} itself, so the break cannot be opened there")
     pga, pg = sorted(rbrk.nodes[:2], key=lambda node: side(node) != "PGA")
     lines = list(netlist.lines)
+    index = subckt.lines[rbrk.name]
+    words = lines[index].split()
+    if words[1:3] != list(rbrk.nodes[:2]):
+        raise ProbeError(f"RBRK {rbrk.name}: its line does not begin with its nodes {rbrk.nodes[0]} {rbrk.nodes[1]}")
     lines[subckt.header] = f"{lines[subckt.header]} {pga} {pg}"
-    lines[subckt.lines[rbrk.name]] = f"* {rbrk.name} taken out by the loop probe"
+    lines[index] = " ".join([words[0], pg, pg, *words[3:]])
     return "\n".join(lines) + "\n", pga, pg
 
 

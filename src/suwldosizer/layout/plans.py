@@ -76,8 +76,9 @@ def fast_path(devices: dict) -> dict:
 
 def accurate_path(devices: dict) -> dict:
     return {
-        "nmos": ["MDN", *run(devices, "MN1"), *mirrored(devices, "MN2", "MN3"), *run(devices, "MN4"), "MDN"],
-        "wells": [("VIN", ["MDP", *mirrored(devices, "MP2", middle=tuple(run(devices, "MP1"))),
+        "nmos": ["MDN", *mirrored(devices, "MNL", middle=tuple(run(devices, "MN1"))), *mirrored(devices, "MN2", "MN3"),
+                 *mirrored(devices, "MN4", middle=tuple(run(devices, "MNX"))), "MDN"],
+        "wells": [("VIN", ["MDP", *run(devices, "MP2"), *run(devices, "MP1"),
                            *run(devices, "MP5"), "MDP"]),
                   ("CS", ["MDC", *mirrored(devices, "MP3", "MP4"), "MDC"])],
         "ports": ["VIN", "VSS", "IBIAS", "VREF", "FB", "PG", "P"],

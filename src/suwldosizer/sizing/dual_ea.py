@@ -16,6 +16,7 @@ from ..layout import plans
 from ..spec import LdoSpec
 from . import compensation
 from .hold import size_hold
+from .compensation import sigma_vt
 from .loop_model import fb_figures, loop_at_fb, stack
 from .power_stage import (COUT, SizingError, check_pass_area, size_capacitor, size_divider, size_pass, size_rbrk,
                           size_straps, snap)
@@ -25,15 +26,26 @@ WORST_CORNERS = [(corner, temp) for corner in kit.MOS_CORNERS for temp in (-40.0
 VDS_SIZING = 0.6
 
 # Currents as multiples of IBIAS. The fast tail and the bleed are chosen by the compensation, in this
-# order of quiescent current. gm2's current is set so that the accurate path adds K = A1 gm2 / gm1 to
-# the fast path's gain: the two integrators then keep 2 atan(1 / sqrt(1 + K)) of phase from -180 deg,
-# 39 deg for K = 8 on paper (F3), while the preamplifier's long loads match well for the output spread.
+# order of quiescent current. The accurate path adds K = A1 gm2 / gm1 to the fast path's gain: the two
+# integrators then keep 2 atan(1 / sqrt(1 + K)) of phase from -180 deg, 33.6 deg for K = 10 on paper (F3).
+# gm2 stands at the leg's current, so that the fast path's offset current cannot cut it off (G4), and
+# P is loaded by MNX, a replica of one finger of gm2 fed with 1 / m of gm2's current. The preamplifier's
+# gain is then gm_pre / gm_x and K = m gm_pre / gm1, a ratio of fingers and currents that holds over
+# IBIAS, temperature and the offset current.
 PLANS = ((2, 16), (2, 20), (2, 24), (4, 16), (4, 24))
 ACCURATE_LEG = 0.5
-ACCURATE_TAIL = 1
-ACCURATE_K = 8.0
-GM2_L = 10e-6
-
+ACCURATE_TAIL = 0.5
+ACCURATE_GM2 = 0.5
+ACCURATE_K = 10.0
+# One finger of gm2 and of MNX; a narrow finger carries a different current at the same VGS, so every
+# finger of the pair has this width. MNX stacks fingers in series to keep gm2 near this many fingers.
+GM2_FINGER = 2.0e-6
+GM2_L = 4e-6
+GM2_FINGERS = 16
+# gm2 and MNX share a source on MNL, a copy of the leg's NMOS that can carry this many times gm2's current.
+# Once IBIAS is lost MNL's gate falls with the leg's, so gm2 stops sinking PGA while P, held by Cp, is
+# still high; at rest MNL sits in its linear region and degenerates gm2 and MNX alike.
+GM2_LIMIT = 2
 
 @dataclass(frozen=True)
 class Role:
@@ -46,15 +58,16 @@ class Role:
 
 
 # Mirrors run near moderate inversion at the longest length for matching at tens of nanoamperes.
-# Input pairs sit in weak inversion for gm. The preamplifier's loads are long (L = 4 um) and wide for
-# the output spread, and the small gm2 keeps the accurate path's gain in bounds instead.
+# The fast pair sits in weak inversion for gm. The preamplifier's pair and loads are long (L = 10 um) and
+# nearer moderate inversion, for the output spread and a crossing of the paths that moves less over
+# temperature.
 NMOS_UNIT = Role(kit.NMOS_HV, 10e-6, 15.0, 1, "NMOS mirror unit, IBIAS")
 PMOS_UNIT = Role(kit.PMOS_HV, 10e-6, 10.0, 1, "PMOS mirror unit, IBIAS")
 FAST_PAIR = Role(kit.PMOS_HV, 2e-6, 20.0, 1, "fast-path input pair")
 FAST_NLOAD = Role(kit.NMOS_HV, 4e-6, 15.0, 1, "fast-path NMOS diodes and mirrors")
 FAST_PLOAD = Role(kit.PMOS_HV, 4e-6, 15.0, 1, "fast-path PMOS diode and mirror")
-ACC_PAIR = Role(kit.PMOS_HV, 4e-6, 20.0, ACCURATE_TAIL / 2, "accurate-path input pair")
-ACC_LOAD = Role(kit.NMOS_HV, 4e-6, 22.0, ACCURATE_TAIL / 2, "preamplifier loads")
+ACC_PAIR = Role(kit.PMOS_HV, 10e-6, 12.0, ACCURATE_TAIL / 2, "accurate-path input pair")
+ACC_LOAD = Role(kit.NMOS_HV, 10e-6, 20.0, ACCURATE_TAIL / 2, "preamplifier loads")
 ACC_PUNIT = Role(kit.PMOS_HV, 10e-6, 10.0, ACCURATE_LEG, "accurate-path PMOS unit, its tail leg")
 
 
@@ -90,23 +103,19 @@ def size_amplifiers(spec: LdoSpec, tables, fast_tail: int, bleed: int) -> dict:
     acc_pair = width(tables, ACC_PAIR, ACC_PAIR.ratio * i)
     acc_load = width(tables, ACC_LOAD, ACC_LOAD.ratio * i)
 
-    # gm2 = K gm1 / A1, with A1 = gm_pre / (gds_pre + gds_load), carried at the loads' VGS, where P rests
-    nmos, pmos = tables[kit.NMOS_HV], tables[kit.PMOS_HV]
-    pre_side = ACC_PAIR.ratio * i
-    pre = pmos.at_gm_id(ACC_PAIR.gm_id, *TYPICAL, ACC_PAIR.l, VDS_SIZING)
-    load = nmos.at_gm_id(ACC_LOAD.gm_id, *TYPICAL, ACC_LOAD.l, VDS_SIZING)
-    gain = ACC_PAIR.gm_id / (ACC_PAIR.gm_id / pre.gm_gds + ACC_LOAD.gm_id / load.gm_gds)
+    # K = m gm_pre / gm1 sets the mirror ratio m of gm2 to MNX: gm2's fingers times the fingers that MNX
+    # and its source stack in series, each stack a device of that many times the length
+    pmos = tables[kit.PMOS_HV]
     gm1 = pmos.at_gm_id(FAST_PAIR.gm_id, *TYPICAL, FAST_PAIR.l, VDS_SIZING).gm_id * side
-    gm2_point = nmos.at_vgs(load.vgs, *TYPICAL, GM2_L, VDS_SIZING)
-    wanted = ACCURATE_K * gm1 / gain / gm2_point.gm_id
-    # At the longest L the least width may carry a little more than K asks; K then rises with it.
-    gm2 = max(snap(wanted / gm2_point.id_w), kit.MOS_WMIN)
-    gm2_ratio = gm2 * gm2_point.id_w / i
-    if gm2_ratio > 2 * wanted / i:
-        raise SizingError(f"gm2: the least width at L = {GM2_L * 1e6:g} um carries {gm2_ratio:.3f} x IBIAS, twice "
-                          f"what K = {ACCURATE_K:g} asks; the phase dip of the two integrators would be lost")
-    # The leg's PMOS unit is wide enough that the source against gm2, a fraction of it, can be drawn.
-    p_leg = max(width(tables, ACC_PUNIT, ACCURATE_LEG * i), snap(kit.MOS_WMIN * ACCURATE_LEG / gm2_ratio + 5e-9))
+    gm_pre = pmos.at_gm_id(ACC_PAIR.gm_id, *TYPICAL, ACC_PAIR.l, VDS_SIZING).gm_id * ACC_PAIR.ratio * i
+    wanted = ACCURATE_K * gm1 / gm_pre
+    stack = max(1, round(wanted / GM2_FINGERS))
+    fingers = max(round(wanted / stack), 2)
+    replica_ratio = ACCURATE_GM2 / (fingers * stack)
+    p_leg = width(tables, ACC_PUNIT, ACCURATE_LEG * i)
+    # MNX's current is the part of MP4's that the load MN3, narrower than the diode MN2, leaves over
+    load_finger = snap(acc_load / 2)
+    short_finger = snap(load_finger * (1 - replica_ratio / ACC_LOAD.ratio))
 
     def role(name: Role, ratio: float, about: str = ""):
         return {"ratio": ratio, "role": about or name.about}
@@ -144,11 +153,17 @@ def size_amplifiers(spec: LdoSpec, tables, fast_tail: int, bleed: int) -> dict:
                       **role(ACC_PUNIT, ACCURATE_TAIL, "accurate-path tail, from the tail leg")),
         "MP3": device(kit.PMOS_HV, snap(acc_pair / 2), ACC_PAIR.l, 2, **role(ACC_PAIR, ACC_PAIR.ratio)),
         "MP4": device(kit.PMOS_HV, snap(acc_pair / 2), ACC_PAIR.l, 2, **role(ACC_PAIR, ACC_PAIR.ratio)),
-        "MN2": device(kit.NMOS_HV, snap(acc_load / 2), ACC_LOAD.l, 2, **role(ACC_LOAD, ACC_LOAD.ratio)),
-        "MN3": device(kit.NMOS_HV, snap(acc_load / 2), ACC_LOAD.l, 2, **role(ACC_LOAD, ACC_LOAD.ratio)),
-        "MN4": device(kit.NMOS_HV, gm2, GM2_L, **role(ACC_LOAD, gm2_ratio, "gm2, at the loads' VGS")),
-        "MP5": device(kit.PMOS_HV, snap(p_leg * gm2_ratio / ACCURATE_LEG), ACC_PUNIT.l,
-                      **role(ACC_PUNIT, gm2_ratio, "source against gm2, from the tail leg")),
+        "MN2": device(kit.NMOS_HV, load_finger, ACC_LOAD.l, 2, **role(ACC_LOAD, ACC_LOAD.ratio)),
+        "MN3": device(kit.NMOS_HV, short_finger, ACC_LOAD.l, 2,
+                      **role(ACC_LOAD, ACC_LOAD.ratio * short_finger / load_finger,
+                             "preamplifier load, narrower by MNX's share")),
+        "MN4": device(kit.NMOS_HV, GM2_FINGER, GM2_L, fingers, ratio=ACCURATE_GM2, role="gm2, from P onto PG"),
+        "MNL": device(kit.NMOS_HV, snap(n_unit * ACCURATE_LEG), NMOS_UNIT.l, round(GM2_LIMIT * ACCURATE_GM2 / ACCURATE_LEG),
+                      ratio=0, role="gm2's and MNX's source, a copy of the leg; it ends gm2's sink when IBIAS is lost"),
+        "MNX": device(kit.NMOS_HV, GM2_FINGER, GM2_L, stack=stack, ratio=replica_ratio,
+                      role="replica of gm2's finger in a series stack, diode on P; it sets the preamplifier's gain"),
+        "MP5": device(kit.PMOS_HV, snap(p_leg * ACCURATE_GM2 / ACCURATE_LEG), ACC_PUNIT.l,
+                      **role(ACC_PUNIT, ACCURATE_GM2, "source against gm2, from the tail leg")),
     }
     accurate.update({
         "MDN": device(kit.NMOS_HV, snap(acc_load / 2), ACC_LOAD.l, 2, ratio=0, role="dummies at the NMOS row's ends"),
@@ -158,7 +173,7 @@ def size_amplifiers(spec: LdoSpec, tables, fast_tail: int, bleed: int) -> dict:
     return {"bias": {"devices": bias}, "fast_path": {"devices": fast}, "accurate_path": {"devices": accurate}}
 
 
-def branches(spec: LdoSpec, divider_current: float, fast_tail: int, bleed: int, gm2_ratio: float) -> list[dict]:
+def branches(spec: LdoSpec, divider_current: float, fast_tail: int, bleed: int, accurate: dict) -> list[dict]:
     """Every branch from VIN to VSS, as a multiple of IBIAS or a fixed current."""
     rows = [
         ("bias", "IBIAS itself", 1, 0.0),
@@ -169,7 +184,7 @@ def branches(spec: LdoSpec, divider_current: float, fast_tail: int, bleed: int, 
         ("fast_path", "output MP5 and MN4 at PGA", fast_tail / 2, 0.0),
         ("accurate_path", "leg MP1 and MN1", ACCURATE_LEG, 0.0),
         ("accurate_path", "tail MP2", ACCURATE_TAIL, 0.0),
-        ("accurate_path", "gm2 MN4 against MP5 at PGA", gm2_ratio, 0.0),
+        ("accurate_path", "gm2 MN4 against MP5 at PGA", accurate["MN4"]["ratio"], 0.0),
         ("fb_divider", "divider", 0, divider_current),
     ]
     return [{"cell": cell, "branch": name, "ratio": ratio,
@@ -251,8 +266,8 @@ def size_dual_ea(spec: LdoSpec, tables: Path | dict = Path("build/gmid")) -> Des
     misses = []
     for fast_tail, bleed in PLANS:
         cells = size_amplifiers(spec, tables, fast_tail, bleed)
-        gm2_ratio = cells["accurate_path"]["devices"]["MN4"]["ratio"]
-        rows = branches(spec, divider["current"], fast_tail, bleed, gm2_ratio)
+        accurate = cells["accurate_path"]["devices"]
+        rows = branches(spec, divider["current"], fast_tail, bleed, accurate)
         iq = quiescent(spec, rows)
         if iq["iq_max"] > spec.held.iq:
             misses.append(f"fast tail {fast_tail} and bleed {bleed} x IBIAS draw {iq['iq_max'] * 1e6:.2f} uA at "
@@ -266,7 +281,9 @@ def size_dual_ea(spec: LdoSpec, tables: Path | dict = Path("build/gmid")) -> Des
                           f"/ beta)^2 + (sigma_fast / (1 + K) / beta)^2 + sigma_divider^2) = "
                           f"{spread['spread_3sigma'] * 1e3:.2f} mV, above the {spec.held.vout_spread * 1e3:g} mV limit")
             continue
-        plan = {"fast_tail": fast_tail, "accurate_tail": ACCURATE_TAIL, "accurate_gm2": gm2_ratio}
+        plan = {"fast_tail": fast_tail, "accurate_tail": ACCURATE_TAIL, "accurate_gm2": accurate["MN4"]["ratio"],
+                "mirror": accurate["MN4"]["ratio"] / accurate["MNX"]["ratio"],
+                "limit": ACCURATE_LEG * accurate["MNL"]["ng"]}
         found = compensation.compensate(spec, tables, data, plan, bleed)
         if "miss" in found:
             misses.append(f"fast tail {fast_tail} and bleed {bleed} x IBIAS: {found['miss']}")
@@ -283,7 +300,8 @@ def size_dual_ea(spec: LdoSpec, tables: Path | dict = Path("build/gmid")) -> Des
         iq = quiescent(spec, rows)
         predicted = {"ibias_design": ibias_design(spec), **iq, **pg, **headroom, **found["predicted"],
                      **hold["predicted"],
-                     **predict_fb(spec, tables, data, plan, bleed), "fast_tail": fast_tail, "bleed": bleed,
+                     **predict_fb(spec, tables, data, plan, bleed), **predict_offset(spec, tables, data, plan, bleed),
+                     "fast_tail": fast_tail, "bleed": bleed,
                      **spread, **ibias_window(spec, tables, data, plan, bleed, rows),
                      "iq_max_hot": iq["iq_max"] + spec.vout / (divider["r_total"] * (1 + kit.RHIGH_TC1 * 98.0))
                      - divider["current"]}
@@ -303,21 +321,18 @@ def drawable(data: dict) -> None:
         raise SizingError(f"layout: {error}") from None
 
 
-def sigma_vt(device: dict) -> float:
-    return kit.MOS_AVT[device["model"]] / math.sqrt(device["w"] * device["l"])
-
-
 def predict_spread(spec: LdoSpec, data: dict) -> dict:
     """Sigma of VOUT from the divider and the input offset of each path, the fast path's divided by 1 + K.
 
     An input pair adds sqrt(2) sigma(VT) of its device, and a mirror sqrt(2) sigma(VT) times its gm over
-    the pair's gm, which in weak and moderate inversion is the ratio of their gm/ID."""
+    the pair's gm, which in weak and moderate inversion is the ratio of their gm/ID. The fast path has two
+    NMOS mirrors and one PMOS mirror."""
     fast, acc = data["fast_path"]["devices"], data["accurate_path"]["devices"]
     beta = spec.vref / spec.vout
     accurate = math.sqrt(2 * sigma_vt(acc["MP4"]) ** 2
                          + 2 * (sigma_vt(acc["MN3"]) * ACC_LOAD.gm_id / ACC_PAIR.gm_id) ** 2)
     fast_in = math.sqrt(2 * sigma_vt(fast["MP3"]) ** 2
-                        + 2 * (sigma_vt(fast["MN2"]) * FAST_NLOAD.gm_id / FAST_PAIR.gm_id) ** 2
+                        + 4 * (sigma_vt(fast["MN2"]) * FAST_NLOAD.gm_id / FAST_PAIR.gm_id) ** 2
                         + 2 * (sigma_vt(fast["MP5"]) * FAST_PLOAD.gm_id / FAST_PAIR.gm_id) ** 2)
     divider = data["fb_divider"]["sigma_vout"] * spec.vout
     total = math.sqrt((accurate / beta) ** 2 + (fast_in / (1 + ACCURATE_K) / beta) ** 2 + divider ** 2)
@@ -378,6 +393,19 @@ def predict_fb(spec: LdoSpec, tables, data: dict, plan: dict, bleed: int) -> dic
     result["output_pole_no_load_hz"] = compensation.output_pole_hz(idle)
     result["gmp_no_load"] = idle.gmp
     result["beta_gm1_over_cc_hz"] = small.beta * small.gm1 / (2 * math.pi * small.cc)
+    return result
+
+
+def predict_offset(spec: LdoSpec, tables, data: dict, plan: dict, bleed: int) -> dict:
+    """Sigma of the offset current at PGA at 1 mA, at the design point and at the mismatch rows' corner
+    (mos_tt, -40 degC) at the ends of VIN and IBIAS, with gm2's current beside it."""
+    result = {}
+    for name, temp, vin, ibias in (("design", 27.0, spec.vin[0], ibias_design(spec)),
+                                   ("cold_low", -40.0, spec.vin[0], spec.ibias[0]),
+                                   ("cold_high", -40.0, spec.vin[1], spec.ibias[1])):
+        where = {"corner": "mos_tt", "temp": temp, "vin": vin, "ibias": ibias, "cload": spec.cload[1]}
+        offset = compensation.offset_at(spec, tables, data, plan, where, 1e-3, bleed)
+        result[f"offset_{name}"] = {**offset, "temp": temp, "vin": vin, "ibias": ibias}
     return result
 
 

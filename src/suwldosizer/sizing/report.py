@@ -78,7 +78,7 @@ def report(design: dict) -> str:
                      f"crossing {low / 1e3:.3g} to {high / 1e3:.3g} kHz")
     lines += [f"  phase dip        {predicted['phase_dip']:6.1f} deg at {predicted['phase_dip_at']}",
               f"  PSRR at 1 kHz    {predicted['psrr_1k']:6.1f} dB at {predicted['psrr_1k_at']}",
-              "",
+              "", *offset_lines(predicted), "",
               f"predicted at FB, mos_tt, 27 degC, VIN {spec['vin_min']:g} V, IBIAS {predicted['ibias_design'] * 1e9:.1f} nA, "
               f"{spec['cload_max'] * 1e12:g} pF, 1 mA:"]
     for name in ("regulator", "fast_path", "accurate_path"):
@@ -105,3 +105,21 @@ def report(design: dict) -> str:
                   f"  released current {predicted['hold_released_max'] * 1e9:.2f} nA at most; IBIAS sense "
                   f"{predicted['hold_sense_min'] * 1e9:.1f} nA at the least IBIAS"]
     return "\n".join(lines)
+
+
+def offset_lines(predicted: dict) -> list[str]:
+    """The offset current that gm2 takes up, and what its spread does to K, the crossing and the margins."""
+    sigmas = predicted["offset_sigmas"]
+    lines = [f"offset current at PGA, one sigma at 1 mA and mos_tt (fast path, MP5, gm2 against MNX), against gm2's current:"]
+    for name in ("design", "cold_low", "cold_high"):
+        item = predicted[f"offset_{name}"]
+        lines.append(f"  {item['temp']:g} degC, VIN {item['vin']:g} V, IBIAS {item['ibias'] * 1e9:.1f} nA: "
+                     f"{item['total'] * 1e9:.2f} nA ({item['fast'] * 1e9:.2f}, {item['source'] * 1e9:.2f}, "
+                     f"{item['mirror'] * 1e9:.2f}) against {item['gm2'] * 1e9:.1f} nA")
+    for name, label in (("low", f"-{sigmas:g} sigma"), ("nominal", "nominal"), ("high", f"+{sigmas:g} sigma")):
+        k, ratio = predicted[f"k_{name}"], predicted[f"wz_over_wu_{name}"]
+        lines.append(f"  {label:<10} K {k[0]:.1f} to {k[1]:.1f}, crossing of the paths {ratio[0]:.3g} to {ratio[1]:.3g} x "
+                     f"the unity-gain frequency")
+    lines.append(f"  within +-{sigmas:g} sigma: margin {predicted['pm_offset']:.1f} deg at {predicted['pm_offset_at']}; "
+                 f"no load {predicted['pm_no_load_offset']:.1f} deg; dip {predicted['phase_dip_offset']:.1f} deg")
+    return lines

@@ -51,13 +51,13 @@ Values, in the file and on the command line, are SPICE numbers with at most one 
 |---|---|---|---|
 | pass_pmos | S (VIN), D (VOUT), G (pass gate), B (well) | sg13_hv_pmos, 22 fingers of 5 um at L = 0.45 um, ntap1 ring | 23.94 x 10.64 |
 | fb_divider | TOP, FB, VSS | two interleaved strings of 12 rhigh units (1 x 33.72 um), a dummy at each end, ptap1 ties | 56.06 x 41.31 |
-| cap_cc | PLUS, MINUS | Cc, one cap_cmim of 48.25 um square (3.5 pF) | 49.45 x 52.59 |
+| cap_cc | PLUS, MINUS | Cc, one cap_cmim of 46.49 um square (3.25 pF) | 47.69 x 50.83 |
 | cap_out | PLUS, MINUS | output capacitor, two cap_cmim units of 57.68 um square (10.0 pF) | 118.56 x 62.02 |
-| cap_cp | PLUS, MINUS | Cp of the accurate path, one cap_cmim of 19.40 um square (0.57 pF) | 20.6 x 23.74 |
+| cap_cp | PLUS, MINUS | Cp of the accurate path, one cap_cmim of 35.97 um square (1.95 pF) | 37.17 x 40.31 |
 | bias | VIN, VSS, IBIAS, VOUT, PB, PGA, VREF, VREFS | IBIAS diode, PMOS bias, the no-load bleed of 20 x IBIAS, and the power-up hold with the soft start of VREFS and the edge tracker; two rows of fingers, RSS and four cap_cmim | 460.07 x 78.91 |
 | fast_path | VIN, VSS, PB, VREF, FB, PG | symmetrical OTA with a PMOS pair, mirrored outputs onto PG; ldo_aon feeds its VREF from VREFS | 111.29 x 20.42 |
-| accurate_path | VIN, VSS, IBIAS, VREF, FB, PG, P | five-transistor preamplifier and gm2 onto PG, mirrored from its tail leg | 121.53 x 25.32 |
-| ldo_aon | VIN, VOUT, VSS, VREF, IBIAS | the regulator: its circuits in one column east of a bus of Metal2 verticals, Cc, Cp and the output capacitor over the bias cell; the amplifiers drive PGA, which reaches PG through the rsil RBRK, the loop's break | 482.57 x 215.6 |
+| accurate_path | VIN, VSS, IBIAS, VREF, FB, PG, P | five-transistor preamplifier loaded by MNX, a replica of gm2's finger, and gm2 onto PG on its limit MNL, every current mirrored from its tail leg | 255.28 x 22.88 |
+| ldo_aon | VIN, VOUT, VSS, VREF, IBIAS | the regulator: its circuits in one column east of a bus of Metal2 verticals, Cc, Cp and the output capacitor over the bias cell; the amplifiers drive PGA, which reaches PG through the rsil RBRK, the loop's break | 483.32 x 213.16 |
 
 Sizes are the LEF figures of `signoff run signoff/aon.toml` on this tree. PLUS is the MIM top plate on TopMetal1, and MINUS the bottom plate on Metal5. The ports of the power stage are on Metal2, except B on Metal1; those of the amplifiers and the bias cell are on Metal3 at the west edge (the regulator's page, "Layout of the amplifiers and the bias cell"), and the top cell's labels on metal in the top cell itself (the same page, "The top cell").
 
