@@ -78,8 +78,9 @@ print-sizes:
 $(SIZE_CHECKS): signoff-size-%: size-%
 	signoff run signoff/aon.toml --only drc,lvs,lef -D design=build/sizes/$* -D size=-$* > build/sizes/$*/signoff.txt
 
+# The tests spread over the machine's cores (pytest-xdist), each worker with its own session fixtures
 test:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n auto
 
 clean:
 	rm -rf build

@@ -4,13 +4,14 @@ signoff runs it once for each corner and sample (command bench, cell ldo_aon) wi
 SIGNOFF_HEADER and SIGNOFF_DIR set, and {vdd}, {ibias} and {cload} as parameters of the header.
 It prints pm at every 0 dB crossing for each load, pm_no_load, and phase_dip.
 
-The closed loop is swept from no load to 2 mA in steps of 100 uA: only its first point is solved from
+The closed loop is swept from no load to 2 mA in steps of 50 uA: only its first point is solved from
 scratch, the rest by continuation, which holds the regulating state. Each load's broken loop then runs in
-its own deck with nodesets at the closed loop's node voltages for that load, so its operating points (one
-before each AC sweep) start there and converge without gmin stepping; its VOUT must sit within 1 mV of
-the closed loop's. Whether the regulator has a second operating point at 1 mA is the dc bench's check
-(F7), not this one's. On a faulted top cell an operating point at 1 mA solved from scratch was found
-latched, with VOUT at -0.985 V under the ideal 1 mA sink; the sweep does not go there."""
+its own deck with nodesets at the closed loop's node voltages for that load, one for each net, so the
+operating point that each AC sweep solves for itself starts there and converges without gmin stepping;
+VOUT at each of the two must sit within 1 mV of the closed loop's. Whether the regulator has a second
+operating point at 1 mA is the dc bench's check (F7), not this one's. On a faulted top cell an operating
+point at 1 mA solved from scratch was found latched, with VOUT at -0.985 V under the ideal 1 mA sink; the
+sweep does not go there."""
 
 from __future__ import annotations
 
@@ -28,9 +29,17 @@ LOADS = {"10u": 10e-6, "100u": 100e-6, "1m": 1e-3, "2m": 2e-3, "no_load": 0.0}
 POINTS_PER_DECADE = 20
 F_START, F_STOP = 1.0, 10e9
 DC_TOLERANCE = 1e-3
-# The closed loop's load sweep, from no load to the largest load of LOADS
-SWEEP_STEP = 100e-6
+# The closed loop's load sweep, from no load to the largest load of LOADS. On the extracted top cell
+# (mos_tt, -40 degC, 1.8 V, 100 nA) the step from no load to 100 uA did not converge by continuation and
+# ngspice fell back on gmin stepping (2068 iterations for the sweep); from no load to 50 uA it converged
+# (1251 iterations, 1161 of them for the first point).
+SWEEP_STEP = 50e-6
 SEED = "seed.raw"
+# The broken loop's operating points converge to a tenth of ngspice's default relative tolerance. At the
+# default a point stops where its start leaves it: at 10 uA (extracted top cell, mos_tt, -40 degC, 1.8 V,
+# 100 nA) the response at 100 kHz came out 1.6 % apart for two sets of nodesets on the same solution, and
+# the margin 0.13 deg apart; at 1e-4 it lies within 0.02 % of a solve at 1e-6, in 13 iterations against 11.
+RELTOL = ".option reltol=1e-4"
 # The nodes that the bench's own sources hold
 FORCED = {"vin", "vref", "ibias"}
 
@@ -79,19 +88,57 @@ def node_voltages(names: list[str], points: list[list[float]]) -> tuple[np.ndarr
     return load, nodes
 
 
+def net_of(node: str) -> str:
+    """The net that a node belongs to: an extraction's pieces of NET are named NET__*."""
+    return node.split("__", 1)[0]
+
+
+def seeded(nodes: dict[str, np.ndarray], keep: set[str]) -> list[str]:
+    """One node for each net, where ngspice applies a nodeset: the nodes in keep, otherwise the net's own
+    name where it is a node, otherwise its first piece. ngspice's cost of a nodeset in each load of an
+    operating point's first phase grows with their count: on the extracted top cell (mos_tt, -40 degC,
+    1.8 V, 100 nA, 1 mA) 915 nodesets, one for every piece, took 12 iterations and 0.92 s of loading,
+    and 221, one for each net, 11 iterations and 0.12 s to the same VOUT. The other pieces of a net sit
+    within the extraction's wire resistance of the one set."""
+    kept = keep & set(nodes)
+    covered = {net_of(name) for name in kept}
+    chosen: dict[str, str] = {}
+    for name in sorted(nodes):
+        net = net_of(name)
+        if net not in covered and (net not in chosen or name == net):
+            chosen[net] = name
+    return sorted(kept | set(chosen.values()))
+
+
 def nodesets(load: np.ndarray, nodes: dict[str, np.ndarray], current: float,
              rename: dict[str, str]) -> list[str]:
     """.nodeset lines that start an operating point of the broken loop at the closed loop's solution at
-    the same load, interpolated along the sweep. A nodeset is only a start: the point still converges on
-    its own."""
-    return [f".nodeset v({rename.get(name, name)})={np.interp(current, load, volts):.9g}"
-            for name, volts in sorted(nodes.items()) if name not in FORCED]
+    the same load, interpolated along the sweep, one for each net and one for each end of the break. A
+    nodeset is only a start: the point still converges on its own."""
+    return [f".nodeset v({rename.get(name, name)})={np.interp(current, load, nodes[name]):.9g}"
+            for name in seeded(nodes, set(rename)) if name not in FORCED]
 
 
 def broken_load(name: str, current: float) -> list[str]:
-    """The broken loop's operating point at one load, and its two injections."""
-    return [f"alter iload dc = {current:g}", "op", "let vout_uv = v(VOUT) * 1e6", f'echo "vout_{name} = $&vout_uv"',
-            *probe.sweep_lines(name, POINTS_PER_DECADE, F_START, F_STOP)]
+    """The broken loop's two injections at one load, each echoing VOUT at its own operating point."""
+    return [f"alter iload dc = {current:g}",
+            *probe.sweep_lines(name, POINTS_PER_DECADE, F_START, F_STOP, dc_node="VOUT")]
+
+
+def dc_keys(name: str) -> tuple[str, str]:
+    """The names under which a load's deck echoes VOUT (uV) at each injection's operating point."""
+    return f"vout_{name}_voltage", f"vout_{name}_current"
+
+
+def check_dc(name: str, opened: dict[str, float], closed: float) -> None:
+    """Vbrk and Ibrk are zero at DC, so the break must leave VOUT where the closed loop has it, at the
+    operating point of each injection, within DC_TOLERANCE."""
+    for key in dc_keys(name):
+        if key not in opened:
+            raise probe.ProbeError(f"at {name} the broken loop printed no {key}")
+        if abs(opened[key] * 1e-6 - closed) > DC_TOLERANCE:
+            raise probe.ProbeError(f"at {name} the broken loop sits at VOUT {opened[key] * 1e-6:.4f} V before "
+                                   f"its {key.split('_')[-1]} injection, the closed loop at {closed:.4f} V")
 
 
 def measure(work: Path, netlist_path: Path, header: Path, pass_width: float) -> list[str]:
@@ -116,13 +163,11 @@ def measure(work: Path, netlist_path: Path, header: Path, pass_width: float) -> 
     for name, current in LOADS.items():
         folder = work / f"broken_{name}"
         opened = ngspice.run(testbench(work / "broken.spice", header, "brk_pga brk_pg",
-                                       probe.PROBE + nodesets(load, nodes, current, ports),
-                                       broken_load(name, current)), folder, expect=(f"vout_{name}",))
-        # Vbrk and Ibrk are zero at DC, so the break must leave the operating point where the closed loop has it
-        closed = float(np.interp(current, load, nodes["vout"]))
-        if abs(opened[f"vout_{name}"] * 1e-6 - closed) > DC_TOLERANCE:
-            raise probe.ProbeError(f"at {name} the broken loop sits at VOUT {opened[f'vout_{name}'] * 1e-6:.4f} V, "
-                                   f"the closed loop at {closed:.4f} V")
+                                       [*probe.PROBE, ".option keepopinfo", RELTOL,
+                                        *nodesets(load, nodes, current, ports)],
+                                       broken_load(name, current)), folder,
+                             expect=dc_keys(name))
+        check_dc(name, opened, float(np.interp(current, load, nodes["vout"])))
         freq, loop = probe.read_loop(folder, name)
         found = probe.crossings(freq, loop)
         margins[name] = [margin for _, margin in found]

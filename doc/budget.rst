@@ -32,7 +32,7 @@ The lock runs every binding row at the five mos corners and at every combination
      - 127
    * - loop
      - 80
-     - 1 DC sweep of 21 points, then for each of 5 loads a deck of 3 operating points and 2 AC sweeps of 201 points
+     - 1 DC sweep of 41 points, then for each of 5 loads a deck of 2 AC sweeps of 201 points, each on its own operating point
      - 3.0
      - 18.3
      - 1462
@@ -96,6 +96,7 @@ The extracted column is the mean of the runs of ``signoff run signoff/aon.toml``
 Three benches were made cheaper for the extracted top cell, whose netlist holds 744 nodes, 1257 resistors and 1191 capacitors besides its 190 devices. Most of a run's time is the loading of the kit's OSDI models (34 ms an iteration), so the count of Newton iterations sets it.
 
 - loop: the first form solved each operating point from scratch, 20 a run (5 for the closed loop, and for the broken loop one before each load and one within each of its 10 AC sweeps); each took gmin stepping, 1.3 s on the extracted netlist, and a run 22 to 48 s. Now one DC sweep of the closed loop from no load to 2 mA in steps of 100 uA is solved from scratch only at its first point, and each load's deck starts its three operating points at the sweep's node voltages as nodesets (0.6 s each, without gmin stepping). At mos_ss, -40 degC, 1.8 V, 100 nA and 10 pF the margins and the dip came out as before to 0.01 deg (68.35, 71.59 and 19.05 deg), and a run took 15 s of ngspice against 43 s.
+- loop, second step: a broken loop's operating point took 12 iterations of 77 ms with 915 nodesets (one for every piece of the extracted nets) and 11 iterations of 11 ms with 221 (one for each net), against 0.8 ms an iteration without nodesets, and every AC sweep solves its own point. Now each net gets one nodeset, each of the two AC sweeps keeps its operating point (option keepopinfo) for the check of VOUT in place of a third point, and these points converge to a relative tolerance of 1e-4, since at the default one stopped where its start left it (the margin at 10 uA moved 0.13 deg between two sets of nodesets). The closed loop's sweep went to steps of 50 uA, because from no load to 100 uA continuation failed and ngspice fell back on gmin stepping. At mos_tt, -40 degC, 1.8 V, 100 nA and 100 pF the margins and the dip came out as before to 0.01 deg (72.01, 79.23, 80.93, 80.96, 53.998 and 33.06 deg), and over three runs of each, alone, the bench took 0.53 times as long as before (median 15.9 s of wall time against 30.1 s). Ten points a decade in place of twenty saved another 12 % but moved the margins by up to 0.07 deg, so the sweep keeps twenty.
 - powerup: KLU, ngspice's other sparse solver, halved a run on the extracted top cell in the first trial, and a run took 70 s alone with it (mos_ff, 125 degC, 3.6 V, 250 nA); each case starts from zero (uic), so no operating point is solved, where KLU failed on the extracted netlist. A largest step of 2 us and of 1 us was tried and dropped: at 1 us one case's peak read 17 mV high on the schematic (1256.5 against 1239.0 mV at 0.5 us and 1237.4 mV at 0.2 us; mos_fs, 125 degC, 3.6 V, 100 nA), and with KLU both stopped on a time step too small at one condition of the schematic each. The bench stays at 0.5 us, the largest share of the sign-off's time.
 - step: the largest step went from 0.1 to 0.5 us; the three figures moved by 2.2 mV at most (at mos_ss, -40 degC, 1.8 V, 100 pF), and a run took 8 s against 44 s.
 - mc reaches 1 mA by a DC sweep of the load in 100 uA steps rather than straight (one sample's operating point fell back on a pseudo-transient there); the trial of 50 uA steps took 3 s a run.

@@ -40,16 +40,42 @@ def tables():
     return {device: gmid.load(TABLES / f"{device}.npz") for device in devices}
 
 
-@pytest.fixture(scope="session")
-def built(tmp_path_factory, tables):
-    folder = tmp_path_factory.mktemp("aon")
-    result = size_dual_ea(spec.read(SPEC), tables)
+def shared_folder(tmp_path_factory, name: str, make) -> Path:
+    """A folder that make(folder) fills once for the whole session. Under pytest-xdist the workers share
+    it: the first to take the lock makes it in a folder of its own and renames it when done, and the
+    others wait at the lock and read it."""
+    import fcntl
+    import os
+    import shutil
+
+    base = tmp_path_factory.getbasetemp()
+    root = base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base
+    folder = root / f"shared_{name}"
+    with (root / f"shared_{name}.lock").open("w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not folder.is_dir():
+            partial = root / f"shared_{name}.partial"
+            shutil.rmtree(partial, ignore_errors=True)
+            partial.mkdir()
+            make(partial)
+            partial.rename(folder)
+    return folder
+
+
+def size_and_draw(spec_path: Path, tables, folder: Path) -> None:
+    """The sizer's design of a specification, its netlists, GDS and LEF in folder."""
+    result = size_dual_ea(spec.read(spec_path), tables)
     path = design.save(result, folder)
     netlist.write(result, folder)
     write_gds(path, folder)
     for name in DRAWN:
         lef.write(folder / f"{name}.gds", name, folder / f"{name}.lef")
-    return SimpleNamespace(folder=folder, design=design.load(folder), path=path)
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory, tables):
+    folder = shared_folder(tmp_path_factory, "aon", lambda target: size_and_draw(SPEC, tables, target))
+    return SimpleNamespace(folder=folder, design=design.load(folder), path=folder / "design.json")
 
 
 NETLIST_CELLS = CELLS

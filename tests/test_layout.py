@@ -281,16 +281,10 @@ def test_failed_emit_leaves_no_gds_and_names_the_cell(built, tmp_path, capsys):
 
 @pytest.fixture(scope="session")
 def built_5ma(tmp_path_factory, tables):
-    from conftest import CASES
+    from conftest import CASES, shared_folder, size_and_draw
 
-    from suwldosizer import design, spec
-    from suwldosizer.layout import write_gds
-    from suwldosizer.sizing import size_dual_ea
-
-    folder = tmp_path_factory.mktemp("load_5ma")
-    path = design.save(size_dual_ea(spec.read(CASES / "sizes" / "load_5ma.toml"), tables), folder)
-    write_gds(path, folder)
-    return folder
+    return shared_folder(tmp_path_factory, "load_5ma",
+                         lambda target: size_and_draw(CASES / "sizes" / "load_5ma.toml", tables, target))
 
 
 def strap_widths(folder):

@@ -370,3 +370,46 @@ def test_loop_sweep_that_cannot_seed_fails(names, loads, words):
     loop = load_bench("loop")
     with pytest.raises(probe.ProbeError, match=words):
         loop.node_voltages(names, sweep_points(loads))
+
+
+EXTRACTED_NODES = ["vout", "vout__a_1", "xdut.pga__b_3", "xdut.pga__a_2", "xdut.pg__x_1", "xdut.n1__p_2", "xdut.n1"]
+
+
+@pytest.mark.parametrize("order", [EXTRACTED_NODES, EXTRACTED_NODES[::-1]])
+def test_loop_nodesets_one_for_each_net(order):
+    # One node of each net: the break's end where it is one (no other piece of PGA), the net's own name
+    # where it is a node, else its first piece; PG is a net apart from PGA although its name is a prefix.
+    loop = load_bench("loop")
+    nodes = {name: np.zeros(2) for name in order}
+    assert loop.seeded(nodes, {"xdut.pga__b_3"}) == ["vout", "xdut.n1", "xdut.pg__x_1", "xdut.pga__b_3"]
+    assert loop.seeded(nodes, set()) == ["vout", "xdut.n1", "xdut.pg__x_1", "xdut.pga__a_2"]
+
+
+def test_sweep_lines_echo_vout_at_each_injections_operating_point():
+    lines = probe.sweep_lines("1m", 20, 1.0, 1e10, dc_node="VOUT")
+    sweeps = [k for k, line in enumerate(lines) if line.startswith("ac dec 20 1 1e+10")]
+    echoes = [k for k, line in enumerate(lines) if line.startswith("echo")]
+    assert len(sweeps) == 2 and len(echoes) == 2
+    assert sweeps[0] < echoes[0] < sweeps[1] < echoes[1]
+    assert lines[echoes[0]] == 'echo "vout_1m_voltage = $&dc_uv"'
+    assert lines[echoes[1]] == 'echo "vout_1m_current = $&dc_uv"'
+    assert not any(line.startswith("echo") for line in probe.sweep_lines("1m", 20, 1.0, 1e10))
+
+
+@pytest.mark.parametrize("voltage, current, words", [
+    (1.2e6 + 999.0, 1.2e6 - 999.0, None),     # 0.999 mV either way, inside the 1 mV
+    (1.2e6 + 1001.0, 1.2e6, "before its voltage injection"),
+    (1.2e6, 1.2e6 + 1001.0, "before its current injection"),
+    (1.2e6, 1.2e6 - 1001.0, "before its current injection"),
+    (1.2e6, None, "printed no vout_1m_current"),
+])
+def test_loop_dc_check_of_each_injection(voltage, current, words):
+    loop = load_bench("loop")
+    opened = {"vout_1m_voltage": voltage}
+    if current is not None:
+        opened["vout_1m_current"] = current
+    if words is None:
+        loop.check_dc("1m", opened, 1.2)
+    else:
+        with pytest.raises(probe.ProbeError, match=words):
+            loop.check_dc("1m", opened, 1.2)

@@ -211,16 +211,23 @@ def break_netlist(netlist: Netlist, top: str, rbrk: Device) -> tuple[str, str, s
 PROBE = ["vbrk brk_pg brk_pga dc 0 ac 0", "ibrk 0 brk_pg dc 0 ac 0"]
 
 
-def sweep_lines(name: str, points_per_decade: int, f_start: float, f_stop: float) -> list[str]:
-    """ngspice control lines of the two injections, each written to its own file."""
+def sweep_lines(name: str, points_per_decade: int, f_start: float, f_stop: float,
+                dc_node: str | None = None) -> list[str]:
+    """ngspice control lines of the two injections, each written to its own file. With dc_node, each
+    sweep echoes that node's voltage in uV at the operating point that the sweep solved for itself
+    (kept as the plot op1 by the deck's option keepopinfo), as {dc_node}_{name}_{injection} in lower
+    case, so that no operating point is solved apart from the sweeps."""
     sweep = f"ac dec {points_per_decade} {f_start:g} {f_stop:g}"
-    return [
-        "set wr_singlescale", "option numdgt=12",
-        "alter @vbrk[acmag] = 1", "alter @ibrk[acmag] = 0", sweep,
-        f"wrdata voltage_{name}.txt v(brk_pga) v(brk_pg)", "destroy all",
-        "alter @vbrk[acmag] = 0", "alter @ibrk[acmag] = 1", sweep,
-        f"wrdata current_{name}.txt i(vbrk)", "destroy all",
-    ]
+    lines = ["set wr_singlescale", "option numdgt=12"]
+    for injection, on, off, saved in (("voltage", "vbrk", "ibrk", "v(brk_pga) v(brk_pg)"),
+                                      ("current", "ibrk", "vbrk", "i(vbrk)")):
+        lines += [f"alter @{on}[acmag] = 1", f"alter @{off}[acmag] = 0", sweep,
+                  f"wrdata {injection}_{name}.txt {saved}"]
+        if dc_node is not None:
+            key = f"{dc_node.lower()}_{name}_{injection}"
+            lines += [f"let dc_uv = op1.v({dc_node}) * 1e6", f'echo "{key} = $&dc_uv"']
+        lines.append("destroy all")
+    return lines
 
 
 def read_complex(path: Path, columns: int) -> tuple[np.ndarray, list[np.ndarray]]:

@@ -106,11 +106,12 @@ def _solve(y, rhs):
 def loop_at_pg(m: Small, freq: np.ndarray = FREQ) -> np.ndarray:
     """T at RBRK by Tian's two injections, as the loop bench measures it."""
     y, _, _ = _matrix(m, freq, broken=True)
-    voltage = np.zeros(y.shape[:-1], complex)
-    voltage[..., BRANCH] = 1.0                   # 1 V in Vbrk
-    current = np.zeros(y.shape[:-1], complex)
-    current[..., PG] = 1.0                       # 1 A into PG
-    v1, v2 = _solve(y, voltage), _solve(y, current)
+    # Both injections in one solve, a column each: one factorisation of each matrix
+    injections = np.zeros((*y.shape[:-1], 2), complex)
+    injections[..., BRANCH, 0] = 1.0             # 1 V in Vbrk
+    injections[..., PG, 1] = 1.0                 # 1 A into PG
+    solved = np.linalg.solve(y, injections)
+    v1, v2 = solved[..., 0], solved[..., 1]
     return probe.tian(v1[..., PGA], v1[..., PG], v2[..., BRANCH])
 
 

@@ -11,7 +11,7 @@ On a fresh machine, from the repository's root:
     make setup tables emit signoff   # install, sweep the tables, size and draw the cells, sign them off
     make test                        # the tests
 
-`make setup` installs the package and its Python dependencies (NumPy, Matplotlib, the `klayout` module, pytest) with pip. The machine must also have ngspice, KLayout, Magic, Netgen, GNU patch and `signoff` on its PATH, and `PDK_ROOT` must hold `ihp-sg13g2`. Every Python package that the project uses is served by PyPI, so none was replaced.
+`make setup` installs the package and its Python dependencies (NumPy, Matplotlib, the `klayout` module, pytest and pytest-xdist) with pip. The machine must also have ngspice, KLayout, Magic, Netgen, GNU patch and `signoff` on its PATH, and `PDK_ROOT` must hold `ihp-sg13g2`. Every Python package that the project uses is served by PyPI, so none was replaced.
 
 `signoff` is the project's sign-off tool and a tool this project needs. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and the design is not signed off then.
 
