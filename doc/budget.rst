@@ -16,50 +16,50 @@ The lock runs every binding row at the five mos corners and at every combination
      - 40
      - 4 operating points, 2 DC sweeps
      - 0.6
-     - 14.1
-     - 566
+     - 24.8
+     - 991
    * - line
      - 20
      - 2 operating points
      - 0.38
-     - 2.7
-     - 53
+     - 3.8
+     - 77
    * - load
      - 40
      - 2 operating points
      - 0.39
-     - 3.2
-     - 127
+     - 4.5
+     - 181
    * - loop
      - 80
      - 1 DC sweep of 41 points, then for each of 5 loads a deck of 2 AC sweeps of 201 points, each on its own operating point
      - 3.0
-     - 18.3
-     - 1462
+     - 12.7
+     - 1014
    * - loop, the mismatch rows (30 samples at 4 conditions)
      - 120
      - as loop; every run whole since the broken loop keeps RBRK in place (G14)
      - 
-     - 25.1 (under the load of the tests beside it)
-     - 3010
+     - 12.1
+     - 1449
    * - psrr
      - 80
      - 3 AC points
      - 0.45
-     - 4.0
-     - 317
+     - 6.4
+     - 512
    * - mc
      - 240
      - 1 DC sweep of 11 points
      - 0.4
-     - 2.6
-     - 624
+     - 3.6
+     - 870
    * - powerup (short form, in CI)
      - 40
      - 19 transients, 0.73 to 1.72 ms each, largest step 0.5 us, KLU; a case that KLU stops runs again alone without it
      - 24.8
-     - 104.4
-     - 4177
+     - 136.3
+     - 5453
    * - powerup (long form, outside CI)
      - 40
      - 84 transients
@@ -70,20 +70,20 @@ The lock runs every binding row at the five mos corners and at every combination
      - 30
      - 1 transient of 1.2 ms, largest step 0.5 us
      - 6.3 (at 0.1 us)
-     - 13.0
-     - 391
+     - 16.3
+     - 488
    * - faults cc_removed and tail_quadrupled_pm (loop)
      - 160
      - as loop
      - 
-     - 1532 and 1582 s for the fault's 80 runs in sequence
-     - 3114
+     - 23.1 and 24.4
+     - 3802
    * - faults tail_quadrupled_iq, tail_quadrupled_vout and divider_tap_short_vout (dc)
      - 120
-     - as dc
+     - as dc; a run of the faulted tail at -40 degC and 1.8 V falls back on a pseudo-transient at 1 mA
      - 
-     - 1069 and 444 s for the fault's 40 runs in sequence; a run of the faulted tail at -40 degC and 1.8 V falls back on a pseudo-transient at 1 mA
-     - 1513
+     - 33.0, 31.2 and 28.3
+     - 3702
    * - the other sizes (``make signoff-sizes``)
      - 5
      - size, emit, and signoff's drc, lvs and lef
@@ -91,7 +91,7 @@ The lock runs every binding row at the five mos corners and at every combination
      - 22 to 24 s each, 42 s for all five side by side, beside the sign-off's drc, lvs and pex
      - about 230
 
-The extracted column is the mean of the runs of ``signoff run signoff/aon.toml`` in a ``.ci/run`` of the top cell with its capacitors placed from their sizes (commit 02e7ea0; 8 cores, eight runs at a time, each on one thread, from the first to the last file that the run wrote), and the core-seconds are their sum; a run alone is faster (a power-up run took 70 s alone against about 100 s under load). The schematic column is the earlier measurement of one run at mos_tt, -40 degC, 1.8 V, 100 nA and 100 pF, some of it at the earlier steps named there.
+The extracted column is the mean of the runs of ``signoff run signoff/aon.toml`` in a ``.ci/run`` of commit d022547 on a clean clone (8 cores, each run on one thread, from the first to the last file that the run wrote), and the core-seconds are their sum. Up to three schematic runs of a study ran beside it, so these figures are a little high; a run alone is faster (a power-up run took 70 s alone against about 100 s under load in an earlier measurement). The schematic column is the earlier measurement of one run at mos_tt, -40 degC, 1.8 V, 100 nA and 100 pF, some of it at the earlier steps named there.
 
 Three benches were made cheaper for the extracted top cell, whose netlist holds 744 nodes, 1257 resistors and 1191 capacitors besides its 190 devices. Most of a run's time is the loading of the kit's OSDI models (34 ms an iteration), so the count of Newton iterations sets it.
 
@@ -105,4 +105,5 @@ A first trial of the extracted top cell with the earlier benches took 61 min 25 
 
 That ``.ci/run`` reached the end of ``signoff run`` in 2777 s (46 min 17 s) on 8 cores: installation, tables and views about 90 s, drc, lvs, pex and lef 28 s, spec 1117 s, and the faults 1583 s, the seven side by side, each with its runs on one thread, so the loop's two faults set the time. The sizes ran in the background during the first minute and added nothing that the run's phases show. The mismatch rows added 120 loop runs and about 1000 core-seconds to the spec; once the loop bench carries each sample through its broken loop (G14), they will cost about as much as the nominal loop runs, 2200 core-seconds. The tests add about three minutes. The power-up bench holds 48 % of the spec's core-seconds. In that run KLU stopped two cases at one condition on a time step too small; the bench now runs such a case again alone on the default solver, which took the whole deck 1.4 to 2 times as long where it ran every case.
 
-The design with gm2 at the leg's current (G4) was signed off once outside CI with the tests running beside it: spec 1621 s and the faults 2187 s on 8 cores, where a loop run took 25.1 s on average against 18.3 s before. The mismatch rows now run whole and cost about 3000 core-seconds, about 2000 more than when most of them stopped at the first DC check, and the loop's two faults, 80 runs each on one thread, set the faults' time. The time of a clean ``.ci/run`` of this design stands in the closing note of its issue.
+The design with gm2 at the leg's current (G4) took 4710 s in a clean ``.ci/run`` (commit ac53563): spec 1777 s, the faults 2042 s and the tests 772 s, over the hour. The loop bench at half its time (see above) and the tests spread over the cores with pytest-xdist brought a clean ``.ci/run`` of commit d022547 to 2743 s (45 min 43 s) on 8 cores: installation, tables and views about 2 min, drc, lvs, pex and lef 33 s, spec 1409 s, the faults 1007 s and the tests 214 s (441 passed, 1 expected failure). The power-up bench now holds 49 % of the spec's core-seconds and the loop bench with its mismatch rows 22 %. In core-seconds the sign-off's runs add up to about 18 500, about 2.6 hours on a machine of 2 cores before the tests; the tests took 728 s on one worker.
+
