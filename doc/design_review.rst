@@ -110,14 +110,13 @@ Each finding against the plan stands here with the case that fails, its severity
    * - F8
      - high
      - A hold that watches only IBIAS let a 1 ms VIN ramp with the bias present lift VOUT to 1.42 V, because the accurate path needs 30 to 100 us to leave saturation once VIN passes the target. With VIN first on a 1 ms ramp at mos_ff and 125 degC the latch never set (VOUT 3.02 V).
-     - The latch also waits for a headroom gate, a leaker sets it on slow ramps, and VREF reaches the amplifiers through a soft start of about 100 us that is discharged while the latch is set. The study's worst peak was 1.201 V in 540 cases, with 0.75 nA drawn after release.
-     - The headroom gate keeps the hold set until VIN exceeds VREF by a PMOS threshold at IBIAS / 104 (1.04 to 1.41 V on paper; the sizer refuses one within 0.1 V of the least VIN), the leaker and CSI set SI on slow and fast ramps, and the soft start of VREFS is emptied while held.
+     - In the study the latch also waits for a headroom gate, a leaker sets it on slow ramps, and VREF reaches the amplifiers through a soft start of about 100 us that is discharged while the latch is set; the study's worst peak was 1.201 V in 540 cases, with 0.75 nA drawn after release. Here the headroom gate keeps the hold set until VIN exceeds VREF by a PMOS threshold at IBIAS / 104 (1.04 to 1.41 V on paper; the sizer refuses one within 0.1 V of the least VIN), the leaker and CSI set SI on slow and fast ramps, and the soft start of VREFS is emptied while held.
      - ``powerup`` with 1 ms ramps in all six orders, at every corner and IBIAS end; ``test_hold_releases_where_the_sizer_says`` sweeps VIN at mos_tt, 27 degC and finds the release between the predicted ends, and ``test_release_too_close_to_the_least_vin_is_refused`` holds the refusal.
    * - F9
      - high
      - A soft start of 10 Mohm and 10 pF let VIN couple into the filtered VREF through the input pairs, and the PSRR at 1 kHz fell by 4.7 dB. The study's latch also did not set again when IBIAS was lost after release.
-     - The soft start is RSS (5.0 Mohm of rhigh) and CSS (2.5 pF), and the bypass MNB closes over RSS once VG has ramped on IBIAS / 10 into 1 pF, so that VREFS sees a few kilohms in normal operation. Against the same regulator without the hold, the PSRR at 1 kHz moved by 0.39 dB and the phase margin by 0.60 deg at most, at mos_tt 27 degC and mos_ff 125 degC. The hold sets again when SI rises or G falls: on a VIN brown-out below the headroom gate's threshold, and when IBIAS is lost, but the latter only as fast as the leaker's leakage (below).
-     - ``powerup`` removes IBIAS for 100 us in its short form; ``test_soft_start_time_constant_by_hand`` and ``test_bypass_ramp_by_hand`` hold the sizer's figures; the long form (``python3 benches/powerup.py --long build/aon``) adds the VIN dip to 1.0 V. The loss of IBIAS stands as the miss ``suwldosizer:hold:ibias_loss``.
+     - The soft start is RSS (5.0 Mohm of rhigh) and CSS (2.5 pF), and the bypass MNB closes over RSS once VG has ramped on IBIAS / 10 into 1 pF, so that VREFS sees a few kilohms in normal operation. Against the same regulator without the hold, the PSRR at 1 kHz moved by 0.39 dB and the phase margin by 0.60 deg at most, at mos_tt 27 degC and mos_ff 125 degC. The hold sets again when SI rises or G falls: on a VIN brown-out below the headroom gate's threshold once MNG has pulled G down (a 50 us dip to 1.0 V at IBIAS 100 nA does not set it on the extracted top cell, and VOUT then passes 1.32 V when VIN returns), and when IBIAS is lost, but the latter only as fast as the leaker's leakage (below).
+     - ``powerup`` removes IBIAS for 100 us in its short form; ``test_soft_start_time_constant_by_hand`` and ``test_bypass_ramp_by_hand`` hold the sizer's figures; the long form (``python3 benches/powerup.py --long build/aon``) adds the VIN dip to 1.0 V on the schematic netlists; no bench runs a dip on the extracted top cell. The loss of IBIAS stands as the miss ``suwldosizer:hold:ibias_loss``.
    * - R1
      - high
      - The plan gave sign-off 20 minutes, while the lock implies about 14000 core-seconds of benches on the extracted top cell, nearly two hours on 2 cores.

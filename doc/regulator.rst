@@ -467,7 +467,7 @@ Power-up and transients on the schematic
 
 ``signoff sim signoff/aon.toml powerup --schematic`` ran the short form (19 transients) at every corner, temperature, VIN end and IBIAS end of ``powerup_peak``, 760 transients in all, on the tree that added the hold. VOUT peaked at 1220.9 to 1250.7 mV against 1320 mV; with the fingers split for the layout, ``signoff run`` gave 1220.7 to 1250.5 mV, worst in the same case. The figures below, up to the step bench, are those of the tree that added the hold. The worst case was IBIAS lost for 100 us at mos_ss, 125 degC, 1.8 V and 250 nA; of the arrivals in order, IBIAS, VREF and then VIN on a 30 us ramp gave the most, 1247.0 mV at mos_ff, 125 degC, 3.6 V and 100 nA. The same run on a copy whose netlist writer leaves the hold out (``tests/cases/hold_removed.patch``, a deliberate test bug) gave 1520.7 to 3261.1 mV, worst with VREF, VIN and then IBIAS on a 10 us ramp at mos_ff, 125 degC, 3.6 V and 100 nA.
 
-The long form (``make powerup-long``, 84 transients at each of the same 40 conditions) adds 10 uA of load, 10 pF, and VIN dipping to 1.0 V for 50 us with 1 us and 10 us edges. Its worst was 1286.1 mV, after the dip with 10 us edges at mos_fs, -40 degC, 1.8 V, 250 nA, no load and 100 pF; without the dip the worst stayed at 1250.7 mV.
+The long form (``make powerup-long``, 84 transients at each of the same 40 conditions) runs on the schematic netlists, and its figures are the schematic's. It adds 10 uA of load, 10 pF, and VIN dipping to 1.0 V for 50 us with 1 us and 10 us edges. Its worst was 1286.1 mV, after the dip with 10 us edges at mos_fs, -40 degC, 1.8 V, 250 nA, no load and 100 pF; without the dip the worst stayed at 1250.7 mV. On the extracted top cell the same dip fails at IBIAS 100 nA. There only MNG's copy of IBIAS pulls G down, against G's wiring capacitance, so the hold does not set within the 50 us; meanwhile the loop, in dropout, drives PG low, and VOUT passes 1.32 V when VIN returns, until the amplifiers slew PG back. No row of the specification covers a VIN below 1.8 V, and the short form that sign-off runs has no dip.
 
 In the 100 us loss of IBIAS the hold set only at mos_ff and 125 degC, 77 to 100 us after the loss; elsewhere the mirrors' currents decay as 1 / t, the loop keeps regulating, and VOUT rose by 22 to 51 mV. With IBIAS gone for good the hold set at 0.18 to 0.32 ms at 125 degC, and not within 20 ms at 27 and -40 degC, where VOUT stayed between 1187 and 1239 mV. That is the miss H1 of the design review (``suwldosizer:hold:ibias_loss``).
 

@@ -2,7 +2,7 @@
 
 suwldosizer sizes a capless low-dropout regulator for always-on domains on IHP SG13G2, writes its SPICE netlist, GDS and LEF from one sized design, and signs it off. The regulator follows the dual error-amplifier idea of *A Design of Wide-Bandwidth LDO Regulator with High Robustness ESD Protection Circuit* (Cho and Koo): a fast path with low gain and a wide band, and an accurate path with high gain and a narrow band, both driving the pass gate. It regulates 1.2 V from 1.8 to 3.6 V at up to 2 mA.
 
-Today the gm/ID tables of the kit's hv devices, the specification file, the dual-amplifier sizer and the regulator's schematic netlist are built, with the DC, loop, power-up and step benches. The bias cell holds a power-up hold that keeps VOUT within its 1.32 V rating while VIN, IBIAS and VREF arrive in any order. Every cell is drawn (the power stage, Cp, the two amplifiers, the bias cell with its hold, and the top cell), each clean in DRC and LVS, and the rows are signed off on the netlist extracted from the top cell. The layout follows the sized design, and five other sizes are drawn and held clean in DRC, LVS and LEF on every CI run. Everything else stands in `signoff/pending`.
+Today the gm/ID tables of the kit's hv devices, the specification file, the dual-amplifier sizer and the regulator's schematic netlist are built, with the DC, loop, power-up and step benches. The bias cell holds a power-up hold that keeps VOUT within its 1.32 V rating while VIN, IBIAS and VREF arrive in any order from 0 V. It does not cover a dip of VIN that stays above 0 V: on the extracted top cell VOUT can pass 1.32 V when VIN returns. Every cell is drawn (the power stage, Cp, the two amplifiers, the bias cell with its hold, and the top cell), each clean in DRC and LVS, and the rows are signed off on the netlist extracted from the top cell. The layout follows the sized design, and five other sizes are drawn and held clean in DRC, LVS and LEF on every CI run. Everything else stands in `signoff/pending`.
 
 ## Running it
 
